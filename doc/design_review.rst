@@ -1,0 +1,216 @@
+Design review findings
+======================
+
+The reference ``bgr`` and its bias block ``biasgen`` were examined in a design
+review of the cliprim architecture before any part of them was designed
+(Design review of the reference and its bias block). The table below lists
+its findings DR1 to DR11 under the names given there. DR1 to DR7 are the
+serious findings and DR8 to DR11 the minor ones. Each row gives the failing
+case, the fix that the design now carries, the test or run that must show the
+fix, and the state of the finding now.
+
+The repository so far contains the Magic Tcl writer, the PNP array in
+W3p40L3p40 and W0p68L0p68 (5 by 5 common centroid, 1:8, 16 dummies), the p-tap
+guard ring, the layout matching check with its planted faults, and the drc,
+lvs and pex of signoff for those cells. No schematic, testbench, amplifier,
+start-up circuit, trim network, resistor string or sizing script exists yet,
+and nothing in either table has been simulated. Every finding is therefore
+open, and its state names the pending row that holds it. You can follow a
+finding to the part that will close it through that row.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 30 28 24 18
+
+   * - Finding
+     - Fix in the design
+     - Test or run that shows the fix
+     - State now
+   * - **DR1, curvature fault may not fail drift.** With R4a and R4b both at
+       half value the over-correction roughly mirrors the correction, and once
+       the trim search moves the code the drift is near 22 ppm/K, inside the
+       30 ppm/K limit.
+     - The planted fault halves R4a alone, as the specification words it,
+       which also unbalances the currents into A and B. If it still meets
+       drift it is listed as a miss with its figure, and neither the design
+       nor the trim search is changed to catch it.
+     - ``[[fault]]`` on ``spec:drift``, simulated before it is listed, and a
+       recorded run of the both-halved case.
+     - Open: not built yet. ``brief:fault:r4a_half``,
+       ``brief:study:r4_both_halved``.
+   * - **DR2, untrimmed Monte Carlo against the binding VREF_mc row.** An
+       error between A and B reaches VREF with a gain of about 9. A small lvt
+       pair with 3 mV of offset sigma gives about 25 mV of VREF sigma, and
+       some of the 40 samples leave 0.50 to 0.60 V.
+     - VREF is centred at 0.55 V. The offset sigma of the pair and loads is
+       budgeted at 1.3 mV and sized by a Monte Carlo of the amplifier alone.
+       The inputs stay on A and B rather than on taps of R2.
+     - A 40-sample Monte Carlo of the amplifier before the core is closed,
+       then the mc testbench, and the mis-sized input-pair fault on
+       ``spec:VREF``.
+     - Open: not built yet. ``brief:study:amp_mc``, ``brief:bench:mc``,
+       ``brief:fault:input_pair_missized``.
+   * - **DR3, start-up pull-down at minimum width may still start.** A
+       minimum-length nfet of minimum width sinks about 100 uA, far more than
+       the injector gate needs, so the fault would still start.
+     - The start-up circuit follows Fig. 3 of Curvature-Compensated BiCMOS
+       Bandgap with 1-V Supply Voltage. Its long-channel pull-down is sized
+       against what holds the injector gate high in the zero state at each
+       corner, so its width decides whether the injector turns on in time.
+     - ``[[fault]]`` on ``spec:startup``, simulated before it is listed, and
+       a listed miss if the cut device still starts.
+     - Open: not built yet. ``brief:fault:startup_pulldown_min``,
+       ``brief:bench:startup``, ``brief:block:startup``.
+   * - **DR4, noise budget.** The resistors were first given about 25 uV. At
+       27 C over 100 Hz to 100 kHz, R1 alone gives about 50 uV, R4a and R4b
+       about 35 uV each, and the amplifier noise sees the gain of 9. White
+       noise alone comes to about 140 uV against the 150 uV limit.
+     - A noise table per source, an amplifier of 35 nV/rtHz or less at its
+       input, long-channel mirrors and pair, and a VREF filter capacitor
+       outside the loop whose time constant is counted in start-up.
+     - The noise testbench with its resistor, mirror and amplifier shares at
+       -40, 27 and 125 C, and the budget redone from the simulated shares.
+     - Open: not built yet. ``brief:bench:noise``,
+       ``brief:study:noise_budget``.
+   * - **DR5, operating-point check at extreme corners.** A fixed window of
+       20% around the sizing value would fail a correct circuit at ff, 125 C
+       or ss, -40 C, because the branch current follows the 1/R(T) of the
+       resistor and the corners.
+     - The sizing script writes the expected branch current for each corner
+       and temperature, and each DC testbench holds its current within 10% of
+       that value.
+     - A case forced into a false state with ``.nodeset`` must fail, and one
+       just inside 10% must pass.
+     - Open: not built yet, nothing simulated. ``brief:sizing``,
+       ``brief:block:bgr``.
+   * - **DR6, line regulation.** At ff, 125 C a 60 dB amplifier whose output
+       follows VDD by half lets the error between A and B move by 0.18 mV
+       over the sweep. That is 1.7 mV at VREF, or 4.7 mV/V against 2 mV/V.
+     - The amplifier is specified by its input error (at most 40 uV over the
+       sweep at each corner and temperature). Its output stage tracks VDD as
+       in the paper, and the mirrors use long channels.
+     - The line testbench with the real amplifier at ss, -40 C and ff, 125 C,
+       before layout.
+     - Open: not built yet. ``brief:bench:line``, ``brief:block:amp``.
+   * - **DR7, resistor model name in LVS.** A 1.41 um res_xhigh_po extracts
+       as ``sky130_fd_pr__res_xhigh_po_1p41`` with only ``l``, and netgen
+       takes it for another device than the generic model. Each core
+       resistor would mismatch, and the schematic would use another model
+       than the extraction.
+     - The resistor string, the xschem symbols and the sizing script all use
+       the width-specific name.
+     - LVS of the resistor string in ``signoff run``.
+     - Open. The resistor string is not built, and its LVS in
+       ``signoff run`` will show the fix. ``brief:primitive:res_string``.
+   * - **DR8, resistor TC and corner spread.** The kit's ``_1p41`` model
+       gives about -1330 ppm/K and about 2.9% between res corners, not
+       -2470 ppm/K and 15%. A bias current taken from the CTAT branch alone
+       falls to about 0.78 uA at 125 C, below the 0.8 uA stretch row.
+     - The figures are corrected, the bias block mirrors the whole core
+       current (0.88 to 1.17 uA), and the worst-case supply factor is 1.16.
+     - The bias testbench at each corner and temperature.
+     - Open: not built yet, nothing simulated. ``brief:bench:bias``.
+   * - **DR9, drift budget inputs.** One 1% step of R2 moves the slope of VREF
+       by about 15 ppm/K, which leaves up to 7.6 ppm/K after quantisation.
+       The switch count changes with the code, adding up to 600 ohm between
+       neighbouring codes. R4 fitted at ideal currents over-corrects by 10 to
+       13%.
+     - The drift budget uses 15 ppm/K per code. The switches keep the jump
+       below 5% of a step at 125 C. Equation (6) is fitted at the currents
+       that the circuit gives Q1 and Q3.
+     - The trim testbench over all 32 codes at three corners, and a test of
+       the fit against a hand calculation.
+     - Open: not built yet. ``brief:bench:trim``, ``brief:block:trim``,
+       ``brief:sizing``.
+   * - **DR10, open-loop gain.** With diode loads and a push-pull output the
+       gain is about 50 dB at tt and 46 dB at ss, -40 C, whatever the device
+       ratios, and 60 dB cannot be met.
+     - The requirement is the input-error budget of DR6, with a cascoded
+       output nfet where it is missed.
+     - The loop testbench and the line testbench.
+     - Open: not built yet. ``brief:bench:loop``, ``brief:block:amp``.
+   * - **DR11, input common mode from R2 taps.** At ff, 125 C, 1.98 V the
+       pair's source sits near 0.69 V. Loads in strong inversion leave the
+       pair no headroom, and taps at 0.8 of R2 leave 0.05 V while the error
+       rises from 0.53 to 1.31 mV.
+     - The inputs stay on A and B, and the nfet loads work in weak inversion
+       (W/L of 10 or more, 0.38 V of headroom at ff, 125 C).
+     - The operating point at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V,
+       with the saturation margin of each device printed.
+     - Open: not built yet. ``brief:study:op_margins``.
+
+Second review of the cliprim architecture
+-----------------------------------------
+
+A second reading of the cliprim architecture and the specification found the
+five cases below. Nothing was simulated for them, and none of the parts they
+concern is built. Each row gives the rule that the part must keep.
+
+.. list-table:: Findings of the second review
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Finding
+     - Rule the part must keep
+     - State now
+   * - **DR12, trim code picked per supply.** Take a bow of about 23 ppm/K
+       and a supply term of 0.7 mV at each temperature end between 1.62 and
+       1.98 V. A trim testbench that picks a new code at each supply reports
+       23 ppm/K twice, while a real part holding one code shows about
+       31 ppm/K at one of the supplies.
+     - One code per corner, chosen by the least worst-case drift over both
+       supplies. VREF and drift are reported at both supplies with that code.
+     - Open: not built yet. ``brief:rule:trim_one_code``.
+   * - **DR13, start-up with amplifier offset.** At ss, -40 C a 3-sigma
+       amplifier offset of 4 mV puts a false state near 0.55 uA, which is 40%
+       of the intended current. The quarter-size sense device overcomes a
+       50 nA pull-down at 0.2 uA, so the injector turns off inside the range
+       of false states.
+     - Size the pull-down so that the injector stays on beyond the highest
+       false-state current with a 3-sigma offset of either sign, and turns
+       off at the intended current, at each corner. Start-up is run with
+       both offset signs.
+     - Open: not built yet. ``brief:rule:startup_offset``.
+   * - **DR14, amplifier bias at start-up.** The amplifier bias is mirrored
+       from the core current. With the mirror gate at VDD only leakage moves
+       it (1 pA into 5 pF is 0.2 V/s), so the injector alone cannot start the
+       loop. A ramped testbench can still pass by capacitive coupling alone.
+     - The start-up circuit also pulls the mirror gate low or feeds the
+       amplifier tail until core current flows. A start-up run begins with
+       the mirror gate held at VDD.
+     - Open: not built yet. ``brief:rule:startup_amp_bias``.
+   * - **DR15, start-up time without a target.** The start-up time has no
+       stated target, so a core hung within 1% of its last value is reported
+       as a fast start.
+     - The 1% is timed against the intended VREF and bias currents for that
+       corner, temperature and code. The run fails when the final branch
+       current misses the 10% operating-point check.
+     - Open: not built yet. ``brief:rule:startup_target``.
+   * - **DR16, no nfet primitive.** No primitive draws an nfet, although the
+       amplifier loads (which share the 1.3 mV offset budget), the output
+       stage, the start-up pull-down, the ten trim switches and the diode and
+       mirror of ``biasgen`` all need one.
+     - Add a matched nfet primitive with its matching record and check, and
+       a plain MOS or switch primitive, before block layout.
+     - Open: not built yet. ``brief:primitive:nfet_matched``,
+       ``brief:primitive:mos_switch``.
+
+Not settled
+-----------
+
+Three points of the design review are still open and carry no fix yet.
+
+CI time
+   About 120 ngspice runs, each with 4.4 s of model loading, are estimated to
+   take 40 to 55 minutes on 2 cores against a limit of 60. The wall time of
+   the whole ``signoff run`` is reported with each issue so that the margin
+   can be watched.
+
+Leakage at 125 C
+   The off-state leakage of the start-up pull-down and the trim switches
+   enters A and B, where 10 nA moves VREF by about 0.9 mV. It has not been
+   sized.
+
+Area
+   The block is estimated at 25,000 to 30,000 um2 against the 40,000 um2
+   stretch row. No layout of the blocks exists to confirm it.

@@ -1,0 +1,4 @@
+This is not a Magic layout.
+<< rect >>
+rect one two three four
+<< end

@@ -1,0 +1,82 @@
+# cliprim
+
+cliprim is a Python 3.11 library of SKY130 layout primitives for precision analog blocks. You call a primitive with its parameters, and it writes the Magic Tcl that draws the cell, a SPICE subcircuit, a port list and a matching record. Magic runs the Tcl in batch and saves the cell as `.mag` and GDS. The library is meant to be proved by `refbias`, a sub-1 V current-mode bandgap reference with its bias distribution, built only from these primitives.
+
+## Set-up
+
+You need Magic 8.3, netgen, KLayout (with its Python module), ngspice 45 and the sky130A PDK under `$PDK_ROOT`. Sign-off needs the `signoff` command, which the project does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+On a fresh machine two commands do the whole set-up:
+
+```
+make        # draws every primitive into build/
+make test   # installs pytest if it is missing, then runs the tests
+```
+
+`make match` runs the matching check on every built cell, and `make signoff` runs `signoff run signoff/refbias.toml`. CI runs `.ci/run`, which installs what is missing, runs `make` and `make test`, prints `signoff/pending`, and runs the whole sign-off.
+
+## Primitives
+
+| Cell | Module | Content |
+|---|---|---|
+| `pnp_array_W3p40L3p40` | `cliprim.primitives.pnp_array` | 5 by 5 grid of `sky130_fd_pr__pnp_05v5_W3p40L3p40` at 6.44 um pitch. Q1 is the centre unit, Q2 the eight units around it (1:8), and the outer ring holds 16 dummies. A p-tap guard ring encloses the grid. |
+| `pnp_array_W0p68L0p68` | `cliprim.primitives.pnp_array` | The same array of `sky130_fd_pr__pnp_05v5_W0p68L0p68` at 3.72 um pitch. |
+| `guard_ring_ptap` | `cliprim.primitives.guard_ring` | A closed p-tap ring (tap, li1, metal1) on VSS around one diode-connected W0p68L0p68 PNP. LVS needs a device to hold the ring to, so the library cell encloses one. |
+
+Every PNP is drawn by the PDK's own device generator (`magic::gencell`), which places the PDK's fixed-geometry cell. The library draws the wiring, the ties and the ring around it. Base and collector of every unit are tied to VSS, as the reference uses them, and each dummy has its emitter tied to its base as well.
+
+| Port | Layer | Net |
+|---|---|---|
+| E1 | metal2, south edge | emitter of Q1 |
+| E2 | metal2, north edge | emitters of Q2 |
+| VSS | metal1, guard ring | bases, collectors, dummies and ring |
+
+Note that the PDK's PNP subcircuit uses `mult` only for mismatch scaling and does not multiply the device. The netlist therefore repeats one instance for every unit.
+
+To build a single cell, or into another folder:
+
+```
+python3 -m cliprim.build pnp_array_W0p68L0p68 --out build
+```
+
+Each cell gives these files under `build/`:
+
+| File | Content |
+|---|---|
+| `CELL.tcl` | the Magic script, written by the library |
+| `CELL.mag`, `CELL.gds` | the layout, from running that script in `build/run/CELL/` |
+| `CELL.spice` | the subcircuit, in the port order of the port list |
+| `CELL.ports` | one port a line, with its direction and metal layer |
+| `CELL.match.json` | the matching record |
+
+Magic saves only the library's own cell. It never runs `writeall`, because that would also rewrite the PDK's device cells.
+
+## Matching check
+
+```
+python3 -m cliprim.matching build/pnp_array_W3p40L3p40
+```
+
+The check flattens and extracts the cell in Magic and reads the flat GDS with KLayout. It finds which units belong to which device by their emitter net and holds the layout to the record.
+
+| Property | Fails when |
+|---|---|
+| grid | a unit of the record is missing, off its grid place, or wired as another device |
+| ratio | the count of Q2 units to Q1 units differs from the record's ratio |
+| centroid | a device's centroid lies farther than the record's tolerance (0.01 um) from the record's, or the common-centroid devices lie farther apart than that |
+| dummy count | the number of units with every terminal on VSS differs from the record's |
+| terminals | a base or collector is not on VSS |
+| ring | a ring layer is missing from the ring's band, is open, or the metal1 ring carries no label of its net |
+
+It prints `MATCH PASS CELL` and exits 0, or prints each failing property and exits 1. A missing or unreadable record or layout, or a Magic failure, gives `MATCH ERROR` and exit 2.
+
+The four planted faults in `tests/faults/` draw the array as 1:4, move Q1 off the centre, leave out the dummies, and delete the guard ring. Each is a `[[fault]]` of `signoff/refbias.toml` that signoff applies to a copy of the project, and the matching check must fail on it.
+
+## Repository
+
+| Folder | Content |
+|---|---|
+| `cliprim/` | the library: Magic Tcl writer, primitives, matching check |
+| `signoff/` | `refbias.toml`, the locked `refbias.limits.toml`, and `pending` |
+| `tests/` | pytest, with `tests/faults` (deliberate test bugs) and `tests/cases` |
+| `doc/` | `design_review.rst`, the project's table of design-review findings |
