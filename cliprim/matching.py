@@ -385,6 +385,11 @@ def judge_pnp_array(record: dict, drawn: Drawn) -> list[Finding]:
     return findings
 
 
+def _touches(region: db.Region, label: Label, dbu: float) -> bool:
+    x, y = round(label.x / dbu), round(label.y / dbu)
+    return not region.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()
+
+
 def judge_rings(record: dict, drawn: Drawn, dbu: float = 0.001) -> list[Finding]:
     findings = []
     to_dbu = db.CplxTrans(dbu).inverted()
@@ -406,9 +411,8 @@ def judge_rings(record: dict, drawn: Drawn, dbu: float = 0.001) -> list[Finding]
                 findings.append(Finding("ring", f"the {layer} ring around {ring['inner_um']} is open"))
                 continue
             if layer == "met1":
-                tied = any(label.text == ring["net"] and label.layer == "met1"
-                           and db.Region(closed[0]).interacting(db.Region(db.Box(round(label.x / dbu) - 1, round(label.y / dbu) - 1,
-                                                                                 round(label.x / dbu) + 1, round(label.y / dbu) + 1))).count()
+                ring_metal = db.Region(closed[0])
+                tied = any(label.text == ring["net"] and label.layer == "met1" and _touches(ring_metal, label, dbu)
                            for label in drawn.labels)
                 if not tied:
                     findings.append(Finding("ring", f"the met1 ring carries no {ring['net']} label"))
