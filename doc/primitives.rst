@@ -170,5 +170,6 @@ on the extracted netlist.
      - 493 mV
 
 The hand figure kT/q ln 8 is 25.86 mV times 2.079 at 27 C. With the array
-drawn as 1:4, the same run gives a share of 0.674, close to ln 4 / ln 8 =
-0.667.
+drawn as 1:4 (the fault ``pnp_ratio_1to4_dvbe`` of ``signoff run``), the
+share falls to 0.674 to 0.676 over the three corners, close to
+ln 4 / ln 8 = 0.667.

@@ -79,4 +79,5 @@ The four planted faults in `tests/faults/` draw the array as 1:4, move Q1 off th
 | `cliprim/` | the library: Magic Tcl writer, primitives, matching check |
 | `signoff/` | `refbias.toml`, the locked `refbias.limits.toml`, and `pending` |
 | `tests/` | pytest, with `tests/faults` (deliberate test bugs) and `tests/cases` |
-| `doc/` | `design_review.rst`, the project's table of design-review findings |
+| `benches/` | ngspice testbenches that signoff runs (`pnp_dvbe.sp`, the delta-VBE of the PNP array) |
+| `doc/` | `primitives.rst`, the user's guide to the primitives, and `design_review.rst`, the project's table of design-review findings |
