@@ -102,18 +102,19 @@ class Layout:
         self.lines.append("select clear")
 
     def script(self) -> str:
-        body = "\n".join("    " + line for line in self.lines)
-        return f"""# Magic script for {self.cell}, written by cliprim
+        return batch(f"Magic script for {self.cell}", [
+            f"cellname rename (UNNAMED) {self.cell}", f"load {self.cell}", *self.lines,
+            "select top cell", 'puts "CLIPRIM-BBOX [box values]"', f"save {self.cell}", f"gds write {self.cell}.gds"])
+
+
+def batch(title: str, lines: list[str]) -> str:
+    """A batch script that reports a Tcl error as CLIPRIM-ERROR and a clean end as CLIPRIM-DONE."""
+    body = "\n".join("    " + line for line in lines)
+    return f"""# {title}, written by cliprim
 drc off
 locking disable
 if {{[catch {{
-    cellname rename (UNNAMED) {self.cell}
-    load {self.cell}
 {body}
-    select top cell
-    puts "CLIPRIM-BBOX [box values]"
-    save {self.cell}
-    gds write {self.cell}.gds
 }} message]}} {{
     puts "CLIPRIM-ERROR $message"
     quit -noprompt

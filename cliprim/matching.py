@@ -262,27 +262,10 @@ def read_layout(mag: Path, work: Path) -> Drawn:
     flat = f"{cell}_flat"
     work.mkdir(parents=True, exist_ok=True)
     script = work / "extract.tcl"
-    script.write_text(f"""# Extraction for the matching check, written by cliprim
-drc off
-locking disable
-if {{[catch {{
-    addpath {mag.resolve().parent}
-    load {cell}
-    select top cell
-    flatten {flat}
-    load {flat}
-    select top cell
-    extract do local
-    extract all
-    gds write {flat}.gds
-    puts "CLIPRIM-UNIT [cif scale out]"
-}} message]}} {{
-    puts "CLIPRIM-ERROR $message"
-    quit -noprompt
-}}
-puts "CLIPRIM-DONE"
-quit -noprompt
-""")
+    script.write_text(magic.batch("Extraction for the matching check", [
+        f"addpath {mag.resolve().parent}", f"load {cell}", "select top cell", f"flatten {flat}", f"load {flat}",
+        "select top cell", "extract do local", "extract all", f"gds write {flat}.gds",
+        'puts "CLIPRIM-UNIT [cif scale out]"']))
     try:
         output = magic.run(script, work, [f"{flat}.ext", f"{flat}.gds"])
     except magic.MagicError as failed:

@@ -72,10 +72,9 @@ def build(out: Path, cell: str = "guard_ring_ptap", size: str = "W0p68L0p68") ->
     layout = Layout(cell)
     layout.comment("enclosed PNP unit")
     layout.device(pnp_array.model(size), "Q_0_0", 0.0, 0.0)
+    unit.tie(layout, 0.0, 0.0, dummy=False)
     middle = unit.size / 2
-    left = (unit.collector_li[0] + unit.collector_li[1]) / 2
-    right = (unit.base_li[0] + unit.base_li[1]) / 2
-    layout.paint("li", Box(left, middle - 0.25, right, middle + 0.25))
+    left = sum(unit.collector_li) / 2
 
     inner = Box(0.0, 0.0, unit.size, unit.size).grown(pnp_array.RING_GAP)
     ring = draw_ptap(layout, inner, "VSS", port=2)

@@ -21,6 +21,15 @@ class Unit:
     base_li: tuple[float, float]
     collector_li: tuple[float, float]
 
+    def tie(self, layout: Layout, x0: float, y0: float, dummy: bool) -> None:
+        """Ties base to collector on li1, and a dummy's emitter to its base as well."""
+        middle = y0 + self.size / 2
+        collector = x0 + sum(self.collector_li) / 2
+        base = x0 + sum(self.base_li) / 2
+        layout.paint("li", Box(collector, middle - JUMPER_HALF, base, middle + JUMPER_HALF))
+        if dummy:
+            layout.paint("li", Box(base, middle - JUMPER_HALF, x0 + self.emitter_li[0] + 0.1, middle + JUMPER_HALF))
+
 
 # Geometry of the kit's fixed PNP cells, read from their layouts
 UNITS = {
@@ -82,14 +91,8 @@ def draw(layout: Layout, size: str, plan: list[list[str]]) -> dict:
 
     # Base to collector in every unit, emitter to base in every dummy
     layout.comment("base and dummy emitter ties")
-    for (row, col), (cx, cy) in centres.items():
-        x0, y0 = col * unit.pitch, row * unit.pitch
-        band = (cy - JUMPER_HALF, cy + JUMPER_HALF)
-        left = (unit.collector_li[0] + unit.collector_li[1]) / 2
-        right = (unit.base_li[0] + unit.base_li[1]) / 2
-        layout.paint("li", Box(x0 + left, band[0], x0 + right, band[1]))
-        if plan[row][col] == "D":
-            layout.paint("li", Box(x0 + right, band[0], x0 + unit.emitter_li[0] + 0.1, band[1]))
+    for row, col in sorted(centres):
+        unit.tie(layout, col * unit.pitch, row * unit.pitch, plan[row][col] == "D")
 
     # Guard ring, with a strap to the unit collectors on each side
     inner = Box(0, 0, span, span).grown(RING_GAP)
