@@ -1,13 +1,13 @@
 # cliprim build
 PYTHON ?= python3
-CELLS := pnp_array_W3p40L3p40 pnp_array_W0p68L0p68 guard_ring_ptap
+CELLS = $(shell $(PYTHON) -m cliprim.build --list)
 
 .PHONY: all cells match test signoff deps clean
 
 all: cells
 
 cells:
-	$(PYTHON) -m cliprim.build $(CELLS)
+	$(PYTHON) -m cliprim.build
 
 match: cells
 	$(PYTHON) -m cliprim.matching $(addprefix build/,$(CELLS))

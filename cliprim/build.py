@@ -3,32 +3,45 @@
 from __future__ import annotations
 
 import argparse
+import importlib
+import pkgutil
 import sys
 import time
 from pathlib import Path
 
+from cliprim import primitives
 from cliprim.magic import MagicError
-from cliprim.primitives import guard_ring, pnp_array
 
-CELLS = {
-    "pnp_array_W3p40L3p40": lambda out: pnp_array.build(out, "W3p40L3p40"),
-    "pnp_array_W0p68L0p68": lambda out: pnp_array.build(out, "W0p68L0p68"),
-    "guard_ring_ptap": lambda out: guard_ring.build(out),
-}
+
+def library() -> dict:
+    """Every library cell, from the CELLS table of each primitive module."""
+    cells = {}
+    for info in sorted(pkgutil.iter_modules(primitives.__path__), key=lambda info: info.name):
+        module = importlib.import_module(f"{primitives.__name__}.{info.name}")
+        for cell, builder in getattr(module, "CELLS", {}).items():
+            if cell in cells:
+                raise ValueError(f"cell {cell} is defined twice")
+            cells[cell] = builder
+    return cells
 
 
 def main(argv: list[str] | None = None) -> int:
+    cells = library()
     parser = argparse.ArgumentParser(prog="python -m cliprim.build", description="Draws library cells into a build folder.")
-    parser.add_argument("cells", nargs="*", help=f"cells to build (default: all of {', '.join(CELLS)})")
+    parser.add_argument("cells", nargs="*", help=f"cells to build (default: all of {', '.join(cells)})")
     parser.add_argument("--out", type=Path, default=Path("build"))
+    parser.add_argument("--list", action="store_true", help="print the library's cells and stop")
     options = parser.parse_args(argv)
-    unknown = [cell for cell in options.cells if cell not in CELLS]
+    if options.list:
+        print(" ".join(cells))
+        return 0
+    unknown = [cell for cell in options.cells if cell not in cells]
     if unknown:
         parser.error(f"unknown cells: {', '.join(unknown)}")
-    for cell in options.cells or CELLS:
+    for cell in options.cells or cells:
         start = time.monotonic()
         try:
-            CELLS[cell](options.out)
+            cells[cell](options.out)
         except MagicError as error:
             print(f"build {cell}: {error}", file=sys.stderr)
             return 1

@@ -116,7 +116,7 @@ PNP_LINE = ('device msubckt sky130_fd_pr__pnp_05v5_W3p40L3p40 5305 153 5306 154 
 def test_parse_ext_reads_a_pnp_line():
     devices = matching.parse_ext(f"tech sky130A\n{PNP_LINE}\n", 0.005)
     assert len(devices) == 1
-    assert devices[0].nets == {"base": "VSS", "emitter": "E2", "collector": "VSS"}
+    assert devices[0].nets == {"bulk": "None", "base": "VSS", "emitter": "E2", "collector": "VSS"}
     assert devices[0].x == pytest.approx(26.525)
 
 

@@ -92,3 +92,6 @@ def build(out: Path, cell: str = "guard_ring_ptap", size: str = "W0p68L0p68") ->
                                  f"p-tap ring around one {pnp_array.model(size)}")
     cellfiles.write(out, layout, spice, [("E", "inout", "met2"), ("VSS", "inout", "met1")], record)
     return cell
+
+
+CELLS = {"guard_ring_ptap": lambda out: build(out)}

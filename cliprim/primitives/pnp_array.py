@@ -174,3 +174,6 @@ def build(out: Path, size: str = "W3p40L3p40") -> str:
     ports = [("E1", "inout", "met2"), ("E2", "inout", "met2"), ("VSS", "inout", "met1")]
     cellfiles.write(out, layout, netlist(cell, size, plan), ports, record)
     return cell
+
+
+CELLS = {cell_name(size): (lambda out, size=size: build(out, size)) for size in UNITS}
