@@ -95,10 +95,18 @@ class Layout:
             self.lines.append(f"port {text} class inout")
             self.lines.append(f"port {text} use signal")
 
-    def device(self, generator: str, instance: str, x: float, y: float) -> None:
-        """Places a kit device through the kit's own generator, lower left corner at (x, y)."""
+    def device(self, generator: str, instance: str, x: float, y: float,
+               params: dict[str, object] | None = None, flatten: bool = False) -> None:
+        """Places a kit device through the kit's own generator, lower left corner at (x, y).
+
+        A generated cell (a MOS or a resistor) is flattened into this cell, because only the
+        library's own cell is saved; the kit's fixed cells (the PNPs) stay as instances."""
+        words = " ".join(f"{key} {value}" for key, value in (params or {}).items())
         self.lines.append(f"box {um(x)} {um(y)} {um(x)} {um(y)}")
-        self.lines.append(f"magic::gencell sky130::{generator} {instance}")
+        self.lines.append(f"magic::gencell sky130::{generator} {instance} {words}".rstrip())
+        if flatten:
+            self.lines.append(f"select cell {instance}")
+            self.lines.append("flatten -doinplace")
         self.lines.append("select clear")
 
     def script(self) -> str:
