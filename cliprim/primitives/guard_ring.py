@@ -64,6 +64,39 @@ def draw_ptap(layout: Layout, inner: Box, net: str = "VSS", port: int | None = N
     }
 
 
+NWELL_ENCLOSURE = 0.18
+
+
+def draw_ntap(layout: Layout, inner: Box, net: str = "VDD", port: int | None = None) -> dict:
+    """Draws a closed n-tap ring (tap, li1, metal1) around inner, in an n-well that covers the ring
+    and everything inside it, and returns its record."""
+    outer = inner.grown(TAP_WIDTH)
+    layout.comment(f"n-tap ring on {net}")
+    layout.paint("nwell", outer.grown(NWELL_ENCLOSURE))
+    for index, side in enumerate(sides(inner, TAP_WIDTH)):
+        layout.paint("nsd", side)
+        layout.paint("nsc", _centre_strip(side, CONTACT_WIDTH, CONTACT_CORNER, index < 2))
+    for side in sides(inner.grown(-LI_INSET), TAP_WIDTH - 2 * LI_INSET):
+        layout.paint("li", side)
+    for index, side in enumerate(sides(inner, TAP_WIDTH)):
+        layout.paint("mcon", _centre_strip(side, CONTACT_WIDTH, MCON_CORNER, index < 2))
+        layout.paint("m1", side)
+
+    # Label the bottom side at its middle
+    bottom = sides(inner, TAP_WIDTH)[0]
+    x, _ = bottom.centre
+    layout.label(net, "m1", Box(x - 0.1, bottom.y0 + 0.05, x + 0.1, bottom.y1 - 0.05), port)
+    return {
+        "kind": "ntap",
+        "layers": list(LAYERS),
+        "net": net,
+        "closed": True,
+        "inner_um": inner.as_list(),
+        "outer_um": outer.as_list(),
+        "width_um": TAP_WIDTH,
+    }
+
+
 def build(out: Path, cell: str = "guard_ring_ptap", size: str = "W0p68L0p68") -> str:
     """A p-tap ring around one diode-connected kit PNP, which gives LVS a device to hold the ring to."""
     from cliprim.primitives import pnp_array
