@@ -1,0 +1,549 @@
+"""Matched pfet mirror: cells built in Magic and rules on hand-made layouts."""
+
+import dataclasses
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cliprim import build, magic, matching
+from cliprim.matching import Device, Drawn, Label, MatchError, judge
+from cliprim.primitives import mirror
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CELLS = [mirror.CORE.cell, mirror.BIAS.cell]
+DBU = 0.001
+
+# Kit pfet cell is L + 0.94 um wide, and the row's unit pitch is that width
+PITCH_UM = {mirror.CORE.cell: 4.94, mirror.BIAS.cell: 4.94}
+UNITS_IN_ROW = 12
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    print(f"building {', '.join(CELLS)}")
+    assert build.main(["--out", str(out), *CELLS]) == 0
+    return out
+
+
+# Hand-made layouts
+
+def record_of(spec):
+    return mirror.draw(magic.Layout(spec.cell), spec)
+
+
+@pytest.fixture
+def core():
+    return record_of(mirror.CORE)
+
+
+@pytest.fixture
+def bias():
+    return record_of(mirror.BIAS)
+
+
+def to_dbu(values):
+    return [round(value / DBU) for value in values]
+
+
+def ring_band(ring):
+    return db.Region(db.Box(*to_dbu(ring["outer_um"]))) - db.Region(db.Box(*to_dbu(ring["inner_um"])))
+
+
+def bottom_middle(ring):
+    inner, outer = ring["inner_um"], ring["outer_um"]
+    return (outer[0] + outer[2]) / 2, (outer[1] + inner[1]) / 2
+
+
+def unit_device(record, index, **nets):
+    """The unit at one place of the record; odd places list their ends the other way round, as Magic may."""
+    role = record["order"][index]
+    rail = record["terminals"]["source"]
+    if role == mirror.DUMMY:
+        wiring = {"gate": rail, "source": rail, "drain": rail}
+    else:
+        ends = [rail, record["devices"][role]["net"]]
+        if index % 2:
+            ends.reverse()
+        wiring = {"gate": record["terminals"]["gate"], "source": ends[0], "drain": ends[1]}
+    wiring["bulk"] = record["terminals"]["bulk"]
+    wiring.update(nets)
+    x0, y0 = record["row"]["origin_um"]
+    size = {"w": record["unit"]["w_um"], "l": record["unit"]["l_um"]}
+    return Device(record["model"], x0 + index * record["row"]["pitch_um"], y0, wiring, size)
+
+
+def clean_drawn(record):
+    ring = record["rings"][0]
+    devices = [unit_device(record, index) for index in range(len(record["order"]))]
+    regions = {layer: ring_band(ring) for layer in ring["layers"] + ["licon", "mcon"]}
+    return Drawn(devices, regions, [Label(ring["net"], "met1", *bottom_middle(ring))])
+
+
+def replaced(drawn, index, device):
+    devices = list(drawn.devices)
+    devices[index] = device
+    return dataclasses.replace(drawn, devices=devices)
+
+
+def rewired(record, drawn, index, **nets):
+    return replaced(drawn, index, unit_device(record, index, **nets))
+
+
+def as_device(record, drawn, index, role):
+    """The unit at index wired as a unit of another device."""
+    net = record["terminals"]["source"] if role == mirror.DUMMY else record["devices"][role]["net"]
+    gate = record["terminals"]["source"] if role == mirror.DUMMY else record["terminals"]["gate"]
+    return rewired(record, drawn, index, gate=gate, drain=net, source=record["terminals"]["source"])
+
+
+def shifted(record, drawn, role, dx, dy=0.0):
+    devices = [dataclasses.replace(device, x=device.x + dx, y=device.y + dy) if record["order"][index] == role else device
+               for index, device in enumerate(drawn.devices)]
+    return dataclasses.replace(drawn, devices=devices)
+
+
+def places_of(record, role):
+    return [index for index, name in enumerate(record["order"]) if name == role]
+
+
+def properties(findings):
+    return {finding.property for finding in findings}
+
+
+def messages(findings, name):
+    return [finding.message for finding in findings if finding.property == name]
+
+
+# Unit order
+
+def test_core_order_is_a_palindrome_with_end_dummies(core):
+    order = core["order"]
+    assert order == ["D", "M1", "M2", "M3", "M4", "M5", "M5", "M4", "M3", "M2", "M1", "D"]
+    assert order == order[::-1]
+
+
+@pytest.mark.parametrize("counts", [{"M1": 1, "M2": 2}, {"M1": 2, "M2": 6}, {"M1": 2, "M2": 4, "M3": 3}])
+def test_any_unit_counts_give_a_palindrome(counts):
+    order = mirror.unit_order(counts)
+    assert order == order[::-1]
+    assert order[0] == order[-1] == "D"
+    assert {name: order.count(name) for name in counts} == counts
+
+
+def test_two_devices_of_odd_count_are_refused():
+    with pytest.raises(ValueError, match="odd unit count"):
+        mirror.unit_order({"M1": 1, "M2": 3})
+
+
+def test_nfet_model_is_not_drawn_yet():
+    spec = dataclasses.replace(mirror.CORE, model="sky130_fd_pr__nfet_01v8")
+    with pytest.raises(ValueError, match="no mirror of sky130_fd_pr__nfet_01v8"):
+        mirror.draw(magic.Layout("x"), spec)
+
+
+@pytest.mark.parametrize("w, l", [(3.0, 0.995), (0.995, 4.0), (3.0, 4.0025)])
+def test_unit_off_the_drawn_range_is_refused(w, l):
+    spec = dataclasses.replace(mirror.CORE, w=w, l=l)
+    with pytest.raises(ValueError, match="must be on the 0.005 um grid"):
+        mirror.draw(magic.Layout("x"), spec)
+
+
+def test_smallest_unit_is_drawn():
+    spec = dataclasses.replace(mirror.CORE, w=mirror.MIN_W, l=mirror.MIN_L)
+    record = record_of(spec)
+    assert judge(record, clean_drawn(record)) == []
+
+
+# Clean layouts
+
+@pytest.mark.parametrize("spec", [mirror.CORE, mirror.BIAS], ids=lambda spec: spec.cell)
+def test_clean_layout_has_no_findings(spec):
+    record = record_of(spec)
+    assert judge(record, clean_drawn(record)) == []
+
+
+def test_bias_reference_is_the_diode(bias):
+    assert bias["diode"] == "M0"
+    assert bias["devices"]["M0"]["net"] == bias["terminals"]["gate"]
+    assert judge(bias, clean_drawn(bias)) == []
+
+
+# Order
+
+def test_swapped_pairs_keep_centroids_but_fail_order(core):
+    drawn = clean_drawn(core)
+    for first, second in ((1, 2), (9, 10)):
+        a, b = core["order"][first], core["order"][second]
+        drawn = as_device(core, drawn, first, b)
+        drawn = as_device(core, drawn, second, a)
+    assert properties(judge(core, drawn)) == {"order"}
+
+
+def test_missing_unit_fails_order(core):
+    drawn = clean_drawn(core)
+    drawn = dataclasses.replace(drawn, devices=drawn.devices[:3] + drawn.devices[4:])
+    findings = judge(core, drawn)
+    assert any(message.startswith("no unit at place 3") for message in messages(findings, "order"))
+
+
+def test_unit_off_the_row_fails_order(core):
+    drawn = clean_drawn(core)
+    stray = dataclasses.replace(drawn.devices[0], y=drawn.devices[0].y + 5.0)
+    findings = judge(core, dataclasses.replace(drawn, devices=drawn.devices + [stray]))
+    assert any("off the record's row" in message for message in messages(findings, "order"))
+
+
+def test_device_of_another_model_fails_order(core):
+    drawn = clean_drawn(core)
+    extra = Device("sky130_fd_pr__nfet_01v8", 3.0, 2.0, {})
+    findings = judge(core, dataclasses.replace(drawn, devices=drawn.devices + [extra]))
+    assert properties(findings) == {"order"}
+
+
+# Terminals
+
+@pytest.mark.parametrize("terminal, net", [("gate", "VDD"), ("gate", "D2"), ("bulk", "NW")])
+def test_unit_terminal_on_another_net_fails(core, terminal, net):
+    drawn = rewired(core, clean_drawn(core), 4, **{terminal: net})
+    assert "terminals" in properties(judge(core, drawn))
+
+
+def test_unit_with_neither_end_on_the_source_fails(core):
+    drawn = rewired(core, clean_drawn(core), 4, source="D4", drain="D5")
+    findings = judge(core, drawn)
+    assert "terminals" in properties(findings)
+    assert any("off the source net" in message for message in messages(findings, "order"))
+
+
+# Ratio, on 1:2 and 1:3 records drawn without Magic
+
+ONE_TO_TWO = mirror.Mirror("mirror_1to2", {"M1": ("D1", 1), "M2": ("D2", 2)}, reference="M1", w=3.0, l=4.0)
+ONE_TO_THREE = mirror.Mirror("mirror_1to3", {"M1": ("D1", 2), "M2": ("D2", 6)}, reference="M1", w=3.0, l=4.0)
+
+
+@pytest.mark.parametrize("spec, value", [(ONE_TO_TWO, 2), (ONE_TO_THREE, 3)], ids=["1to2", "1to3"])
+def test_ratio_record_passes_when_drawn_as_recorded(spec, value):
+    record = record_of(spec)
+    assert record["devices"]["M2"]["ratio"] == value
+    assert judge(record, clean_drawn(record)) == []
+
+
+# An output unit wired as the reference, and a reference unit wired as the output
+@pytest.mark.parametrize("spec, moved, drawn_as", [
+    (ONE_TO_TWO, "M2", "1:2"),
+    (ONE_TO_TWO, "M1", "3:0"),
+    (ONE_TO_THREE, "M2", "5:3"),
+    (ONE_TO_THREE, "M1", "7:1"),
+], ids=["1to2 output", "1to2 reference", "1to3 output", "1to3 reference"])
+def test_unit_wired_as_the_other_device_fails_ratio(spec, moved, drawn_as):
+    record = record_of(spec)
+    other = "M1" if moved == "M2" else "M2"
+    drawn = as_device(record, clean_drawn(record), places_of(record, moved)[0], other)
+    found = messages(judge(record, drawn), "ratio")
+    assert len(found) == 1 and f"drawn as {drawn_as}" in found[0]
+
+
+def test_output_unit_as_dummy_fails_ratio():
+    record = record_of(ONE_TO_THREE)
+    drawn = as_device(record, clean_drawn(record), places_of(record, "M2")[0], mirror.DUMMY)
+    findings = judge(record, drawn)
+    assert any("drawn as 5:2" in message for message in messages(findings, "ratio"))
+    assert "dummy count" in properties(findings)
+
+
+@pytest.mark.parametrize("value", [1.999, 2.001])
+def test_record_ratio_beside_its_unit_counts_is_refused(value):
+    record = record_of(ONE_TO_TWO)
+    record["devices"]["M2"]["ratio"] = value
+    with pytest.raises(MatchError, match="ratio"):
+        judge(record, clean_drawn(record))
+
+
+# Centroid tolerance
+
+def test_device_just_past_tolerance_fails_centroid(core):
+    tolerance = core["centroid_tolerance_um"]
+    assert "centroid" in properties(judge(core, shifted(core, clean_drawn(core), "M3", tolerance * 1.1)))
+
+
+def test_device_just_inside_tolerance_passes(core):
+    tolerance = core["centroid_tolerance_um"]
+    assert judge(core, shifted(core, clean_drawn(core), "M3", tolerance * 0.9)) == []
+
+
+def test_one_of_two_units_moved_moves_the_centroid_half_as_far(core):
+    tolerance = core["centroid_tolerance_um"]
+    index = places_of(core, "M2")[0]
+    drawn = clean_drawn(core)
+    moved = replaced(drawn, index, dataclasses.replace(drawn.devices[index], x=drawn.devices[index].x + 2.2 * tolerance))
+    assert any(message.startswith("M2 lies at") for message in messages(judge(core, moved), "centroid"))
+
+
+# Unequal centroids, with the record's devices in either order
+
+@pytest.mark.parametrize("role", ["M1", "M5"])
+def test_unequal_centroids_fail_in_either_order(core, role):
+    drawn = shifted(core, clean_drawn(core), role, 0.5)
+    swapped = dict(core, devices=dict(reversed(list(core["devices"].items()))),
+                   common_centroid=list(reversed(core["common_centroid"])))
+    assert list(swapped["devices"])[0] == "M5"
+
+    for findings in (judge(core, drawn), judge(swapped, drawn)):
+        found = messages(findings, "centroid")
+        assert sum(message.startswith(f"{role} lies at") for message in found) == 1
+        assert sum("0.500 um apart" in message for message in found) == 4
+        assert len(found) == 5
+
+
+def test_bias_diode_off_centre_fails_centroid(bias):
+    found = messages(judge(bias, shifted(bias, clean_drawn(bias), "M0", 0.0, 0.1)), "centroid")
+    assert any(message.startswith("M0 lies at") for message in found)
+
+
+# Unit size
+
+@pytest.mark.parametrize("key, step", [("l", 0.005), ("l", -0.005), ("w", 0.005)])
+def test_unit_one_grid_step_off_fails_unit(core, key, step):
+    drawn = clean_drawn(core)
+    device = drawn.devices[5]
+    size = dict(device.size, **{key: device.size[key] + step})
+    findings = judge(core, replaced(drawn, 5, dataclasses.replace(device, size=size)))
+    assert properties(findings) == {"unit"}
+
+
+@pytest.mark.parametrize("step", [0.002, -0.002])
+def test_unit_length_just_inside_tolerance_passes(core, step):
+    drawn = clean_drawn(core)
+    device = drawn.devices[5]
+    size = dict(device.size, l=device.size["l"] + step)
+    assert judge(core, replaced(drawn, 5, dataclasses.replace(device, size=size))) == []
+
+
+def test_dummy_of_another_length_fails_unit(core):
+    drawn = clean_drawn(core)
+    device = drawn.devices[0]
+    size = dict(device.size, l=2.0)
+    assert properties(judge(core, replaced(drawn, 0, dataclasses.replace(device, size=size)))) == {"unit"}
+
+
+def test_unit_without_a_size_fails_unit(core):
+    drawn = clean_drawn(core)
+    findings = judge(core, replaced(drawn, 5, dataclasses.replace(drawn.devices[5], size={})))
+    assert any("no drawn W and L" in message for message in messages(findings, "unit"))
+
+
+# Dummies
+
+@pytest.mark.parametrize("end", [0, UNITS_IN_ROW - 1])
+def test_dummy_gate_rewired_fails_dummy_count(core, end):
+    drawn = rewired(core, clean_drawn(core), end, gate="G")
+    findings = judge(core, drawn)
+    assert "dummy count" in properties(findings)
+    assert messages(findings, "dummy count")[0].startswith("1 dummies")
+
+
+def test_dummies_left_out_fail_dummy_count(core):
+    drawn = clean_drawn(core)
+    drawn = dataclasses.replace(drawn, devices=drawn.devices[1:-1])
+    assert messages(judge(core, drawn), "dummy count")[0].startswith("0 dummies")
+
+
+def test_unit_tied_off_as_third_dummy_fails(core):
+    drawn = as_device(core, clean_drawn(core), 6, mirror.DUMMY)
+    assert messages(judge(core, drawn), "dummy count")[0].startswith("3 dummies")
+
+
+# Ring
+
+def test_ntap_ring_record(core):
+    ring = core["rings"][0]
+    assert (ring["kind"], ring["net"], ring["layers"]) == ("ntap", "VDD", ["tap", "li1", "met1"])
+
+
+def test_missing_ring_fails(core):
+    drawn = dataclasses.replace(clean_drawn(core), regions={})
+    assert properties(judge(core, drawn)) == {"ring"}
+
+
+def test_ring_labelled_with_another_net_fails(core):
+    drawn = dataclasses.replace(clean_drawn(core), labels=[Label("VSS", "met1", *bottom_middle(core["rings"][0]))])
+    assert properties(judge(core, drawn)) == {"ring"}
+
+
+# Garbled records, refused without a layout
+
+def drop_order(record):
+    del record["order"]
+
+
+def drop_diode(record):
+    del record["diode"]
+
+
+def unknown_device_in_order(record):
+    record["order"][3] = "M9"
+
+
+def count_beside_order(record):
+    record["devices"]["M2"]["units"] = 3
+
+
+def centroid_beside_order(record):
+    record["devices"]["M2"]["centroid_um"][0] += 0.01
+
+
+def string_width(record):
+    record["unit"]["w_um"] = "3"
+
+
+def zero_pitch(record):
+    record["row"]["pitch_um"] = 0
+
+
+def unknown_reference(record):
+    record["reference"] = "M9"
+
+
+def dummy_count_beside_order(record):
+    record["dummies"]["count"] = 3
+
+
+def drain_on_the_gate_without_diode(record):
+    record["devices"]["M2"]["net"] = "G"
+
+
+GARBLES = [drop_order, drop_diode, unknown_device_in_order, count_beside_order, centroid_beside_order, string_width,
+           zero_pitch, unknown_reference, dummy_count_beside_order, drain_on_the_gate_without_diode]
+
+
+@pytest.mark.parametrize("garble", GARBLES)
+def test_garbled_record_is_refused(core, garble):
+    drawn = clean_drawn(core)
+    garble(core)
+    with pytest.raises(MatchError):
+        judge(core, drawn)
+
+
+# Missing and garbled files, through the command line
+
+def write_record(folder, record):
+    (folder / f"{mirror.CORE.cell}.match.json").write_text(json.dumps({"cell": mirror.CORE.cell, "version": 1, **record}))
+
+
+def run_check(folder, cell=mirror.CORE.cell):
+    checked = subprocess.run([sys.executable, "-m", "cliprim.matching", str(folder / cell)], cwd=ROOT,
+                             capture_output=True, text=True)
+    return checked.returncode, checked.stdout
+
+
+def test_missing_record_exits_2(tmp_path):
+    code, out = run_check(tmp_path)
+    assert code == 2 and f"MATCH ERROR {mirror.CORE.cell}" in out
+
+
+def test_record_that_is_not_json_exits_2(tmp_path):
+    shutil.copy(CASES / "mirror_not_json.match.json", tmp_path / f"{mirror.CORE.cell}.match.json")
+    code, out = run_check(tmp_path)
+    assert code == 2 and "is not JSON" in out
+
+
+@pytest.mark.parametrize("garble", [drop_order, centroid_beside_order, unknown_reference])
+def test_garbled_record_exits_2(tmp_path, core, garble):
+    garble(core)
+    write_record(tmp_path, core)
+    code, out = run_check(tmp_path)
+    assert code == 2 and f"MATCH ERROR {mirror.CORE.cell}" in out
+
+
+def test_missing_layout_exits_2(tmp_path, core):
+    write_record(tmp_path, core)
+    code, out = run_check(tmp_path)
+    assert code == 2 and "no layout" in out
+
+
+@pytest.mark.parametrize("layout", ["garbled", "empty"])
+def test_garbled_layout_exits_2(tmp_path, core, layout):
+    write_record(tmp_path, core)
+    target = tmp_path / f"{mirror.CORE.cell}.mag"
+    if layout == "garbled":
+        shutil.copy(CASES / "garbled.mag", target)
+    else:
+        target.write_text("")
+    print(f"extracting the {layout} layout in Magic")
+    code, out = run_check(tmp_path)
+    assert code == 2 and f"MATCH ERROR {mirror.CORE.cell}" in out
+
+
+# Extraction line of a pfet
+
+PFET_LINE = ('device msubckt sky130_fd_pr__pfet_01v8 9974 100 9975 101 l=800 w=600 "VDD" "G" 1600 0 '
+             '"D1" 600 34800,1316 "VDD" 600 34800,1316')
+
+
+def test_parse_ext_reads_a_pfet_line():
+    devices = matching.parse_ext(f"tech sky130A\n{PFET_LINE}\n", 0.005)
+    assert len(devices) == 1
+    device = devices[0]
+    assert device.nets["gate"] == "G" and device.nets["bulk"] == "VDD"
+    assert device.ends == frozenset({"D1", "VDD"})
+    assert device.size == pytest.approx({"w": 3.0, "l": 4.0})
+
+
+# Cells built in Magic
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_built_cell_passes_matching(built, cell):
+    print(f"matching {cell}")
+    code, out = run_check(built, cell)
+    assert code == 0, out
+    assert f"MATCH PASS {cell}" in out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_measured_centroids_match_hand_calculation(built, cell):
+    print(f"extracting {cell}")
+    drawn = matching.read_layout(built / f"{cell}.mag", built / "run" / "hand" / cell)
+    record = matching.load_record(built / f"{cell}.match.json")
+
+    # Every unit centre and the row's centroid from the pitch alone
+    pitch = PITCH_UM[cell]
+    centres = sorted(device.x for device in drawn.devices)
+    assert len(centres) == UNITS_IN_ROW
+    assert centres == pytest.approx([(index + 0.5) * pitch for index in range(UNITS_IN_ROW)], abs=0.005)
+    middle = UNITS_IN_ROW / 2 * pitch
+    assert middle == pytest.approx(29.64, abs=1e-9)
+
+    # Each device's measured centroid against it
+    for role, device in record["devices"].items():
+        xs = [unit.x for unit in drawn.devices if unit.ends - {"VDD"} == {device["net"]}]
+        assert len(xs) == device["units"] == 2
+        assert sum(xs) / len(xs) == pytest.approx(middle, abs=0.005)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_has_one_line_a_unit_and_listed_ports(built, cell):
+    lines = (built / f"{cell}.spice").read_text().splitlines()
+    instances = [line for line in lines if line.startswith("X")]
+    assert len(instances) == UNITS_IN_ROW
+    assert all(line.split()[5] == mirror.PFET for line in instances)
+    assert not any(re.search(r"\b(m|mult)\s*=", line, re.I) for line in instances)
+    subckt = [line.split() for line in lines if line.startswith(".subckt")]
+    ports = [line.split()[0] for line in (built / f"{cell}.ports").read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    assert subckt[0][2:] == ports
+
+
+def test_measured_unit_size_is_the_record_unit(built):
+    cell = mirror.CORE.cell
+    drawn = matching.read_layout(built / f"{cell}.mag", built / "run" / "size" / cell)
+    assert len(drawn.devices) == UNITS_IN_ROW
+    for device in drawn.devices:
+        assert device.size == pytest.approx({"w": 3.0, "l": 4.0}, abs=1e-6)
