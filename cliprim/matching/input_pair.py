@@ -1,0 +1,182 @@
+"""Judge of the common-centroid input pair."""
+
+from __future__ import annotations
+
+import math
+
+from cliprim.matching.layout import TERMINALS, Device, Drawn
+from cliprim.matching.record import (DUMMY, Finding, MatchError, centroid, compare_centroids, distance, need,
+                                     point, tolerance)
+
+# Allow less than one step of Magic's 0.005 um grid in the drawn W and L
+SIZE_TOLERANCE_UM = 0.001
+
+
+def check_record(record: dict) -> None:
+    need(record, "model", str)
+    limit = tolerance(record)
+    size = need(record, "unit", dict)
+    for key in ("w_um", "l_um"):
+        if need(size, key, float, "record unit") <= 0:
+            raise MatchError(f"record unit: '{key}' must be positive")
+    grid = need(record, "grid", dict)
+    for key in ("rows", "cols"):
+        if need(grid, key, int, "record grid") < 1:
+            raise MatchError(f"record grid: '{key}' must be at least 1")
+    pitch = point(need(grid, "pitch_um", list, "record grid"), "record grid pitch_um")
+    if min(pitch) <= 0:
+        raise MatchError("record grid: pitch_um must be positive")
+    origin = point(need(grid, "origin_um", list, "record grid"), "record grid origin_um")
+
+    devices = need(record, "devices", dict)
+    if len(devices) != 2:
+        raise MatchError(f"record lists {len(devices)} devices, a pair has 2")
+    for role, device in devices.items():
+        where = f"record device {role}"
+        if role == DUMMY:
+            raise MatchError(f"record device '{role}' has the dummies' name")
+        need(device, "gate", str, where)
+        need(device, "drain", str, where)
+        need(device, "units", int, where)
+        point(need(device, "centroid_um", list, where), f"{where} centroid_um")
+    gates = [device["gate"] for device in devices.values()]
+    if len(set(gates)) != len(gates):
+        raise MatchError("record devices share a gate net, so the check cannot tell them apart")
+
+    units = need(record, "units", list)
+    if len(units) != grid["rows"] * grid["cols"]:
+        raise MatchError(f"record lists {len(units)} units for a {grid['rows']} by {grid['cols']} grid")
+    places = set()
+    for index, unit in enumerate(units):
+        where = f"record unit {index}"
+        role = need(unit, "device", str, where)
+        if role != DUMMY and role not in devices:
+            raise MatchError(f"{where} is of an unknown device '{role}'")
+        row, col = need(unit, "row", int, where), need(unit, "col", int, where)
+        if not (0 <= row < grid["rows"] and 0 <= col < grid["cols"]) or (row, col) in places:
+            raise MatchError(f"{where} at row {row} col {col} is outside the grid or on a taken place")
+        places.add((row, col))
+        place = (origin[0] + col * pitch[0], origin[1] + row * pitch[1])
+        if distance(place, point(need(unit, "centre_um", list, where), f"{where} centre_um")) > 1e-6:
+            raise MatchError(f"record unit at row {row} col {col} is not on the record's grid")
+    for role, device in devices.items():
+        if device["units"] != sum(unit["device"] == role for unit in units):
+            raise MatchError(f"record device {role} claims {device['units']} units, its unit list has another count")
+
+    shared = need(record, "common_centroid", list)
+    if sorted(shared) != sorted(devices):
+        raise MatchError("record common_centroid must name both devices of the pair")
+    dummies = need(record, "dummies", dict)
+    if need(dummies, "count", int, "record dummies") != sum(unit["device"] == DUMMY for unit in units):
+        raise MatchError("record dummies: count differs from the dummies of its unit list")
+    need(dummies, "net", str, "record dummies")
+    terminals = need(record, "terminals", dict)
+    for key in ("source", "bulk"):
+        need(terminals, key, str, "record terminals")
+    if limit >= min(pitch) / 2:
+        raise MatchError("record: centroid_tolerance_um must be less than half the pitch")
+
+
+def judge(record: dict, drawn: Drawn) -> list[Finding]:
+    findings = []
+    limit = float(record["centroid_tolerance_um"])
+    devices = record["devices"]
+    roles = {device["gate"]: role for role, device in devices.items()}
+    dummy_net = record["dummies"]["net"]
+    source = record["terminals"]["source"]
+    bulk = record["terminals"]["bulk"]
+    units = [device for device in drawn.devices if device.model == record["model"]]
+    for other in drawn.devices:
+        if other.model != record["model"]:
+            findings.append(Finding("grid", f"a {other.model} at ({other.x:.3f}, {other.y:.3f}) is not of the record's model"))
+
+    def role_of(device: Device) -> str:
+        gate = device.nets.get("gate", "")
+        if gate in roles:
+            return roles[gate]
+        return DUMMY if gate == dummy_net else f"unconnected ({gate})"
+
+    # Hold each unit to its grid place and its device's drain
+    taken = {}
+    for unit in record["units"]:
+        want = point(unit["centre_um"], "record unit")
+        near = [index for index, device in enumerate(units) if distance((device.x, device.y), want) <= limit]
+        place = f"row {unit['row']} col {unit['col']}"
+        if not near:
+            findings.append(Finding("grid", f"no unit at {place} ({want[0]:.3f}, {want[1]:.3f})"))
+            continue
+        if len(near) > 1:
+            findings.append(Finding("grid", f"{len(near)} units share {place}"))
+        for index in near:
+            taken[index] = (unit["row"], unit["col"])
+        device = units[near[0]]
+        got = role_of(device)
+        if got != unit["device"]:
+            findings.append(Finding("grid", f"the unit at {place} is {unit['device']} in the record but is wired as {got}"))
+        elif got in devices and devices[got]["drain"] not in device.ends:
+            findings.append(Finding("grid", f"the {got} unit at {place} has no end on its drain {devices[got]['drain']}"))
+    for index, device in enumerate(units):
+        if index not in taken:
+            findings.append(Finding("grid", f"a unit at ({device.x:.3f}, {device.y:.3f}) is not on the record's grid"))
+    count = {role: sum(role_of(device) == role for device in units) for role in devices}
+    for role, device in devices.items():
+        if count[role] != device["units"]:
+            findings.append(Finding("grid", f"{role} has {count[role]} units, the record says {device['units']}"))
+
+    # Check the sources on the tail node and every bulk in the well
+    for device in units:
+        where = f"({device.x:.3f}, {device.y:.3f})"
+        role = role_of(device)
+        if role in devices and source not in device.ends:
+            findings.append(Finding("terminals", f"the {role} unit at {where} has its ends on "
+                                                 f"{', '.join(sorted(device.ends))}, none of them on {source}"))
+        if device.nets.get("bulk") != bulk:
+            findings.append(Finding("terminals", f"the unit at {where} has its bulk on {device.nets.get('bulk')}, not {bulk}"))
+
+    # Compare the centroids of the pair
+    wanted = {role: point(device["centroid_um"], "record centroid") for role, device in devices.items()}
+    placed = {role: [(device.x, device.y) for device in units if role_of(device) == role] for role in devices}
+    findings += compare_centroids(wanted, placed, record["common_centroid"], limit)
+
+    # Check the pattern row by row and column by column
+    findings += pattern(record, {taken[index]: (role_of(device), device) for index, device in enumerate(units)
+                                 if index in taken}, limit)
+
+    # Check the unit size
+    want_w, want_l = float(record["unit"]["w_um"]), float(record["unit"]["l_um"])
+    for device in units:
+        w, l = device.size.get("w"), device.size.get("l")
+        if (w is None or l is None or not math.isclose(w, want_w, abs_tol=SIZE_TOLERANCE_UM)
+                or not math.isclose(l, want_l, abs_tol=SIZE_TOLERANCE_UM)):
+            findings.append(Finding("unit", f"the unit at ({device.x:.3f}, {device.y:.3f}) is drawn W {w} L {l}, "
+                                            f"the record says W {want_w:g} L {want_l:g}"))
+
+    # Count the dummies
+    dummies = sum(all(device.nets.get(key) == dummy_net for key in TERMINALS["mos"]) for device in units)
+    if dummies != record["dummies"]["count"]:
+        findings.append(Finding("dummy count", f"{dummies} dummies with every terminal on {dummy_net}, "
+                                               f"the record says {record['dummies']['count']}"))
+    return findings
+
+
+def pattern(record: dict, places: dict[tuple[int, int], tuple[str, Device]], limit: float) -> list[Finding]:
+    """Every row and every column that holds units of the pair holds as many of one device as of the other,
+    and in every row the two devices share a centroid."""
+    findings = []
+    first, second = record["common_centroid"]
+    for axis, name in ((0, "row"), (1, "col")):
+        for line in sorted({key[axis] for key, (role, _) in places.items() if role in (first, second)}):
+            here = {role: [device for key, (other, device) in places.items() if key[axis] == line and other == role]
+                    for role in (first, second)}
+            if len(here[first]) != len(here[second]):
+                findings.append(Finding("pattern", f"{name} {line} holds {len(here[first])} {first} and "
+                                                   f"{len(here[second])} {second} units"))
+                continue
+            if axis == 1:
+                continue
+            middle = {role: centroid([(device.x, device.y) for device in here[role]])[0] for role in here}
+            if abs(middle[first] - middle[second]) > limit:
+                findings.append(Finding("pattern", f"in row {line} the {first} units centre at x {middle[first]:.3f} "
+                                                   f"and the {second} units at x {middle[second]:.3f}; "
+                                                   f"tolerance {limit:g} um"))
+    return findings
