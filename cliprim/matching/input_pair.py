@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 
+from cliprim.matching import grid
 from cliprim.matching.layout import TERMINALS, Device, Drawn
 from cliprim.matching.record import (DUMMY, Finding, MatchError, centroid, compare_centroids, distance, need,
                                      point, tolerance)
@@ -78,17 +79,13 @@ def check_record(record: dict) -> None:
 
 
 def judge(record: dict, drawn: Drawn) -> list[Finding]:
-    findings = []
     limit = float(record["centroid_tolerance_um"])
     devices = record["devices"]
     roles = {device["gate"]: role for role, device in devices.items()}
     dummy_net = record["dummies"]["net"]
     source = record["terminals"]["source"]
     bulk = record["terminals"]["bulk"]
-    units = [device for device in drawn.devices if device.model == record["model"]]
-    for other in drawn.devices:
-        if other.model != record["model"]:
-            findings.append(Finding("grid", f"a {other.model} at ({other.x:.3f}, {other.y:.3f}) is not of the record's model"))
+    units, findings = grid.units_of(drawn, record["model"])
 
     def role_of(device: Device) -> str:
         gate = device.nets.get("gate", "")
@@ -97,27 +94,13 @@ def judge(record: dict, drawn: Drawn) -> list[Finding]:
         return DUMMY if gate == dummy_net else f"unconnected ({gate})"
 
     # Hold each unit to its grid place and its device's drain
-    taken = {}
-    for unit in record["units"]:
-        want = point(unit["centre_um"], "record unit")
-        near = [index for index, device in enumerate(units) if distance((device.x, device.y), want) <= limit]
-        place = f"row {unit['row']} col {unit['col']}"
-        if not near:
-            findings.append(Finding("grid", f"no unit at {place} ({want[0]:.3f}, {want[1]:.3f})"))
-            continue
-        if len(near) > 1:
-            findings.append(Finding("grid", f"{len(near)} units share {place}"))
-        for index in near:
-            taken[index] = (unit["row"], unit["col"])
-        device = units[near[0]]
-        got = role_of(device)
-        if got != unit["device"]:
-            findings.append(Finding("grid", f"the unit at {place} is {unit['device']} in the record but is wired as {got}"))
-        elif got in devices and devices[got]["drain"] not in device.ends:
-            findings.append(Finding("grid", f"the {got} unit at {place} has no end on its drain {devices[got]['drain']}"))
-    for index, device in enumerate(units):
-        if index not in taken:
-            findings.append(Finding("grid", f"a unit at ({device.x:.3f}, {device.y:.3f}) is not on the record's grid"))
+    placed, taken = grid.place(record["units"], units, role_of, limit)
+    findings += placed
+    for index, (row, col) in taken.items():
+        got = role_of(units[index])
+        if got in devices and devices[got]["drain"] not in units[index].ends:
+            findings.append(Finding("grid", f"the {got} unit at row {row} col {col} has no end on its drain "
+                                            f"{devices[got]['drain']}"))
     count = {role: sum(role_of(device) == role for device in units) for role in devices}
     for role, device in devices.items():
         if count[role] != device["units"]:

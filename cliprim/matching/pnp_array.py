@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 
+from cliprim.matching import grid
 from cliprim.matching.layout import TERMINALS, Device, Drawn
 from cliprim.matching.record import (DUMMY, Finding, MatchError, compare_centroids, distance, need, point,
                                      tolerance)
@@ -63,15 +64,11 @@ def check_record(record: dict) -> None:
 
 
 def judge(record: dict, drawn: Drawn) -> list[Finding]:
-    findings = []
     limit = float(record["centroid_tolerance_um"])
     roles = {device["net"]: role for role, device in record["devices"].items()}
     dummy_net = record["dummies"]["net"]
     terminals = record["terminals"]
-    units = [device for device in drawn.devices if device.model == record["model"]]
-    for other in drawn.devices:
-        if other.model != record["model"]:
-            findings.append(Finding("grid", f"a {other.model} at ({other.x:.3f}, {other.y:.3f}) is not of the record's model"))
+    units, findings = grid.units_of(drawn, record["model"])
 
     def role_of(device: Device) -> str:
         emitter = device.nets.get("emitter", "")
@@ -80,23 +77,8 @@ def judge(record: dict, drawn: Drawn) -> list[Finding]:
         return DUMMY if emitter == dummy_net else f"unconnected ({emitter})"
 
     # Grid, unit by unit
-    taken = set()
-    for unit in record["units"]:
-        want = point(unit["centre_um"], "record unit")
-        near = [index for index, device in enumerate(units) if distance((device.x, device.y), want) <= limit]
-        place = f"row {unit['row']} col {unit['col']}"
-        if not near:
-            findings.append(Finding("grid", f"no unit at {place} ({want[0]:.3f}, {want[1]:.3f})"))
-            continue
-        if len(near) > 1:
-            findings.append(Finding("grid", f"{len(near)} units share {place}"))
-        taken.update(near)
-        got = role_of(units[near[0]])
-        if got != unit["device"]:
-            findings.append(Finding("grid", f"the unit at {place} is {unit['device']} in the record but is wired as {got}"))
-    for index, device in enumerate(units):
-        if index not in taken:
-            findings.append(Finding("grid", f"a unit at ({device.x:.3f}, {device.y:.3f}) is not on the record's grid"))
+    placed, _ = grid.place(record["units"], units, role_of, limit)
+    findings += placed
 
     # Ratio
     count = {role: sum(role_of(device) == role for device in units) for role in record["devices"]}

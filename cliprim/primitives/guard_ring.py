@@ -35,47 +35,23 @@ def _centre_strip(side: Box, width: float, corner: float, horizontal: bool) -> B
     return Box(middle - width / 2, side.y0 + corner, middle + width / 2, side.y1 - corner)
 
 
-def draw_ptap(layout: Layout, inner: Box, net: str = "VSS", port: int | None = None) -> dict:
-    """Draws a closed p-tap ring (tap, li1, metal1) around inner and returns its record."""
-    outer = inner.grown(TAP_WIDTH)
-    layout.comment(f"p-tap guard ring on {net}")
-    for index, side in enumerate(sides(inner, TAP_WIDTH)):
-        horizontal = index < 2
-        layout.paint("psd", side)
-        layout.paint("psc", _centre_strip(side, CONTACT_WIDTH, CONTACT_CORNER, horizontal))
-    for index, side in enumerate(sides(inner.grown(-LI_INSET), TAP_WIDTH - 2 * LI_INSET)):
-        layout.paint("li", side)
-    for index, side in enumerate(sides(inner, TAP_WIDTH)):
-        layout.paint("mcon", _centre_strip(side, CONTACT_WIDTH, MCON_CORNER, index < 2))
-        layout.paint("m1", side)
-
-    # Label the bottom side at its middle
-    bottom = sides(inner, TAP_WIDTH)[0]
-    x, y = bottom.centre
-    layout.label(net, "m1", Box(x - 0.1, bottom.y0 + 0.05, x + 0.1, bottom.y1 - 0.05), port)
-    return {
-        "kind": "ptap",
-        "layers": list(LAYERS),
-        "net": net,
-        "closed": True,
-        "inner_um": inner.as_list(),
-        "outer_um": outer.as_list(),
-        "width_um": TAP_WIDTH,
-    }
-
-
+# Diffusion and contact of each kind of tap ring, as Magic names them
+TAPS = {"ptap": ("psd", "psc"), "ntap": ("nsd", "nsc")}
 NWELL_ENCLOSURE = 0.18
 
 
-def draw_ntap(layout: Layout, inner: Box, net: str = "VDD", port: int | None = None) -> dict:
-    """Draws a closed n-tap ring (tap, li1, metal1) around inner, in an n-well that covers the ring
-    and everything inside it, and returns its record."""
+def draw_tap(layout: Layout, inner: Box, kind: str, net: str, port: int | None = None) -> dict:
+    """Draws a closed tap ring (tap, li1, metal1) of the given kind around inner and returns its record."""
+    diffusion, contact = TAPS[kind]
     outer = inner.grown(TAP_WIDTH)
-    layout.comment(f"n-tap ring on {net}")
-    layout.paint("nwell", outer.grown(NWELL_ENCLOSURE))
+    layout.comment(f"{kind} ring on {net}")
+
+    # Put an n-tap ring and everything inside it in one n-well
+    if kind == "ntap":
+        layout.paint("nwell", outer.grown(NWELL_ENCLOSURE))
     for index, side in enumerate(sides(inner, TAP_WIDTH)):
-        layout.paint("nsd", side)
-        layout.paint("nsc", _centre_strip(side, CONTACT_WIDTH, CONTACT_CORNER, index < 2))
+        layout.paint(diffusion, side)
+        layout.paint(contact, _centre_strip(side, CONTACT_WIDTH, CONTACT_CORNER, index < 2))
     for side in sides(inner.grown(-LI_INSET), TAP_WIDTH - 2 * LI_INSET):
         layout.paint("li", side)
     for index, side in enumerate(sides(inner, TAP_WIDTH)):
@@ -87,7 +63,7 @@ def draw_ntap(layout: Layout, inner: Box, net: str = "VDD", port: int | None = N
     x, _ = bottom.centre
     layout.label(net, "m1", Box(x - 0.1, bottom.y0 + 0.05, x + 0.1, bottom.y1 - 0.05), port)
     return {
-        "kind": "ntap",
+        "kind": kind,
         "layers": list(LAYERS),
         "net": net,
         "closed": True,
@@ -95,6 +71,16 @@ def draw_ntap(layout: Layout, inner: Box, net: str = "VDD", port: int | None = N
         "outer_um": outer.as_list(),
         "width_um": TAP_WIDTH,
     }
+
+
+def draw_ptap(layout: Layout, inner: Box, net: str = "VSS", port: int | None = None) -> dict:
+    """A closed p-tap ring around inner."""
+    return draw_tap(layout, inner, "ptap", net, port)
+
+
+def draw_ntap(layout: Layout, inner: Box, net: str = "VDD", port: int | None = None) -> dict:
+    """A closed n-tap ring around inner, in an n-well that covers the ring and everything inside it."""
+    return draw_tap(layout, inner, "ntap", net, port)
 
 
 def build(out: Path, cell: str = "guard_ring_ptap", size: str = "W0p68L0p68") -> str:
