@@ -546,4 +546,4 @@ def test_measured_unit_size_is_the_record_unit(built):
     drawn = matching.read_layout(built / f"{cell}.mag", built / "run" / "size" / cell)
     assert len(drawn.devices) == UNITS_IN_ROW
     for device in drawn.devices:
-        assert device.size == pytest.approx({"w": 3.0, "l": 4.0}, abs=1e-6)
+        assert device.size == pytest.approx({"w": 24.0, "l": 4.0}, abs=1e-6)

@@ -259,7 +259,7 @@ def build(out: Path, spec: Mirror) -> str:
 
 
 # Unit sizes are placeholders until the mismatch study gives them
-CORE = Mirror("mirror_p_core", {f"M{n}": (f"D{n}", 2) for n in range(1, 6)}, reference="M1", w=3.0, l=4.0)
+CORE = Mirror("mirror_p_core", {f"M{n}": (f"D{n}", 2) for n in range(1, 6)}, reference="M1", w=24.0, l=4.0)
 BIAS = Mirror("mirror_p_bias", {"M0": ("G", 2), **{f"M{n}": (f"D{n}", 2) for n in range(1, 5)}},
               reference="M0", w=2.0, l=4.0, diode="M0")
 
