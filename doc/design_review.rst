@@ -10,13 +10,15 @@ case, the fix that the design now carries, the test or run that must show the
 fix, and the state of the finding now.
 
 The repository so far contains the Magic Tcl writer, the PNP array in
-W3p40L3p40 and W0p68L0p68 (5 by 5 common centroid, 1:8, 16 dummies), the p-tap
-guard ring, the layout matching check with its planted faults, and the drc,
-lvs and pex of signoff for those cells. No schematic, testbench, amplifier,
-start-up circuit, trim network, resistor string or sizing script exists yet,
-and nothing in either table has been simulated. Every finding is therefore
-open, and its state names the pending row that holds it. You can follow a
-finding to the part that will close it through that row.
+W3p40L3p40 and W0p68L0p68, the p-tap and n-tap guard rings, the resistor
+string, the pfet mirror and the lvt input pair, each at two sizes, the layout
+matching check with its planted faults, and the drc, lvs and pex of signoff
+for those cells. The mismatch and resistor studies of the primitives guide
+(Primitives, sections Device sizes from the mismatch model and Resistor TC
+and corners) are the only simulations behind the table so far. No schematic,
+testbench of the reference, amplifier, start-up circuit, trim network or
+sizing script exists yet. A finding that is still open names the pending row
+that holds it, so you can follow it to the part that will close it.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -48,8 +50,12 @@ finding to the part that will close it through that row.
      - A 40-sample Monte Carlo of the amplifier before the core is closed,
        then the mc testbench, and the mis-sized input-pair fault on
        ``spec:VREF``.
-     - Open: not built yet. ``brief:study:amp_mc``, ``brief:bench:mc``,
-       ``brief:fault:input_pair_missized``.
+     - Open. The input pair is sized: eight units of W 10, L 4 a device
+       gave an offset sigma of 0.917 mV in 40 samples (runs
+       ``pair_W10L4x8_mm01`` to ``mm40``, hand figure 0.861 mV), which
+       leaves 0.92 mV to the loads. The loads, the amplifier's own Monte
+       Carlo and the mc testbench are not built. ``brief:study:amp_mc``,
+       ``brief:bench:mc``, ``brief:fault:input_pair_missized``.
    * - **DR3, start-up pull-down at minimum width may still start.** A
        minimum-length nfet of minimum width sinks about 100 uA, far more than
        the injector gate needs, so the fault would still start.
@@ -100,8 +106,10 @@ finding to the part that will close it through that row.
      - The resistor string, the xschem symbols and the sizing script all use
        the width-specific name.
      - LVS of the resistor string in ``signoff run``.
-     - Open. The resistor string is not built, and its LVS in
-       ``signoff run`` will show the fix. ``brief:primitive:res_string``.
+     - Closed for the resistor string. Both ``res_string`` cells pass LVS in
+       ``signoff run signoff/refbias.toml`` with the width-specific model and
+       only ``l``. The symbols and the sizing script must follow when they
+       are built (``brief:sizing``).
    * - **DR8, resistor TC and corner spread.** The kit's ``_1p41`` model
        gives about -1330 ppm/K and about 2.9% between res corners, not
        -2470 ppm/K and 15%. A bias current taken from the CTAT branch alone
@@ -109,7 +117,11 @@ finding to the part that will close it through that row.
      - The figures are corrected, the bias block mirrors the whole core
        current (0.88 to 1.17 uA), and the worst-case supply factor is 1.16.
      - The bias testbench at each corner and temperature.
-     - Open: not built yet, nothing simulated. ``brief:bench:bias``.
+     - Open, and both corrected figures are contradicted by the resistor
+       study (Primitives, Resistor TC and corners). The model states
+       -2361 ppm/K, ngspice 45 simulates -15 ppm/K, and the res corners span
+       29.9%. See DR22 and DR24. ``brief:bench:bias``,
+       ``brief:study:res_tc_simulated``, ``brief:study:res_corner_spread``.
    * - **DR9, drift budget inputs.** One 1% step of R2 moves the slope of VREF
        by about 15 ppm/K, which leaves up to 7.6 ppm/K after quantisation.
        The switch count changes with the code, adding up to 600 ohm between
@@ -194,6 +206,49 @@ concern is built. Each row gives the rule that the part must keep.
        a plain MOS or switch primitive, before block layout.
      - Open: not built yet. ``brief:primitive:nfet_matched``,
        ``brief:primitive:mos_switch``.
+
+Findings of the primitive studies
+---------------------------------
+
+The mismatch and resistor studies of the primitives guide gave three cases
+that the plan did not foresee. They are numbered after the findings of the
+design review.
+
+.. list-table:: Findings of the primitive studies
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Finding
+     - What the design must do
+     - State now
+   * - **DR22, resistor TC lost in simulation.** The PDK writes the body of
+       ``res_xhigh_po`` as a resistor whose value depends on its own
+       voltage. ngspice 45 does not apply the tc1 and tc2 of a ``.model``
+       to such a resistor, so a 5.3 um unit simulates at -15 ppm/K while its
+       model states -2361 ppm/K (runs ``res_tt`` and ``res_behavioural``).
+       Signoff's simulations use the same simulator.
+     - VREF rests on resistor ratios, but the branch current, the bias
+       outputs, the start-up threshold and the curvature fit follow R(T).
+       The sizing must be worked out both with the TC that ngspice gives
+       and with the model's, and the design must meet its rows with either.
+     - Open. ``brief:study:res_tc_simulated``.
+   * - **DR23, core mirror mismatch reaches VREF.** M3 turns its current
+       into VREF. With the chosen unit (W 24, L 4, two units a device) the
+       current mismatch is 1.07% (runs ``mirror_W24L4_mm01`` to ``mm40``),
+       about 5.9 mV of VREF sigma. With the amplifier's 11.7 mV that is
+       13.1 mV against the 12 mV that the untrimmed Monte Carlo row allows.
+       The same unit needs 1.18 V of VSG at ss, -40 C and 1.62 V, where the
+       amplifier output was planned for 1.1 V.
+     - Give the mirror a mismatch budget beside the amplifier's, and size M1
+       to M5 and the amplifier's output swing together.
+     - Open, a hand estimate that was not simulated in the core.
+       ``brief:study:mirror_mismatch``.
+   * - **DR24, res corners span 30%.** The res corners set the sheet
+       resistance to 1700 and 2300 ohm/sq, so a unit moves by 29.9% between
+       them (runs ``res_hh`` and ``res_ll``), not 2.9%.
+     - Redo the bias output spread (stretch row ``ibias``) and the start-up
+       threshold window with the simulated spread.
+     - Open. ``brief:study:res_corner_spread``.
 
 Not settled
 -----------

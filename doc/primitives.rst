@@ -5,7 +5,37 @@ Every primitive is a Python module in ``cliprim/primitives`` that draws one
 cell. You call its ``build`` function with an output folder, and it writes the
 Magic Tcl of the cell, runs it in Magic, and writes the netlist, the port list
 and the matching record beside the layout. ``python3 -m cliprim.build`` does
-this for every library cell.
+this for every library cell, and ``python3 -m cliprim.build --list`` prints
+their names. A primitive module lists its library cells in a ``CELLS`` table,
+so a new primitive adds one module and no other file changes.
+
+.. list-table:: Library cells
+   :header-rows: 1
+
+   * - Primitive
+     - Cells
+     - Devices
+   * - PNP array
+     - ``pnp_array_W3p40L3p40``, ``pnp_array_W0p68L0p68``
+     - ``sky130_fd_pr__pnp_05v5``
+   * - Guard ring
+     - ``guard_ring_ptap``
+     - one ``sky130_fd_pr__pnp_05v5_W0p68L0p68``
+   * - Resistor string
+     - ``res_string_A2B4_L5p30``, ``res_string_A4B2C1_L3p00``
+     - ``sky130_fd_pr__res_xhigh_po_1p41``
+   * - Mirror
+     - ``mirror_p_core``, ``mirror_p_bias``
+     - ``sky130_fd_pr__pfet_01v8``
+   * - Input pair
+     - ``input_pair_lvt_amp``, ``input_pair_lvt_small``
+     - ``sky130_fd_pr__pfet_01v8_lvt``
+
+Every cell in this table passes drc, lvs and pex in
+``signoff run signoff/refbias.toml``. A MOS or resistor unit is placed by the
+PDK's device generator and flattened into the library cell, so that Magic
+saves only the library's own cell. The PDK's fixed PNP cells stay as
+instances of the PDK's layouts.
 
 PNP array
 ---------
@@ -78,15 +108,543 @@ in its own. The library cell ``guard_ring_ptap`` holds the ring around one
 diode-connected W0p68L0p68 PNP. A ring alone contains no device, and
 signoff's LVS refuses a schematic without one.
 
+``guard_ring.draw_ntap(layout, box, net)`` draws the same ring in n-tap and
+paints one n-well over the ring and everything inside it. The mirror and the
+input pair use it as their well tap. Both rings come from
+``guard_ring.draw_tap``, and their records differ only in ``kind``.
+
+Resistor string
+---------------
+
+``res_string.build(out, units, length, taps)`` draws two or more resistors as
+one row of equal units of ``sky130_fd_pr__res_xhigh_po_1p41``, 1.41 um wide
+and ``length`` long, so that every resistor of the string has the same width,
+length and share of head resistance. Each unit is placed by the PDK's device
+generator with its own guard ring turned off and is flattened into the cell.
+The units stand side by side at a pitch of 2.00 um. The row starts and ends
+with a dummy unit whose two heads are tied to VSS, and a p-tap guard ring on
+VSS encloses the row and its wiring 0.75 um away.
+
+You give the unit count of each resistor in ``units``, for example
+``{"A": 2, "B": 4}``, and the taps as pairs of resistor and unit, for
+example ``[("A", 1)]`` for a tap after the first unit of A. The order along
+the row is a palindrome, so every resistor's centroid is the centre of the
+row. Half of each resistor's units
+are spread evenly over one half of the row, and the other half is its mirror.
+A resistor with an odd unit count takes the centre unit, so only one resistor
+of a string can have an odd count. ``build`` raises ``ValueError`` for a
+request that cannot share a centroid (two odd counts, a single resistor, a
+resistor without units), for a unit shorter than the PDK's 0.50 um, and for a
+tap that is not a boundary between two units of its resistor.
+
+.. list-table:: Library cells
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Unit length
+     - Order
+     - Taps
+     - Size
+   * - ``res_string_A2B4_L5p30``
+     - A 2, B 4
+     - 5.30 um
+     - D B A B B A B D
+     - TA1, TB2
+     - 17.98 by 17.44 um
+   * - ``res_string_A4B2C1_L3p00``
+     - A 4, B 2, C 1
+     - 3.00 um
+     - D A B A C A B A D
+     - TA2, TB1
+     - 19.98 by 15.14 um
+
+The sizes include the metal2 port stubs outside the guard ring. They are the
+``area_um2`` figures (313.57 and 302.50 um2) of
+``signoff run signoff/refbias.toml``.
+
+The first cell uses the unit of the reference core. Every core resistor is a
+whole number of these units, and one unit is 1% of R2 (800 kohm). A body of
+5.30 um at 2000 ohm/sq and 1.41 um, plus the generator's 188.2 ohm for each
+head, gives 7894 ohm. ngspice gives 7853 ohm for one unit at tt,
+27 C (``python3 -m pytest -s tests/test_res_string.py -k core_unit``).
+
+The netlist repeats one instance for every unit, dummies included, with the
+width-specific model and only ``l``, as Magic extracts it. Note that
+netgen treats ``sky130_fd_pr__res_xhigh_po_1p41`` and the generic
+``sky130_fd_pr__res_xhigh_po`` as different devices (DR7 of the design
+review), so a schematic that you draw around the string must use the width-specific
+name as well.
+
+Wiring
+~~~~~~
+
+The units of each resistor are joined in series from left to right, one
+head at a time. The first link of a resistor joins the top heads of its first
+two units, the second link joins their bottom heads, and so on. Each link is a
+metal2 track above or below the row with a metal1 stub down to each head, so a
+link can pass over the units between the two it joins. Links that overlap
+along the row take separate tracks 0.60 um apart.
+
+The first port of a resistor leaves from the bottom head of its leftmost unit,
+and its last port from the free head of its rightmost unit. A tap is a port on
+the node between unit k and unit k+1 of its resistor, counted from its first
+port. It leaves its track on a metal1 stub half a pitch right of the left unit
+of the link. Every end and tap stub turns to metal2 outside the tracks and
+crosses the guard ring, where it carries its port label. The dummy heads are
+tied straight to the metal1 of the ring.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - RA1, RB1, RC1
+     - metal2
+     - first end of resistor A, B or C
+   * - RA2, RB2, RC2
+     - metal2
+     - last end of resistor A, B or C
+   * - TAk, TBk
+     - metal2
+     - node between unit k and unit k+1 of resistor A or B
+   * - VSS
+     - metal1, guard ring
+     - dummies, substrate and guard ring
+
+The port list gives both ends of each resistor in the order of their names,
+then the taps, then VSS.
+
+The matching record holds the unit model, width, length and drawn body
+(0.16 um shorter than ``l``), the row with its pitch and the centre of the
+first unit, the order of the units, the unit count, the two ports and the
+centroid of each resistor, the common-centroid group, a centroid tolerance of
+0.01 um, the dummy count of 2, each tap with its resistor, its boundary and
+the two row positions it joins, and the guard ring.
+
+Matching check of the string
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The check places each extracted ``sky130_fd_pr__res_xhigh_po_1p41`` at the
+centre of its body (GDS layer 66/13). It follows each resistor from the net
+of its first port through the units in series to the net of its last port,
+which tells which units belong to which resistor. A unit with both ends on VSS
+is a dummy.
+
+.. list-table:: Properties
+   :header-rows: 1
+
+   * - Property
+     - Fails when
+   * - order
+     - a unit of the record is missing or lies off its place by more than the
+       tolerance, a unit is wired to another resistor than the record's
+       order gives, or a resistor's chain branches or does not reach its last
+       port
+   * - centroid
+     - a resistor's centroid lies more than the tolerance from the record's,
+       or two resistors lie farther apart than it
+   * - dummy count
+     - the number of units with both ends on VSS differs from the record's
+   * - tap
+     - a tap's label is missing, or its net is not the node between the
+       record's two units of its resistor
+   * - unit
+     - a device is of another model (another width), or a unit's drawn body
+       differs from the record's by one grid step (0.005 um) or more
+
+The guard ring is held to its record as for the PNP array. A unit without a
+length in the extraction stops the check with ``MATCH ERROR``.
+
+.. list-table:: Planted faults of the string
+   :header-rows: 1
+
+   * - Patch
+     - Cell
+     - Layout
+     - Caught on
+   * - ``res_dummies_removed``
+     - ``res_string_A2B4_L5p30``
+     - the two end dummies left out
+     - dummy count (and order)
+   * - ``res_blocks``
+     - ``res_string_A2B4_L5p30``
+     - D A A B B B B D, centroids 6.000 um apart
+     - centroid
+   * - ``res_tap_moved``
+     - ``res_string_A4B2C1_L3p00``
+     - TA2 drawn after unit 1 of A
+     - tap
+
+Mirror
+------
+
+``mirror.build(out, spec)`` draws a current mirror of ``sky130_fd_pr__pfet_01v8``
+as one row of equal unit fingers. Each unit is one kit MOS of one finger,
+placed by the PDK's device generator with its own guard ring turned off and
+flattened into the cell. The units of every device are spread over the row in
+an order that reads the same from both ends, so every device has its centroid
+at the middle of the row. One dummy unit at each end has its gate, source and
+drain on VDD. The whole row sits in one n-well, and an n-tap ring (tap, li1,
+metal1) on VDD encloses it 0.5 um from the units' cells and ties the well.
+``guard_ring.draw_ntap(layout, box, net)`` draws that ring. It is the p-tap
+ring of the guard ring section with n-tap in place of p-tap, and it paints
+the n-well over the ring and everything inside it.
+
+A spec (``mirror.Mirror``) gives the devices with their drain nets and unit
+counts, the reference device, the unit W and L, the diode device if there is
+one, and the number of dummies at each end. Any ratio of an output to the
+reference is drawn as a unit count. The order is built from the counts, and
+at most one device can have an odd count, because only one unit can take the
+middle of the row. The unit must lie on the 0.005 um grid, with W and L of at
+least 1 um. The model is a parameter of the spec as well, but only the
+pfet is drawn for now.
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Unit
+     - Size
+   * - ``mirror_p_core``
+     - M1 to M5, 1:1:1:1:1, two units each, gates on G
+     - W = 24 um, L = 4 um
+     - 61.5 by 30.8 um
+   * - ``mirror_p_bias``
+     - M0, diode connected, and M1 to M4, 1:1:1:1, two units each
+     - W = 2 um, L = 4 um
+     - 61.5 by 8.2 um
+
+The unit of ``mirror_p_core`` is the one that the mismatch study below
+chose for M1 to M5. The unit of ``mirror_p_bias`` is not sized yet, because
+the bias block is not designed. W, L and the unit counts are parameters of
+the spec. The sizes are the bounding boxes of the GDS that
+``python3 -m cliprim.build mirror_p_core mirror_p_bias`` writes.
+
+.. list-table:: Unit order, from west to east
+   :header-rows: 1
+
+   * - Cell
+     - Order
+   * - ``mirror_p_core``
+     - D M1 M2 M3 M4 M5 M5 M4 M3 M2 M1 D
+   * - ``mirror_p_bias``
+     - D M0 M1 M2 M3 M4 M4 M3 M2 M1 M0 D
+
+Every unit is drawn with its drain on the west side of its gate. The unit
+pitch is the width of the kit's MOS cell, L + 0.94 um, which is 4.94 um in
+both cells. The record puts the centroid of every device 6 pitches from the
+west edge of the first unit, at x = 29.64 um, and
+``python3 -m pytest tests/test_mirror.py`` measures each device's centroid in
+the extracted layout within 0.005 um of that figure.
+
+The gates of the active units are joined by a metal1 bar over their top gate
+contacts, and G leaves northwards on metal2 across the ring. In
+``mirror_p_bias`` each M0 unit has its drain tied to that bar on metal1, so the
+reference current that you feed into G sets the gate voltage. Each source
+runs north on metal2 to a via on the ring. Each drain runs south on metal2 to
+a metal1 bus of its own device below the ring, and the port of that device is
+labelled on its bus.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - G
+     - metal2, north edge
+     - gates of the active units, and in ``mirror_p_bias`` the drains of M0
+   * - D1 to D5 (D1 to D4 in ``mirror_p_bias``)
+     - metal1, bus below the ring
+     - drains of M1 to M5
+   * - VDD
+     - metal1, ring
+     - sources, n-well, dummies and ring
+
+The netlist repeats one instance for each of the 12 units and puts no ``m`` on
+any of them. Both cells pass signoff's drc, lvs and pex in
+``signoff run signoff/refbias.toml``, which gives areas of 1893 um2
+(``mirror_p_core``) and 504 um2 (``mirror_p_bias``).
+
+Matching of the mirror
+~~~~~~~~~~~~~~~~~~~~~~
+
+The matching record holds the model, the unit W and L, the row's pitch and
+the centre of its first unit, the unit order, each device with its drain net,
+unit count, ratio to the reference and centroid, the reference and the diode
+device, a centroid tolerance of 0.01 um, the dummy count of 2, the gate,
+source and bulk nets, and the n-tap ring.
+
+``python3 -m cliprim.matching build/mirror_p_core`` places each extracted
+pfet at the centre of its gate. The device of a unit is told by its drain,
+which is the end that is not on VDD, because Magic lists the two ends of a MOS
+in either order.
+
+.. list-table:: Properties
+   :header-rows: 1
+
+   * - Property
+     - Fails when
+   * - order
+     - a place of the row has no unit within the tolerance, two units share a
+       place, a unit is wired as another device than the record's, a unit
+       lies off the row, or the cell holds a device of another model
+   * - terminals
+     - an active unit has its gate off G or neither end on VDD, or any unit
+       has its bulk off VDD
+   * - ratio
+     - the unit count of a device against the reference's differs from the
+       record's ratio
+   * - centroid
+     - a device's centroid lies more than the tolerance from the record's, or
+       two devices lie farther apart than it
+   * - unit
+     - a unit's drawn W or L differs from the record's by more than half the
+       0.005 um grid, or the extraction gives no size
+   * - dummy count
+     - the number of units with gate, source and drain on VDD differs from
+       the record's
+   * - ring
+     - as for the PNP array, with the ring's label on VDD
+
+The planted fault ``mirror_no_dummies`` leaves the two end dummies out of
+``mirror_p_core`` while the record still lists them, and the check must fail
+on the dummy count. It also fails on the order, because places 0 and 11 have
+no unit. ``signoff run`` applies it to a copy of the project.
+
+.. list-table:: Planted fault
+   :header-rows: 1
+
+   * - Patch
+     - Layout
+     - Caught on
+   * - ``mirror_no_dummies``
+     - no dummy unit at either end of the row
+     - dummy count
+
+Input pair
+----------
+
+``input_pair.build(out, cell, w, l, groups=1)`` draws the amplifier's input
+pair as a common-centroid array of ``sky130_fd_pr__pfet_01v8_lvt`` units.
+Each unit is one single-finger device, placed by the PDK's device generator
+with its own guard ring turned off. The grid has 4 rows of 4 x ``groups`` + 2
+units. Its two inner rows hold device A and device B as ABBA over BAAB, with
+the group of four repeated ``groups`` times along each row, so each device
+has 4 x ``groups`` units. The outer ring of the grid holds the dummies. Every
+row and every column holds as many A as B units, and in each row the A units
+and the B units share a centre. All units share one n-well, which a closed
+n-tap ring encloses.
+
+Device A has its gate on INP and its drain on DA, device B its gate on INN
+and its drain on DB, and both sources are on the tail node S. The n-well,
+the n-tap ring, the n-tap strip and every terminal of every dummy are on W,
+so that the amplifier can tie the well either to S or to VDD.
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Cell
+     - Unit W, L
+     - Groups
+     - Units a device
+     - Grid
+     - Pitch (x, y)
+     - Size
+   * - ``input_pair_lvt_amp``
+     - 10 um, 4 um
+     - 2
+     - 8
+     - 4 by 10
+     - 5.44 um, 11.80 um
+     - 59.26 by 52.97 um
+   * - ``input_pair_lvt_small``
+     - 2 um, 1 um
+     - 1
+     - 4
+     - 4 by 6
+     - 2.44 um, 3.80 um
+     - 19.50 by 20.97 um
+
+The size of ``input_pair_lvt_amp`` comes from the mismatch study (Device
+sizes from the mismatch model, below), which gives each device a gate of W
+80 um and L 4 um, a device W/L of 20. The study names a unit of W 20 um, but
+4 such units a device in the former 4 by 6 grid without a strip failed
+Magic's DRC on LU.3 (p-diffusion more than 15 um from an n-tap, 8 places)
+and on via.5a-via.4a (128 places), and units of W 10 um in that grid still
+failed LU.3 at 4 places. The same gate is drawn as 8 units of W 10 um in
+two groups instead, with the strip described below. These drc results
+come from ``signoff run --only drc`` on a configuration that lists the
+trial cells. The sizes in the table are the bounding boxes of the GDS that
+``python3 -m cliprim.build input_pair_lvt_amp input_pair_lvt_small`` wrote,
+and they agree with the lvs figures ``input_pair_lvt_amp.area_um2`` (3139
+um2) and ``input_pair_lvt_small.area_um2`` (408.92 um2) of ``signoff run
+--only drc,lvs,pex`` on a configuration that lists the two cells.
+
+You can draw other sizes through ``w``, ``l`` and ``groups``. The lvt device
+needs L of at least 0.35 um, but the routing between the contacts of a unit
+needs L of 0.7 um and W of 1 um. A wide unit puts diffusion of the outer
+rows more than 15 um from the ring or the strip, and a pair of W 14.5 um and
+L 4 um failed drc on LU.3. ``build`` therefore refuses units of L below
+0.7 um or of W outside 1 to 13.5 um. The pairs of W 1 um and L 0.7 um with
+1 and 3 groups and of W 13.5 um and L 0.7 um with 1 group passed drc, lvs
+and pex in signoff, and the pair of W 13.5 um and L 4 um with 2 groups
+passed drc and lvs (pex was not run on it).
+
+N-tap strip
+~~~~~~~~~~~
+
+An n-tap strip runs across the whole array in the gap between the two
+active rows, so that every p-diffusion of the active rows lies within 15 um
+of an n-tap. Without it the ring alone leaves the middle of a wide pair too
+far from a tap. ``input_pair_lvt_amp`` drawn without the strip failed
+Magic's DRC on LU.3 at 20 places in ``signoff run --only drc``. The strip has the ring's own stack (n-tap,
+li1 and metal1, 0.41 um wide, with licon and mcon along its middle) and is
+butted to the ring at both ends, so it is on W through the ring.
+
+Every row gap is 0.8 um, not only the one that holds the strip, so that the
+rows keep one pitch. With a gap of 0.6 um both cells failed drc on the
+metal1 spacing between the strip and the gate contacts, and with 0.7 um
+they passed.
+
+.. list-table:: Strip of each cell
+   :header-rows: 1
+
+   * - Cell
+     - Box (x0, y0, x1, y1)
+     - Net
+   * - ``input_pair_lvt_amp``
+     - -0.6, 22.995, 54.5, 23.405 um
+     - W
+   * - ``input_pair_lvt_small``
+     - -0.6, 6.995, 14.74, 7.405 um
+     - W
+
+Routing
+~~~~~~~
+
+Every unit has its drain on the left and its source on the right. The drains
+of the upper row leave northwards on metal2 and those of the lower row
+southwards, and metal3 routes outside the ring join them into DA on the east
+side and DB on the west side. The sources run on metal2 through both rows,
+over the strip, to a bus below the ring. The gates are joined on metal3
+along each row, A from the top poly strips to a metal2 line west of the ring
+and B from the bottom strips to one east of it. Each dummy has its gate,
+drain and source shorted on metal1 and strapped to the ring.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - INP
+     - metal2, north-west
+     - gates of A
+   * - INN
+     - metal2, north-east
+     - gates of B
+   * - DA
+     - metal3, east
+     - drains of A
+   * - DB
+     - metal3, west
+     - drains of B
+   * - S
+     - metal2, south
+     - sources of A and B
+   * - W
+     - metal1, n-tap ring
+     - n-well, ring, strip and every dummy terminal
+
+Netlist and matching record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The netlist repeats one instance for every unit, with no ``m``. That is 40
+lines in ``input_pair_lvt_amp`` (8 A, 8 B and 24 dummies) and 24 in
+``input_pair_lvt_small`` (4 A, 4 B and 16 dummies).
+
+The matching record holds the model, the unit W and L, the grid with its
+rows, columns, pitch in x and y and the centre of unit (0, 0), the device and
+centre of every unit, the gate and drain nets and the centroid of A and B,
+the common-centroid group, a centroid tolerance of 0.01 um, the dummy count
+on W, the source and bulk nets, the tap strips (``tap_strips``, each with its
+box, net and layers) and the n-tap ring. Both devices have their centroid at
+the centre of the grid, (26.95, 23.20) um in ``input_pair_lvt_amp`` and
+(7.07, 7.20) um in ``input_pair_lvt_small``. ``python3 -m pytest
+tests/test_input_pair.py`` compares these and the strip boxes with a
+calculation from the pitch alone, and the centroids with the units that it
+reads from the extracted layout.
+
+The matching check tells each extracted unit's device by its gate net. A
+record whose strip is on another net than the bulk, or that lists no strip,
+is refused.
+
+.. list-table:: Properties of the input pair
+   :header-rows: 1
+
+   * - Property
+     - Fails when
+   * - grid
+     - a unit of the record is missing, lies off its place by more than the
+       tolerance, is wired as another device, or has no end on its
+       device's drain
+   * - terminals
+     - a unit of A or B has no end on S, or a unit's bulk is not on W
+   * - centroid
+     - A or B lies more than the tolerance from the record's centroid, or
+       the two centroids lie farther apart than it
+   * - pattern
+     - a row or a column holds more units of one device than of the other,
+       or in a row the A units and the B units do not share a centre within
+       the tolerance
+   * - unit
+     - a unit's drawn W or L differs from the record's by more than 0.001 um
+   * - dummy count
+     - the number of units with gate, drain and source on W differs from
+       the record's
+   * - well tap
+     - the tap does not fill the strip's box, the box holds no li1, metal1,
+       licon or mcon, or the metal1 there carries no label of the strip's
+       net or carries a label of another net
+   * - ring
+     - as for every primitive
+
+Note that the pattern is held row by row. AABB over BBAA, repeated along the
+row, shares a centroid and has as many A as B units in every row and in
+every column, so only the row centres tell it from ABBA over BAAB. A
+checkerboard (ABAB over BABA) fails the same way.
+
+.. list-table:: Planted fault
+   :header-rows: 1
+
+   * - Patch
+     - Layout
+     - Caught on
+   * - ``pair_aabb``
+     - AABBAABB over BBAABBAA in ``input_pair_lvt_amp``, where the A and B
+       units of each row centre 10.88 um (2 pitches) apart in the check's
+       output under ``signoff run --only faults``
+     - pattern
+
 Matching check
 --------------
 
 ``python3 -m cliprim.matching build/CELL`` holds a layout to its record. It
 loads ``CELL.mag`` in Magic, flattens and extracts it, and reads the flat GDS
-with KLayout. Each extracted PNP is placed at the centre of its n-well, and
-its emitter net tells which device it belongs to.
+with KLayout. Each extracted device is placed at the centre of its body: a
+PNP at the centre of its n-well, a MOS at the centre of its gate (poly over
+diffusion) and a resistor at the centre of its body (GDS layer 66/13). The
+shared reading of a layout is ``cliprim/matching/layout.py``, and the record's
+``primitive`` names the module of the package that judges it, so a new
+primitive adds one judge module. The properties of the resistor string, the
+mirror and the input pair are given in their own sections. Every record's
+rings are held to their layers, closure and label as below.
 
-.. list-table:: Properties
+.. list-table:: Properties of the PNP array
    :header-rows: 1
 
    * - Property
@@ -113,10 +671,13 @@ A missing or unreadable record or layout, an extraction line that cannot be
 read, or a Magic failure stops the check with ``MATCH ERROR`` and exit 2.
 Failing properties give ``MATCH FAIL`` and exit 1.
 
-Four planted faults in ``tests/faults`` are applied by ``signoff run`` to a
-copy of the project, and each must make the check fail.
+Planted faults in ``tests/faults`` are applied by ``signoff run`` to a copy of
+the project, and each must make the check fail. ``tests/test_faults.py`` runs
+every fault of ``signoff/refbias.toml`` whose command is the matching check
+in the same way. The faults of the PNP array are listed below, and those of
+the other primitives in their own sections.
 
-.. list-table:: Planted faults
+.. list-table:: Planted faults of the PNP array
    :header-rows: 1
 
    * - Patch
@@ -173,3 +734,211 @@ The hand figure kT/q ln 8 is 25.86 mV times 2.079 at 27 C. With the array
 drawn as 1:4 (the fault ``pnp_ratio_1to4_dvbe`` of ``signoff run``), the
 share falls to 0.674 to 0.676 over the three corners, close to
 ln 4 / ln 8 = 0.667.
+
+Device sizes from the mismatch model
+------------------------------------
+
+The input pair of the error amplifier and the core mirror M1 to M5 are sized
+from the PDK's own mismatch model, and the TC and corner spread of the core's
+resistor unit are taken from its model. You rerun the study with
+``python3 benches/study/run.py`` and ``python3 benches/study/summary.py``.
+The first writes one deck a run into ``build/study/RUN.sp``, runs at most
+three ngspice processes at a time with one thread each, and records the
+command of every run in ``benches/study/results/STUDY_commands.txt``. The
+second computes the figures below into ``benches/study/results/summary.json``.
+Each figure names its run.
+
+Each Monte Carlo is 40 separate ngspice runs of the ``tt_mm`` section at 27 C
+and 1.8 V, with ``.options seed=N`` for N from 1 to 40 (runs ``..._mm01`` to
+``..._mm40``). Only the PDK's mismatch is drawn, and every unit draws its own
+VT shift. The 40 offsets of every size are all distinct. Note that a seed
+gives the same normalised draws at every size of four units, so those sizes
+are compared on equal draws.
+
+The pair testbench (``benches/study/pair_offset.cir``) feeds the common
+source from an ideal 1 uA tail, holds both drains at 0.35 V, the voltage of
+the weak-inversion nfet loads, and ties every body to the common source. Gate
+A sits at VBE1 (0.69 V at 27 C, 0.80 V at -40 C, 0.48 V at 125 C). A
+behavioural source drives gate B with a gain of 1e9 V/A on the difference of
+the drain currents, so the offset is the gate difference at equal currents
+and no gm enters it. The mirror testbench (``benches/study/mirror_match.cir``)
+places M1 to M5 with two units each, holds every drain 1.0 V below the supply
+and sets 1.5 uA in M1 through a loop on the common gate. Its figure is
+(I_k - I_1)/I_1.
+
+The hand figure is Pelgrom's. The PDK draws one mismatch term for these
+devices, the VT shift ``delvto``, with a sigma of A / sqrt(W L) for each unit
+(A = 10.89 mV um for ``pfet_01v8_lvt`` and 5.856 mV um for ``pfet_01v8``, in
+the PDK's global model parameters). Its oxide and mobility terms are
+commented out, so there is no beta term. Between two devices of N units,
+sigma(VT) = A sqrt(2 / (N W L)), which is the offset sigma of the pair. The
+mirror's current sigma is gm/Id times that, with gm/Id from the tt run at
+27 C (16.7/V).
+
+.. list-table:: Input pair offset, 40 samples, tt, 27 C
+   :header-rows: 1
+
+   * - Unit, units a device
+     - Runs
+     - Sigma
+     - Hand
+     - \|VGS\| at tt 27 C, ss -40 C, ff 125 C
+   * - W 10, L 4, 8 (the layout of ``input_pair_lvt_amp``)
+     - ``pair_W10L4x8_mm01`` to ``mm40``
+     - 0.917 mV
+     - 0.861 mV
+     - 0.396, 0.616, 0.127 V
+   * - W 20, L 4, 4
+     - ``pair_W20L4_mm01`` to ``mm40``
+     - 0.869 mV
+     - 0.861 mV
+     - 0.396, 0.616, 0.127 V
+   * - W 15, L 5, 4
+     - ``pair_W15L5_mm01`` to ``mm40``
+     - 0.893 mV
+     - 0.889 mV
+     - 0.429, 0.646, 0.164 V
+   * - W 10, L 8, 4
+     - ``pair_W10L8_mm01`` to ``mm40``
+     - 0.853 mV
+     - 0.861 mV
+     - 0.489, 0.698, 0.232 V
+
+The operating points come from the runs ``pair_SIZE_tt27``, ``_ssm40`` and
+``_ff125``. The amplifier's budget for pair and loads together is an offset
+sigma of 1.3 mV (DR2 of the design review). A device of W 80 um and L 4 um
+(device W/L of 20) was chosen. It needs 0.62 V of \|VGS\| at ss, -40 C, where
+the architecture allows about 0.64 V, and it stays in weak inversion. Drawn
+as eight units of W 10, L 4 it gave 0.917 mV, which leaves 0.92 mV to the
+nfet loads. That is 0.017 mV over the 0.9 mV share that the study set for the
+pair, and 6% over the hand figure, inside the 11% standard error of a sigma
+from 40 samples. W 15, L 5 misses the \|VGS\| limit by 6 mV, and W 10, L 8 by
+58 mV. Whether pair and loads together meet 1.3 mV waits for the nfet loads
+and the amplifier's own Monte Carlo.
+
+.. list-table:: Core mirror current mismatch, 40 samples, tt, 27 C
+   :header-rows: 1
+
+   * - Unit, two units a device
+     - Runs
+     - Sigma of (I_k - I_1)/I_1
+     - Hand
+     - \|VSG\| at tt 1.8 V, ss -40 C 1.62 V, ff 125 C 1.98 V
+     - gds/Id, worst
+   * - W 24, L 4 (``mirror_p_core``)
+     - ``mirror_W24L4_mm01`` to ``mm40``
+     - 1.07%
+     - 1.00%
+     - 1.050, 1.177, 0.868 V
+     - 0.0087/V
+   * - W 16, L 4
+     - ``mirror_W16L4_mm01`` to ``mm40``
+     - 1.25%
+     - 1.17%
+     - 1.073, 1.195, 0.897 V
+     - 0.0082/V
+   * - W 10, L 4
+     - ``mirror_W10L4_mm01`` to ``mm40``
+     - 1.47%
+     - 1.37%
+     - 1.102, 1.218, 0.932 V
+     - 0.0077/V
+
+The mirror sigma is the root mean square over M2 to M5. For W 24, L 4 the
+four are 0.85%, 1.00%, 1.21% and 1.17%. The output conductance stays under a
+fifth of its limit of 0.05/V. No size reaches the \|VSG\| of about 1.1 V at
+ss, -40 C and 1.62 V that the amplifier's output swing assumes. At 1.5 uA
+the pfet_01v8 is close to weak inversion there, and \|VSG\| falls by only
+about 0.1 V a decade of width. With W 24, L 4 the amplifier output must
+reach 0.44 V at a 1.62 V supply, not 0.5 V.
+
+The mirror has no mismatch budget yet. Note that M3 turns its current into
+VREF directly, so 1.07% gives about 5.9 mV of VREF sigma at 0.55 V. Added in
+quadrature to the 11.7 mV that the amplifier budget allows (1.3 mV times an
+error gain of 9), that is 13.1 mV, over the 12 mV that keeps every one of 40
+untrimmed samples inside 0.50 to 0.60 V. This is a hand estimate and was not
+simulated in the core. It is DR23 of the project's design review table.
+
+Resistor TC and corners
+-----------------------
+
+The resistor figures come from one core unit of
+``sky130_fd_pr__res_xhigh_po_1p41`` (l = 5.3 um) fed with 1 uA, stepped to
+-40, 27 and 125 C in one run of each library section (runs ``res_tt``,
+``res_hh``, ``res_hl``, ``res_ll`` and ``res_lh``, deck
+``benches/study/res_tc.cir``). In the combined library the sections ``hh``
+and ``hl`` read the high resistor parameters and ``ll`` and ``lh`` the low
+ones, and the five transistor corners keep the nominal resistor.
+
+.. list-table:: res_xhigh_po_1p41, l = 5.3 um
+   :header-rows: 1
+
+   * - Figure
+     - Simulated
+     - Hand, model as simulated
+     - Hand, model TC applied
+     - Design review (DR8)
+   * - R at 27 C, tt
+     - 7877 ohm
+     - 7877 ohm
+     - 7839 ohm
+     - about 8 k
+   * - R(-40 C)/R(27 C)
+     - 0.9996
+     - 0.9995
+     - 1.174
+     - 1.107
+   * - R(125 C)/R(27 C)
+     - 0.9970
+     - 0.9970
+     - 0.785
+     - 0.885
+   * - Box TC, (R(125) - R(-40))/(R(27) 165 K)
+     - -15.3 ppm/K
+     - -15.3 ppm/K
+     - -2361 ppm/K
+     - about -1330 ppm/K
+   * - (R high - R low)/R typical at 27 C
+     - 29.9%
+     - 29.9%
+     -
+     - about 2.9%
+
+The hand figures use the model's own equations. The body is 2000 ohm/sq
+times (l - 0.0592)/(w - 0.056), and each head is 188.2/(w - 0.056 + 1.41)
+ohm, both at tnom = 25 C. The body's model carries tc1 = -1.47e-3 - 5e-7 rs,
+which is -2.47e-3/K at rs = 2000 ohm/sq, and tc2 = 2.7e-6/K^2. The heads
+carry tc1 = -4.3e-4/K and tc2 = -1.3e-5/K^2. The res corners set rs to 2300
+and 1700 ohm/sq.
+
+Both figures of DR8 are contradicted. The simulated TC is near zero because
+ngspice does not apply the body's TC. The PDK writes the body as a resistor
+whose value is an expression of its own voltage (its voltage coefficient),
+and ngspice 45 does not apply the tc1 and tc2 of a ``.model`` to such a
+resistor. Only the heads, about 2% of the unit, then follow temperature, and
+the hand figure with the head TC alone matches the simulation within 0.01%.
+The control deck ``benches/study/behavioural_tc.sp`` (run
+``res_behavioural``) shows this with two resistors of one model, a plain one
+that gives -2387 ppm/K and one written as an expression that gives 0. The
+model's own coefficients give -2361 ppm/K. The review's -1330 ppm/K follows
+from the -1.47e-3/K term alone with heads without TC (-1356 ppm/K by the
+same hand calculation), which is not what the model holds. The corner spread
+is ten times the review's figure, because the sheet resistance moves by
+300 of 2000 ohm/sq each way. That spread enters the bias outputs and the
+start-up threshold, whose windows were worked out with 2.9%, and it is DR24
+of the project's design review table (``brief:study:res_corner_spread``).
+
+Note therefore that every simulation of this resistor in ngspice, sign-off
+included, sees a unit that hardly moves with temperature, while its model
+states about -2400 ppm/K. VREF rests on resistor ratios and is hardly
+touched, but the branch current, the bias outputs and the curvature fit
+follow R(T). This is DR22 of the project's design review table, and the row
+``brief:study:res_tc_simulated`` of ``signoff/pending`` holds it open.
+
+``tests/test_mismatch.py`` holds every hand function to a known case, the
+sample statistics to samples of known sigma, each limit to a figure just
+inside and just past it, every choice of a worst figure to both orders, and
+the output reader to missing and garbled ngspice output, which must raise
+``MeasurementError``. It makes one ngspice run, the resistor unit at 27 C
+against its hand figure. The operating-point figures (\|VGS\|, \|VSG\| and
+gds/Id) are read from ngspice and have no hand figure.

@@ -4,10 +4,13 @@ from __future__ import annotations
 
 import math
 
+import klayout.db as db
+
 from cliprim.matching import grid
-from cliprim.matching.layout import TERMINALS, Device, Drawn
-from cliprim.matching.record import (DUMMY, Finding, MatchError, centroid, compare_centroids, distance, need,
+from cliprim.matching.layout import SHAPES, TERMINALS, Device, Drawn, touches
+from cliprim.matching.record import (DUMMY, Finding, MatchError, box, centroid, compare_centroids, distance, need,
                                      point, tolerance)
+from cliprim.matching.rings import CONTACTS
 
 # Allow less than one step of Magic's 0.005 um grid in the drawn W and L
 SIZE_TOLERANCE_UM = 0.001
@@ -74,6 +77,17 @@ def check_record(record: dict) -> None:
     terminals = need(record, "terminals", dict)
     for key in ("source", "bulk"):
         need(terminals, key, str, "record terminals")
+    strips = need(record, "tap_strips", list)
+    if not strips:
+        raise MatchError("record lists no tap strip, and the pair needs one between its active rows")
+    for index, strip in enumerate(strips):
+        where = f"record tap strip {index}"
+        if need(strip, "net", str, where) != terminals["bulk"]:
+            raise MatchError(f"{where} is on {strip['net']}, a well tap of the pair is on the bulk {terminals['bulk']}")
+        box(need(strip, "box_um", list, where), f"{where} box_um")
+        layers = need(strip, "layers", list, where)
+        if "tap" not in layers or any(layer not in SHAPES for layer in layers):
+            raise MatchError(f"{where}: layers {layers} must hold tap and only layers the check reads")
     if limit >= min(pitch) / 2:
         raise MatchError("record: centroid_tolerance_um must be less than half the pitch")
 
@@ -139,6 +153,44 @@ def judge(record: dict, drawn: Drawn) -> list[Finding]:
     if dummies != record["dummies"]["count"]:
         findings.append(Finding("dummy count", f"{dummies} dummies with every terminal on {dummy_net}, "
                                                f"the record says {record['dummies']['count']}"))
+    return findings + well_taps(record, drawn)
+
+
+def well_taps(record: dict, drawn: Drawn, dbu: float = 0.001) -> list[Finding]:
+    """Every tap strip of the record fills its box with tap, has its contacts and metal there,
+    and its metal1 carries the strip's net and no other."""
+    findings = []
+    to_dbu = db.CplxTrans(dbu).inverted()
+    for strip in record["tap_strips"]:
+        net, corners = strip["net"], strip["box_um"]
+        area = db.Region(to_dbu * box(corners, "record tap strip box_um"))
+        here = {layer: drawn.regions.get(layer, db.Region()).merged() & area
+                for layer in set(strip["layers"]) | set(CONTACTS.values())}
+
+        # Hold the tap to the whole box, so that a strip cut short or moved fails
+        if here["tap"].is_empty():
+            findings.append(Finding("well tap", f"no tap in the {net} strip's box {corners}; the strip is missing"))
+            continue
+        if not (area - here["tap"]).is_empty():
+            findings.append(Finding("well tap", f"the tap of the {net} strip does not fill its box {corners}"))
+
+        # Look for the layers and contacts of the stack
+        for layer in strip["layers"]:
+            if layer != "tap" and here[layer].is_empty():
+                findings.append(Finding("well tap", f"no {layer} in the {net} strip's box {corners}"))
+        for (lower, upper), contact in CONTACTS.items():
+            if lower in strip["layers"] and upper in strip["layers"] and here[contact].is_empty():
+                findings.append(Finding("well tap", f"no {contact} joins {lower} and {upper} in the {net} strip"))
+
+        # Follow the strip's metal1 to its labels
+        if "met1" not in strip["layers"] or here["met1"].is_empty():
+            continue
+        metal = drawn.regions.get("met1", db.Region()).merged().overlapping(area)
+        names = {label.text for label in drawn.labels if label.layer == "met1" and touches(metal, label, dbu)}
+        if net not in names:
+            findings.append(Finding("well tap", f"the metal1 of the {net} strip carries no {net} label"))
+        for other in sorted(names - {net}):
+            findings.append(Finding("well tap", f"the metal1 of the {net} strip carries a label of {other}"))
     return findings
 
 

@@ -18,13 +18,17 @@ W_MIN = 0.42
 DRAWN_L_MIN = 0.7
 DRAWN_W_MIN = 1.0
 
-# Inner rows from the bottom, inside a ring of dummies
+# Refuse wider units too, whose diffusion lies more than 15 um from the ring or the strip (LU.3). A pair of
+# W 13.5 um passed DRC and one of W 14.5 um failed
+DRAWN_W_MAX = 13.5
+
+# One group of the inner rows from the bottom, repeated along each row inside a ring of dummies
 PATTERN = ["BAAB", "ABBA"]
-ROWS = len(PATTERN) + 2
-COLS = len(PATTERN[0]) + 2
 
 GAP_X = 0.50
-GAP_Y = 0.60
+# Widen every row gap, not only the one that holds the n-tap strip, so that the rows keep one pitch. With a
+# gap of 0.6 um the strip's metal1 fails the metal1 spacing to the gate contacts, and 0.7 um passed
+GAP_Y = 0.80
 RING_GAP = 0.60
 TRACK = 0.30
 VIA1 = 0.26
@@ -78,10 +82,14 @@ class Unit:
         return snap(self.width + GAP_X), snap(self.height + GAP_Y)
 
 
-def roles() -> list[list[str]]:
-    """Device of every grid place, rows from the bottom: ABBA over BAAB inside a ring of dummies."""
-    plan = [["D"] * COLS for _ in range(ROWS)]
-    for row, line in enumerate(PATTERN, 1):
+def roles(groups: int = 1) -> list[list[str]]:
+    """Device of every grid place, rows from the bottom: ABBA over BAAB, groups times along each row,
+    inside a ring of dummies."""
+    if groups < 1:
+        raise ValueError(f"the pair needs at least one group of four units a row, not {groups}")
+    inner = [line * groups for line in PATTERN]
+    plan = [["D"] * (len(inner[0]) + 2) for _ in range(len(inner) + 2)]
+    for row, line in enumerate(inner, 1):
         for col, role in enumerate(line, 1):
             plan[row][col] = role
     return plan
@@ -125,6 +133,22 @@ def _dummy_ties(layout: Layout, unit: Unit, x0: float, y0: float, side: str) -> 
     layout.paint("m1", strap)
 
 
+def _tap_strip(layout: Layout, inner: Box, y: float, net: str) -> dict:
+    """Draws an n-tap strip (tap, li1, metal1) across the ring's inside at height y, butted to the ring at both ends."""
+    half = guard_ring.TAP_WIDTH / 2
+    strip = Box(inner.x0, snap(y - half), inner.x1, snap(y + half))
+    diffusion, contact = guard_ring.TAPS["ntap"]
+    cut = guard_ring.CONTACT_WIDTH / 2
+    layout.comment(f"n-tap strip on {net}")
+    layout.paint(diffusion, strip)
+    layout.paint(contact, Box(strip.x0 + guard_ring.CONTACT_CORNER, y - cut, strip.x1 - guard_ring.CONTACT_CORNER, y + cut))
+    layout.paint("li", Box(strip.x0 - guard_ring.LI_INSET, strip.y0 + guard_ring.LI_INSET,
+                           strip.x1 + guard_ring.LI_INSET, strip.y1 - guard_ring.LI_INSET))
+    layout.paint("mcon", Box(strip.x0 + guard_ring.MCON_CORNER, y - cut, strip.x1 - guard_ring.MCON_CORNER, y + cut))
+    layout.paint("m1", strip)
+    return {"kind": "ntap", "layers": list(guard_ring.LAYERS), "net": net, "box_um": strip.as_list()}
+
+
 def draw(layout: Layout, w: float, l: float, plan: list[list[str]]) -> dict:
     unit = Unit(w, l)
     rows, cols = len(plan), len(plan[0])
@@ -138,6 +162,14 @@ def draw(layout: Layout, w: float, l: float, plan: list[list[str]]) -> dict:
     inner = span.grown(RING_GAP)
     ring = guard_ring.draw_ntap(layout, inner, WELL, port=PORTS.index(WELL) + 1)
     outer = Box(*ring["outer_um"])
+
+    # Run a tap strip through the gap between the active rows, which the ring alone leaves more than 15 um
+    # from the middle of a wide pair (LU.3)
+    active_rows = sorted({row for row, line in enumerate(plan) if any(role != "D" for role in line)})
+    if len(active_rows) != 2:
+        raise ValueError(f"the pair is drawn for two active rows, not {len(active_rows)}")
+    low_row = active_rows[0]
+    strips = [_tap_strip(layout, inner, snap(low_row * pitch_y + unit.height + GAP_Y / 2), WELL)]
 
     # Place the units through the kit's generator
     layout.comment("pfet units")
@@ -244,11 +276,14 @@ def draw(layout: Layout, w: float, l: float, plan: list[list[str]]) -> dict:
         "centroid_tolerance_um": CENTROID_TOLERANCE_UM,
         "dummies": {"count": sum(line.count("D") for line in plan), "net": WELL},
         "terminals": {"source": SOURCE, "bulk": WELL},
+        "tap_strips": strips,
         "rings": [ring],
     }
 
 
 def netlist(cell: str, w: float, l: float, plan: list[list[str]]) -> str:
+    upper = "".join(role for role in plan[-2] if role != "D")
+    lower = "".join(role for role in plan[1] if role != "D")
     lines = []
     for row, line in enumerate(plan):
         for col, role in enumerate(line):
@@ -259,16 +294,18 @@ def netlist(cell: str, w: float, l: float, plan: list[list[str]]) -> str:
             lines.append(f"XM{role}_{row}_{col} {' '.join(nets)} {MODEL} w={w:g} l={l:g}")
     return cellfiles.subcircuit(cell, PORTS, lines,
                                 f"common-centroid pair of {MODEL}, W {w:g} um, L {l:g} um, "
-                                f"ABBA over BAAB inside a ring of dummies")
+                                f"{upper} over {lower} inside a ring of dummies")
 
 
-def build(out: Path, cell: str, w: float, l: float) -> str:
+def build(out: Path, cell: str, w: float, l: float, groups: int = 1) -> str:
     if l < L_MIN or w < W_MIN:
         raise ValueError(f"{MODEL} needs W of at least {W_MIN} um and L of at least {L_MIN} um, not W {w} L {l}")
     if l < DRAWN_L_MIN or w < DRAWN_W_MIN:
         raise ValueError(f"the pair is drawn for units of at least W {DRAWN_W_MIN} um and L {DRAWN_L_MIN} um, "
                          f"not W {w} L {l}")
-    plan = roles()
+    if w > DRAWN_W_MAX:
+        raise ValueError(f"the pair is drawn for units of at most W {DRAWN_W_MAX} um, not W {w}")
+    plan = roles(groups)
     layout = Layout(cell)
     record = draw(layout, w, l, plan)
     ports = [("INP", "input", "met2"), ("INN", "input", "met2"), ("DA", "inout", "met3"), ("DB", "inout", "met3"),
@@ -277,7 +314,8 @@ def build(out: Path, cell: str, w: float, l: float) -> str:
     return cell
 
 
-# Unit size of the amplifier's pair until the mismatch study gives it
-SIZES = {"amp": (5.0, 2.0), "small": (2.0, 1.0)}
+# Unit W and L in um, and groups a row. The amplifier's pair has 8 units a device of W 10 um and L 4 um, as the
+# mismatch study chose
+SIZES = {"amp": (10.0, 4.0, 2), "small": (2.0, 1.0, 1)}
 
 CELLS = {cell_name(kind): (lambda out, kind=kind: build(out, cell_name(kind), *SIZES[kind])) for kind in SIZES}

@@ -22,8 +22,16 @@ make test   # installs pytest if it is missing, then runs the tests
 | `pnp_array_W3p40L3p40` | `cliprim.primitives.pnp_array` | 5 by 5 grid of `sky130_fd_pr__pnp_05v5_W3p40L3p40` at 6.44 um pitch. Q1 is the centre unit, Q2 the eight units around it (1:8), and the outer ring holds 16 dummies. A p-tap guard ring encloses the grid. |
 | `pnp_array_W0p68L0p68` | `cliprim.primitives.pnp_array` | The same array of `sky130_fd_pr__pnp_05v5_W0p68L0p68` at 3.72 um pitch. |
 | `guard_ring_ptap` | `cliprim.primitives.guard_ring` | A closed p-tap ring (tap, li1, metal1) on VSS around one diode-connected W0p68L0p68 PNP. LVS needs a device to hold the ring to, so the library cell encloses one. |
+| `res_string_A2B4_L5p30` | `cliprim.primitives.res_string` | Resistors A (2 units) and B (4 units) of `sky130_fd_pr__res_xhigh_po_1p41`, 5.30 um units (about 7.9 kohm, the core's unit), interdigitated as D B A B B A B D with an end dummy on VSS at each end, taps TA1 and TB2, inside a p-tap ring. |
+| `res_string_A4B2C1_L3p00` | `cliprim.primitives.res_string` | Resistors A, B and C of 4, 2 and 1 units of 3.00 um, D A B A C A B A D, taps TA2 and TB1. |
+| `mirror_p_core` | `cliprim.primitives.mirror` | The core mirror M1 to M5 of `sky130_fd_pr__pfet_01v8`, 1:1:1:1:1, two units of W 24, L 4 each, gates on G, one drain port a device, end dummies, n-tap ring on VDD. |
+| `mirror_p_bias` | `cliprim.primitives.mirror` | A diode-connected M0 and four 1:1 outputs, units of W 2, L 4. |
+| `input_pair_lvt_amp` | `cliprim.primitives.input_pair` | The amplifier's `sky130_fd_pr__pfet_01v8_lvt` pair, ABBAABBA over BAABBAAB (eight units of W 10, L 4 a device) inside a ring of dummies, with an n-tap ring on W and an n-tap strip between the active rows. |
+| `input_pair_lvt_small` | `cliprim.primitives.input_pair` | ABBA over BAAB, units of W 2, L 1. |
 
 Every PNP is drawn by the PDK's own device generator (`magic::gencell`), which places the PDK's fixed-geometry cell. The library draws the wiring, the ties and the ring around it. Base and collector of every unit are tied to VSS, as the reference uses them, and each dummy has its emitter tied to its base as well.
+
+The ports of the PNP arrays are below. The ports of every other cell are in its `CELL.ports` file and in `doc/primitives.rst`.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -57,7 +65,7 @@ Magic saves only the library's own cell. It never runs `writeall`, because that 
 python3 -m cliprim.matching build/pnp_array_W3p40L3p40
 ```
 
-The check flattens and extracts the cell in Magic and reads the flat GDS with KLayout. It finds which units belong to which device by their emitter net and holds the layout to the record.
+The check flattens and extracts the cell in Magic and reads the flat GDS with KLayout. The record's `primitive` names the module of `cliprim.matching` that judges it. For the PNP array the check finds which units belong to which device by their emitter net and holds the layout to the record as below. The resistor string is judged on the order of its units, the shared centroid, the dummy count, the tap positions and the unit size. The mirror is judged on order, terminals, ratio, centroid, unit size and dummy count, and the input pair on its grid, terminals, centroid, the common-centroid pattern, its well tap, unit size and dummy count. `doc/primitives.rst` gives every property.
 
 | Property | Fails when |
 |---|---|
@@ -70,14 +78,14 @@ The check flattens and extracts the cell in Magic and reads the flat GDS with KL
 
 It prints `MATCH PASS CELL` and exits 0, or prints each failing property and exits 1. A missing or unreadable record or layout, or a Magic failure, gives `MATCH ERROR` and exit 2.
 
-The four planted faults in `tests/faults/` draw the array as 1:4, move Q1 off the centre, leave out the dummies, and delete the guard ring. Each is a `[[fault]]` of `signoff/refbias.toml` that signoff applies to a copy of the project, and the matching check must fail on it.
+The planted faults in `tests/faults/` draw the PNP array as 1:4, move Q1 off the centre, leave out its dummies and delete its guard ring, leave out the resistor string's end dummies, place its resistors as blocks, move one of its taps, leave out the mirror's dummies, and place the input pair AABB. Each is a `[[fault]]` of `signoff/refbias.toml` that signoff applies to a copy of the project, and the matching check must fail on it.
 
 ## Repository
 
 | Folder | Content |
 |---|---|
-| `cliprim/` | the library: Magic Tcl writer, primitives, matching check |
+| `cliprim/` | the library: Magic Tcl writer, primitives, the matching check package, and `mismatch.py`, the measurement code of the studies |
 | `signoff/` | `refbias.toml`, the locked `refbias.limits.toml`, and `pending` |
 | `tests/` | pytest, with `tests/faults` (deliberate test bugs) and `tests/cases` |
-| `benches/` | ngspice testbenches that signoff runs (`pnp_dvbe.sp`, the delta-VBE of the PNP array) |
+| `benches/` | ngspice testbenches that signoff runs (`pnp_dvbe.sp`, the delta-VBE of the PNP array), and in `benches/study/` the mismatch and resistor studies of the primitives guide with their recorded results |
 | `doc/` | `primitives.rst`, the user's guide to the primitives, and `design_review.rst`, the project's table of design-review findings |
