@@ -211,7 +211,7 @@ Findings of the primitive studies
 ---------------------------------
 
 The mismatch and resistor studies of the primitives guide gave three cases
-that the plan did not foresee. They are numbered after the findings of the
+that the cliprim architecture did not foresee. They are numbered after the findings of the
 design review.
 
 .. list-table:: Findings of the primitive studies

@@ -5,7 +5,63 @@ from __future__ import annotations
 from typing import Callable
 
 from cliprim.matching.layout import Device, Drawn
-from cliprim.matching.record import Finding, distance, point
+from cliprim.matching.record import DUMMY, Finding, MatchError, distance, need, point
+
+
+def check_units(record: dict, devices: dict) -> list[dict]:
+    """Checks the record's grid and its unit list against the devices; the pitch is one number or [x, y]."""
+    grid = need(record, "grid", dict)
+    for key in ("rows", "cols"):
+        if need(grid, key, int, "record grid") < 1:
+            raise MatchError(f"record grid: '{key}' must be at least 1")
+    if isinstance(grid.get("pitch_um"), list):
+        pitch = point(grid["pitch_um"], "record grid pitch_um")
+    else:
+        pitch = (need(grid, "pitch_um", float, "record grid"),) * 2
+    if min(pitch) <= 0:
+        raise MatchError("record grid: pitch_um must be positive")
+    origin = point(need(grid, "origin_um", list, "record grid"), "record grid origin_um")
+
+    units = need(record, "units", list)
+    if not units:
+        raise MatchError("record lists no unit")
+    if len(units) != grid["rows"] * grid["cols"]:
+        raise MatchError(f"record lists {len(units)} units for a {grid['rows']} by {grid['cols']} grid")
+    places = set()
+    for index, unit in enumerate(units):
+        where = f"record unit {index}"
+        role = need(unit, "device", str, where)
+        if role != DUMMY and role not in devices:
+            raise MatchError(f"{where} is of an unknown device '{role}'")
+        row, col = need(unit, "row", int, where), need(unit, "col", int, where)
+        if not (0 <= row < grid["rows"] and 0 <= col < grid["cols"]) or (row, col) in places:
+            raise MatchError(f"{where} at row {row} col {col} is outside the grid or on a taken place")
+        places.add((row, col))
+        place = (origin[0] + col * pitch[0], origin[1] + row * pitch[1])
+        if distance(place, point(need(unit, "centre_um", list, where), f"{where} centre_um")) > 1e-6:
+            raise MatchError(f"record unit at row {row} col {col} is not on the record's grid")
+    for role, device in devices.items():
+        if need(device, "units", int, f"record device {role}") != sum(unit["device"] == role for unit in units):
+            raise MatchError(f"record device {role} claims {device['units']} units, its unit list has another count")
+    return units
+
+
+def check_dummies(record: dict, count: int) -> None:
+    """The record's dummies must be as many as its unit list holds, on a named net."""
+    dummies = need(record, "dummies", dict)
+    if need(dummies, "count", int, "record dummies") != count:
+        raise MatchError("record dummies: count differs from the dummies of its unit list")
+    need(dummies, "net", str, "record dummies")
+
+
+def role_by(terminal: str, roles: dict[str, str], dummy_net: str) -> Callable[[Device], str]:
+    """Tells a unit's device by the net on one of its terminals."""
+    def role_of(device: Device) -> str:
+        net = device.nets.get(terminal, "")
+        if net in roles:
+            return roles[net]
+        return DUMMY if net == dummy_net else f"unconnected ({net})"
+    return role_of
 
 
 def units_of(drawn: Drawn, model: str) -> tuple[list[Device], list[Finding]]:

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from cliprim.matching import grid
 from cliprim.matching.layout import SHAPES, TERMINALS, Device, Drawn, touches
-from cliprim.matching.record import (DUMMY, Finding, MatchError, box, centroid, compare_centroids, distance, need,
+from cliprim.matching.record import (DUMMY, Finding, MatchError, box, centroid, compare_centroids, need,
                                      point, tolerance)
 from cliprim.matching.rings import CONTACTS
 
@@ -23,14 +23,6 @@ def check_record(record: dict) -> None:
     for key in ("w_um", "l_um"):
         if need(size, key, float, "record unit") <= 0:
             raise MatchError(f"record unit: '{key}' must be positive")
-    grid = need(record, "grid", dict)
-    for key in ("rows", "cols"):
-        if need(grid, key, int, "record grid") < 1:
-            raise MatchError(f"record grid: '{key}' must be at least 1")
-    pitch = point(need(grid, "pitch_um", list, "record grid"), "record grid pitch_um")
-    if min(pitch) <= 0:
-        raise MatchError("record grid: pitch_um must be positive")
-    origin = point(need(grid, "origin_um", list, "record grid"), "record grid origin_um")
 
     devices = need(record, "devices", dict)
     if len(devices) != 2:
@@ -47,33 +39,12 @@ def check_record(record: dict) -> None:
     if len(set(gates)) != len(gates):
         raise MatchError("record devices share a gate net, so the check cannot tell them apart")
 
-    units = need(record, "units", list)
-    if len(units) != grid["rows"] * grid["cols"]:
-        raise MatchError(f"record lists {len(units)} units for a {grid['rows']} by {grid['cols']} grid")
-    places = set()
-    for index, unit in enumerate(units):
-        where = f"record unit {index}"
-        role = need(unit, "device", str, where)
-        if role != DUMMY and role not in devices:
-            raise MatchError(f"{where} is of an unknown device '{role}'")
-        row, col = need(unit, "row", int, where), need(unit, "col", int, where)
-        if not (0 <= row < grid["rows"] and 0 <= col < grid["cols"]) or (row, col) in places:
-            raise MatchError(f"{where} at row {row} col {col} is outside the grid or on a taken place")
-        places.add((row, col))
-        place = (origin[0] + col * pitch[0], origin[1] + row * pitch[1])
-        if distance(place, point(need(unit, "centre_um", list, where), f"{where} centre_um")) > 1e-6:
-            raise MatchError(f"record unit at row {row} col {col} is not on the record's grid")
-    for role, device in devices.items():
-        if device["units"] != sum(unit["device"] == role for unit in units):
-            raise MatchError(f"record device {role} claims {device['units']} units, its unit list has another count")
+    units = grid.check_units(record, devices)
 
     shared = need(record, "common_centroid", list)
     if sorted(shared) != sorted(devices):
         raise MatchError("record common_centroid must name both devices of the pair")
-    dummies = need(record, "dummies", dict)
-    if need(dummies, "count", int, "record dummies") != sum(unit["device"] == DUMMY for unit in units):
-        raise MatchError("record dummies: count differs from the dummies of its unit list")
-    need(dummies, "net", str, "record dummies")
+    grid.check_dummies(record, sum(unit["device"] == DUMMY for unit in units))
     terminals = need(record, "terminals", dict)
     for key in ("source", "bulk"):
         need(terminals, key, str, "record terminals")
@@ -88,6 +59,7 @@ def check_record(record: dict) -> None:
         layers = need(strip, "layers", list, where)
         if "tap" not in layers or any(layer not in SHAPES for layer in layers):
             raise MatchError(f"{where}: layers {layers} must hold tap and only layers the check reads")
+    pitch = point(record["grid"]["pitch_um"], "record grid pitch_um")
     if limit >= min(pitch) / 2:
         raise MatchError("record: centroid_tolerance_um must be less than half the pitch")
 
@@ -101,11 +73,7 @@ def judge(record: dict, drawn: Drawn) -> list[Finding]:
     bulk = record["terminals"]["bulk"]
     units, findings = grid.units_of(drawn, record["model"])
 
-    def role_of(device: Device) -> str:
-        gate = device.nets.get("gate", "")
-        if gate in roles:
-            return roles[gate]
-        return DUMMY if gate == dummy_net else f"unconnected ({gate})"
+    role_of = grid.role_by("gate", roles, dummy_net)
 
     # Hold each unit to its grid place and its device's drain
     placed, taken = grid.place(record["units"], units, role_of, limit)

@@ -13,7 +13,7 @@ from cliprim.matching.record import MatchError
 
 # GDS layers as Magic writes sky130
 SHAPES = {"tap": (65, 44), "diff": (65, 20), "poly": (66, 20), "polyres": (66, 13), "li1": (67, 20),
-          "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "nwell": (64, 20),
+          "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "nwell": (64, 20), "dnwell": (64, 18),
           "licon": (66, 44), "mcon": (67, 44), "via1": (68, 44), "via2": (69, 44)}
 TEXTS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 

@@ -5,46 +5,21 @@ from __future__ import annotations
 import math
 
 from cliprim.matching import grid
-from cliprim.matching.layout import TERMINALS, Device, Drawn
-from cliprim.matching.record import (DUMMY, Finding, MatchError, compare_centroids, distance, need, point,
+from cliprim.matching.layout import TERMINALS, Drawn
+from cliprim.matching.record import (DUMMY, Finding, MatchError, compare_centroids, need, point,
                                      tolerance)
 
 
 def check_record(record: dict) -> None:
     need(record, "model", str)
     tolerance(record)
-    grid = need(record, "grid", dict)
-    for key in ("rows", "cols"):
-        if need(grid, key, int, "record grid") < 1:
-            raise MatchError(f"record grid: '{key}' must be at least 1")
-    pitch = need(grid, "pitch_um", float, "record grid")
     devices = need(record, "devices", dict)
     if not devices:
         raise MatchError("record lists no device")
     for role, device in devices.items():
         need(device, "net", str, f"record device {role}")
-        need(device, "units", int, f"record device {role}")
         point(need(device, "centroid_um", list, f"record device {role}"), f"record device {role} centroid_um")
-    units = need(record, "units", list)
-    if not units:
-        raise MatchError("record lists no unit")
-    for index, unit in enumerate(units):
-        role = need(unit, "device", str, f"record unit {index}")
-        if role != DUMMY and role not in devices:
-            raise MatchError(f"record unit {index} is of an unknown device '{role}'")
-        need(unit, "row", int, f"record unit {index}")
-        need(unit, "col", int, f"record unit {index}")
-        point(need(unit, "centre_um", list, f"record unit {index}"), f"record unit {index} centre_um")
-    origin = point(need(grid, "origin_um", list, "record grid"), "record grid origin_um")
-    if len(units) != grid["rows"] * grid["cols"]:
-        raise MatchError(f"record lists {len(units)} units for a {grid['rows']} by {grid['cols']} grid")
-    for unit in units:
-        place = (origin[0] + unit["col"] * pitch, origin[1] + unit["row"] * pitch)
-        if distance(place, point(unit["centre_um"], "record unit centre_um")) > 1e-6:
-            raise MatchError(f"record unit at row {unit['row']} col {unit['col']} is not on the record's grid")
-    for role, device in devices.items():
-        if device["units"] != sum(unit["device"] == role for unit in units):
-            raise MatchError(f"record device {role} claims {device['units']} units, its unit list has another count")
+    units = grid.check_units(record, devices)
     ratio = need(record, "ratio", dict)
     for key in ("device", "to"):
         if need(ratio, key, str, "record ratio") not in devices:
@@ -54,10 +29,7 @@ def check_record(record: dict) -> None:
     for role in need(record, "common_centroid", list):
         if role not in devices:
             raise MatchError(f"record common_centroid names an unknown device '{role}'")
-    dummies = need(record, "dummies", dict)
-    if need(dummies, "count", int, "record dummies") != sum(unit["device"] == DUMMY for unit in units):
-        raise MatchError("record dummies: count differs from the dummies of its unit list")
-    need(dummies, "net", str, "record dummies")
+    grid.check_dummies(record, sum(unit["device"] == DUMMY for unit in units))
     terminals = need(record, "terminals", dict)
     for key in ("base", "collector"):
         need(terminals, key, str, "record terminals")
@@ -70,11 +42,7 @@ def judge(record: dict, drawn: Drawn) -> list[Finding]:
     terminals = record["terminals"]
     units, findings = grid.units_of(drawn, record["model"])
 
-    def role_of(device: Device) -> str:
-        emitter = device.nets.get("emitter", "")
-        if emitter in roles:
-            return roles[emitter]
-        return DUMMY if emitter == dummy_net else f"unconnected ({emitter})"
+    role_of = grid.role_by("emitter", roles, dummy_net)
 
     # Grid, unit by unit
     placed, _ = grid.place(record["units"], units, role_of, limit)
