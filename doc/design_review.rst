@@ -207,6 +207,67 @@ concern is built. Each row gives the rule that the part must keep.
      - Open: not built yet. ``brief:primitive:nfet_matched``,
        ``brief:primitive:mos_switch``.
 
+Review of the start-up and trim changes
+---------------------------------------
+
+The start-up and trim changes were read once more against the
+specification, hunting behaviour at limits and mode changes, with short
+ngspice runs of the PDK's devices: a long pull-down nfet, a pfet gate
+pull-down, and the core fed with ideal equal currents (intended currents
+1.30, 1.48 and 1.65 uA at -40, 42.5 and 125 C, false states with a 3.9 mV
+adverse offset up to 0.56, 0.45 and 0.30 uA). Those runs belong to that
+reading and are not part of this repository. None of the parts below is
+built yet.
+
+.. list-table:: Findings of the start-up and trim review
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Finding
+     - Rule the part must keep
+     - State now
+   * - **DR17, a pfet cannot pull the mirror gate down.** At ss, -40 C and
+       1.62 V a pfet with its gate at 0 V sinks 0.5 nA at 0.70 V and stalls
+       near 0.78 V, where a mirror sized for 1.3 uA at 1.1 V of VSG carries
+       under 2 nA, so the zero state of DR14 still hangs.
+     - An nfet pulls the mirror gate down, driven through an inverter from
+       the start-up node. The startup case starts from the mirror gate at
+       VDD, at a settled supply as well as on the ramps.
+     - Open: not built yet. ``brief:block:startup``,
+       ``brief:rule:startup_amp_bias``.
+   * - **DR18, a pull-down with its gate at VDD cannot hold the threshold.**
+       At -40 C the threshold must lie between 0.56 and 1.30 uA, a ratio of
+       2.3. One long nfet spans 0.45 to 1.13 uA between ss at 1.62 V and ff
+       at 1.98 V (2.5), and 0.25 to 1.14 uA over the crossings (4.5).
+     - The pull-down mirrors a small always-on current set by a
+       res_xhigh_po unit, so that the threshold follows the core's 1/R(T),
+       and the spread that remains must fit the window. Note DR24: the res
+       corners span 29.9%, not the 2.9% that this window was worked with.
+     - Open: not built yet. ``brief:block:startup``,
+       ``brief:study:res_corner_spread``.
+   * - **DR19, the specification's corners miss the threshold's extremes.**
+       ss, -40 C, 1.62 V and ff, 125 C, 1.98 V put the pull-down at 0.45 and
+       0.64 uA, while sf, -40 C, 1.98 V and fs, 125 C, 1.62 V put it at 1.13
+       and 0.25 uA.
+     - The project's configuration adds the two crossings as corners, with
+       the passives against the transistors, and every row must hold there.
+     - Open: the crossings are not in ``signoff/refbias.toml`` yet, because
+       no row has a bench. ``brief:study:crossing``.
+   * - **DR20, the operating-point window ignores the code and the offset.**
+       At tt, -40 C the code that takes R2 to -15% gives 1.442 uA against
+       1.295 uA, 11.4% off, and 3 sigma of offset alone moves the current by
+       6 to 7%.
+     - The sizing script writes the expected current for every code, and
+       the offset runs hold the current at no less than 70% of it.
+     - Open: not built yet. ``brief:sizing``.
+   * - **DR21, the minimum-width pull-down fault on a row without offset.**
+       A favourable systematic offset keeps A minus B positive below the
+       intended current, so the loop starts on its own and a pull-down that
+       releases early still passes spec:startup.
+     - The fault is listed twice, on spec:startup and on
+       spec:startup_offset, each simulated before it is listed.
+     - Open: not built yet. ``brief:fault:startup_pulldown_min``.
+
 Findings of the primitive studies
 ---------------------------------
 

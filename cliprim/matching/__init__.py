@@ -16,7 +16,7 @@ __all__ = ["Device", "Drawn", "Finding", "Label", "MatchError", "check", "check_
            "main", "parse_ext", "read_layout"]
 
 # Modules of this package that are not the judge of a primitive
-SHARED = {"grid", "layout", "record", "rings"}
+SHARED = {"contacts", "grid", "layout", "record", "rings"}
 
 
 def judge_module(primitive: str):
