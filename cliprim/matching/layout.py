@@ -14,7 +14,7 @@ from cliprim.matching.record import MatchError
 # GDS layers as Magic writes sky130
 SHAPES = {"tap": (65, 44), "diff": (65, 20), "poly": (66, 20), "polyres": (66, 13), "li1": (67, 20),
           "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "nwell": (64, 20), "dnwell": (64, 18),
-          "licon": (66, 44), "mcon": (67, 44), "via1": (68, 44), "via2": (69, 44)}
+          "licon": (66, 44), "mcon": (67, 44), "via1": (68, 44), "via2": (69, 44), "capm": (89, 44), "met2res": (69, 13)}
 TEXTS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # Terminal order after the substrate, as the kit's extraction rules list them
@@ -22,6 +22,8 @@ TERMINALS = {
     "pnp": ("base", "emitter", "collector"),
     "mos": ("gate", "source", "drain"),
     "resistor": ("body", "end1", "end2"),
+    "capacitor": ("top", "bottom"),
+    "metal2 resistor": ("end1", "end2"),
 }
 
 
@@ -62,8 +64,12 @@ def kind(model: str) -> str | None:
         return "pnp"
     if "fet" in model:
         return "mos"
+    if model.endswith("__res_generic_m2"):
+        return "metal2 resistor"
     if "__res_" in model:
         return "resistor"
+    if "__cap_mim" in model:
+        return "capacitor"
     return None
 
 
@@ -132,6 +138,10 @@ def body_region(model: str, regions: dict[str, db.Region]) -> db.Region | None:
         return regions["poly"] & regions["diff"]
     if what == "resistor":
         return regions["polyres"]
+    if what == "metal2 resistor":
+        return regions["met2res"]
+    if what == "capacitor":
+        return regions["capm"]
     return None
 
 

@@ -4,11 +4,10 @@ from __future__ import annotations
 
 import klayout.db as db
 
+from cliprim.matching import contacts
+from cliprim.matching.contacts import CONTACTS
 from cliprim.matching.layout import SHAPES, Drawn, touches
 from cliprim.matching.record import Finding, MatchError, box, need
-
-# Contacts that tie neighbouring ring layers together
-CONTACTS = {("tap", "li1"): "licon", ("li1", "met1"): "mcon"}
 
 
 def check_record(record: dict) -> None:
@@ -23,6 +22,9 @@ def check_record(record: dict) -> None:
         outer = box(need(ring, "outer_um", list, where), f"{where} outer_um")
         if not (outer.contains(inner.p1) and outer.contains(inner.p2)) or outer == inner:
             raise MatchError(f"{where}: outer_um does not enclose inner_um")
+        contacts.check_record(ring, where)
+        if "dnwell" in layers or ring.get("kind") == "dnw":
+            check_dnw(ring, where)
 
 
 def judge(record: dict, drawn: Drawn, dbu: float = 0.001) -> list[Finding]:
@@ -51,4 +53,33 @@ def judge(record: dict, drawn: Drawn, dbu: float = 0.001) -> list[Finding]:
                            for label in drawn.labels)
                 if not tied:
                     findings.append(Finding("ring", f"the met1 ring carries no {ring['net']} label"))
+        if "dnwell" in ring["layers"]:
+            findings += dnwell_cover(ring, inner, drawn, dbu)
+        findings += contacts.judge(ring, drawn, dbu)
     return findings
+
+
+# Layers of a deep n-well ring: the well plate and its n-well ring, then the n-tap ring
+DNW_LAYERS = ("dnwell", "nwell", "tap", "li1", "met1")
+
+
+def check_dnw(ring: dict, where: str) -> None:
+    """A ring with deep n-well must say so and name every layer of one."""
+    if need(ring, "kind", str, where) != "dnw":
+        raise MatchError(f"{where}: a ring with dnwell is of kind 'dnw', not '{ring['kind']}'")
+    missing = [layer for layer in DNW_LAYERS if layer not in ring["layers"]]
+    if missing:
+        raise MatchError(f"{where}: a deep n-well ring lacks the layers {missing}")
+    if need(ring, "closed", bool, where) is not True:
+        raise MatchError(f"{where}: a deep n-well ring must be closed")
+
+
+def dnwell_cover(ring: dict, inner: db.Box, drawn: Drawn, dbu: float) -> list[Finding]:
+    """The deep n-well must lie under the whole enclosed box."""
+    bare = db.Region(inner) - drawn.regions.get("dnwell", db.Region())
+    if bare.is_empty():
+        return []
+    hole = bare.bbox()
+    where = [round(value * dbu, 3) for value in (hole.left, hole.bottom, hole.right, hole.top)]
+    return [Finding("ring", f"the dnwell of the {ring['net']} ring leaves {where} of the enclosed box "
+                            f"{ring['inner_um']} bare")]

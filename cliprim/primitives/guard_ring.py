@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from cliprim.magic import Box, Layout
+from cliprim.magic import Box, Layout, snap
 from cliprim import cellfiles
 
 # Ring geometry in um, as drawn by draw_ptap
@@ -14,6 +14,10 @@ CONTACT_WIDTH = 0.17
 CONTACT_CORNER = 0.30
 MCON_CORNER = 0.50
 LAYERS = ["tap", "li1", "met1"]
+
+# Longest stretch of a ring side without licon or mcon: the contact strips stop up to 0.68 um short of
+# an inner corner, and one missing square inside a strip leaves 0.51 um
+CONTACT_GAP = 0.70
 
 
 def sides(inner: Box, width: float) -> list[Box]:
@@ -40,14 +44,14 @@ TAPS = {"ptap": ("psd", "psc"), "ntap": ("nsd", "nsc")}
 NWELL_ENCLOSURE = 0.18
 
 
-def draw_tap(layout: Layout, inner: Box, kind: str, net: str, port: int | None = None) -> dict:
+def draw_tap(layout: Layout, inner: Box, kind: str, net: str, port: int | None = None, well: bool = True) -> dict:
     """Draws a closed tap ring (tap, li1, metal1) of the given kind around inner and returns its record."""
     diffusion, contact = TAPS[kind]
     outer = inner.grown(TAP_WIDTH)
     layout.comment(f"{kind} ring on {net}")
 
-    # Put an n-tap ring and everything inside it in one n-well
-    if kind == "ntap":
+    # Put an n-tap ring and everything inside it in one n-well, unless the caller draws the well
+    if kind == "ntap" and well:
         layout.paint("nwell", outer.grown(NWELL_ENCLOSURE))
     for index, side in enumerate(sides(inner, TAP_WIDTH)):
         layout.paint(diffusion, side)
@@ -70,6 +74,7 @@ def draw_tap(layout: Layout, inner: Box, kind: str, net: str, port: int | None =
         "inner_um": inner.as_list(),
         "outer_um": outer.as_list(),
         "width_um": TAP_WIDTH,
+        "contact_gap_um": CONTACT_GAP,
     }
 
 
@@ -81,6 +86,37 @@ def draw_ptap(layout: Layout, inner: Box, net: str = "VSS", port: int | None = N
 def draw_ntap(layout: Layout, inner: Box, net: str = "VDD", port: int | None = None) -> dict:
     """A closed n-tap ring around inner, in an n-well that covers the ring and everything inside it."""
     return draw_tap(layout, inner, "ntap", net, port)
+
+
+# Deep n-well ring in um: the PDK's dnwell enclosure of the n-well hole (nwell.6) and n-well overlap
+# of the dnwell edge outside it (nwell.5a)
+DNW_INSIDE = 1.03
+DNW_OUTSIDE = 0.40
+DNW_LAYERS = ["dnwell", "nwell", *LAYERS]
+
+
+def draw_dnw(layout: Layout, inner: Box, net: str = "VDD", port: int | None = None) -> dict:
+    """Deep n-well under inner, closed by an n-well ring that carries an n-tap ring (tap, li1, metal1) on net."""
+    deep = inner.grown(DNW_INSIDE)
+    outer = deep.grown(DNW_OUTSIDE)
+    width = snap(DNW_INSIDE + DNW_OUTSIDE)
+    layout.comment(f"deep n-well ring on {net}")
+    layout.paint("dnwell", deep)
+    for side in sides(inner, width):
+        layout.paint("nwell", side)
+
+    # Centre the n-tap ring in the n-well ring, whose own n-well it uses
+    draw_tap(layout, inner.grown(snap((width - TAP_WIDTH) / 2)), "ntap", net, port, well=False)
+    return {
+        "kind": "dnw",
+        "layers": list(DNW_LAYERS),
+        "net": net,
+        "closed": True,
+        "inner_um": inner.as_list(),
+        "outer_um": outer.as_list(),
+        "width_um": width,
+        "contact_gap_um": CONTACT_GAP,
+    }
 
 
 def build(out: Path, cell: str = "guard_ring_ptap", size: str = "W0p68L0p68") -> str:
@@ -113,4 +149,58 @@ def build(out: Path, cell: str = "guard_ring_ptap", size: str = "W0p68L0p68") ->
     return cell
 
 
-CELLS = {"guard_ring_ptap": lambda out: build(out)}
+# Geometry of the deep n-well cells in um
+PWELL_GAP = 0.50
+EXIT_LENGTH = 1.20
+VIA_PAD = 0.04
+TRACK = 0.26
+
+
+def dnw_cell_name(length: float) -> str:
+    return f"guard_ring_dnw_L{length:.2f}".replace(".", "p")
+
+
+def build_dnw(out: Path, length: float, cell: str | None = None) -> str:
+    """A deep n-well ring on VNW around one xhigh poly resistor, whose substrate is the isolated p-well VPW."""
+    from cliprim.primitives import res_string
+
+    cell = cell or dnw_cell_name(length)
+    model = res_string.MODEL
+    height = snap(2 * res_string.HEAD + length - res_string.BODY_TRIM)
+    middle = snap(res_string.WIDTH / 2)
+    layout = Layout(cell)
+    layout.comment("resistor unit in the isolated p-well")
+    layout.device(model, "R_0", 0.0, 0.0,
+                  {"w": f"{res_string.WIDTH:.2f}", "l": f"{length:.2f}", "guard": 0, "nx": 1}, flatten=True)
+
+    # Tap the isolated p-well with a p-tap ring, then close the deep n-well around it
+    well_ring = draw_ptap(layout, Box(0.0, 0.0, res_string.WIDTH, height).grown(res_string.RING_GAP), "VPW", port=3)
+    ring = draw_dnw(layout, Box(*well_ring["outer_um"]).grown(PWELL_GAP), "VNW", port=4)
+    outer = Box(*ring["outer_um"])
+
+    # Ends out on metal2, R1 south from the bottom head and R2 north from the top head
+    layout.comment("resistor ends")
+    head = res_string.HEAD_METAL + res_string.HEAD / 2
+    for net, y, tip in (("R1", head, outer.y0 - EXIT_LENGTH), ("R2", height - head, outer.y1 + EXIT_LENGTH)):
+        pad = Box(middle - TRACK / 2, y - TRACK / 2, middle + TRACK / 2, y + TRACK / 2)
+        layout.paint("m1", pad.grown(VIA_PAD))
+        layout.paint("m2", pad.grown(VIA_PAD))
+        layout.paint("via1", pad)
+        layout.paint("m2", Box(middle - TRACK / 2, min(y, tip), middle + TRACK / 2, max(y, tip)))
+        inward = 0.05 if tip < y else -0.35
+        layout.label(net, "m2", Box(middle - 0.08, tip + inward, middle + 0.08, tip + inward + 0.30),
+                     port=1 if net == "R1" else 2)
+
+    record = {"primitive": "guard_ring", "rings": [well_ring, ring]}
+    spice = cellfiles.subcircuit(cell, ["R1", "R2", "VPW", "VNW"], [f"XR R1 R2 VPW {model} l={length:.2f}"],
+                                 f"deep n-well ring on VNW around one {model} of l={length:.2f} in the isolated p-well VPW")
+    cellfiles.write(out, layout, spice, [("R1", "inout", "met2"), ("R2", "inout", "met2"),
+                                         ("VPW", "inout", "met1"), ("VNW", "inout", "met1")], record)
+    return cell
+
+
+# Library cells: the p-tap ring, and the deep n-well ring at the core's unit length and a shorter one
+DNW_LENGTHS = [5.30, 3.00]
+
+CELLS = {"guard_ring_ptap": lambda out: build(out),
+         **{dnw_cell_name(length): (lambda out, length=length: build_dnw(out, length)) for length in DNW_LENGTHS}}
