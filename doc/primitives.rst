@@ -30,6 +30,18 @@ so a new primitive adds one module and no other file changes.
    * - Input pair
      - ``input_pair_lvt_amp``, ``input_pair_lvt_small``
      - ``sky130_fd_pr__pfet_01v8_lvt``
+   * - Deep n-well ring
+     - ``guard_ring_dnw_L5p30``, ``guard_ring_dnw_L3p00``
+     - one ``sky130_fd_pr__res_xhigh_po_1p41`` in the isolated p-well
+   * - MIM array
+     - ``mim_array_miller``, ``mim_array_filter``
+     - ``sky130_fd_pr__cap_mim_m3_1``
+   * - Shielded line
+     - ``shield_line_L40``, ``shield_line_L50_B2``
+     - one ``sky130_fd_pr__res_generic_m2`` segment of the line
+   * - MOS
+     - ``mos_n_trim_switch``, ``mos_n_pulldown_L8x4``, ``mos_p_injector``
+     - ``sky130_fd_pr__nfet_01v8``, ``sky130_fd_pr__pfet_01v8``
 
 Every cell in this table passes drc, lvs and pex in
 ``signoff run signoff/refbias.toml``. A MOS or resistor unit is placed by the
@@ -112,6 +124,141 @@ signoff's LVS refuses a schematic without one.
 paints one n-well over the ring and everything inside it. The mirror and the
 input pair use it as their well tap. Both rings come from
 ``guard_ring.draw_tap``, and their records differ only in ``kind``.
+
+Deep n-well ring
+~~~~~~~~~~~~~~~~
+
+``guard_ring.draw_dnw(layout, box, net)`` isolates a box of p-well from the
+substrate. It paints deep n-well under the box and 1.03 um beyond it, and
+closes it with an n-well ring that runs from the edge of the box to 0.40 um
+outside the deep n-well, so the ring is 1.43 um wide. An n-tap ring (tap,
+li1, metal1, 0.41 um wide) sits in the middle of the n-well ring, 0.51 um
+from each of its edges, and its metal1 is labelled with the net. The box
+itself is the hole of the n-well ring, and the p-well inside it is the
+isolated p-well. ``draw_dnw`` returns the ring's record, which a primitive
+keeps in its own ``rings`` list.
+
+The two distances are the PDK's minimum values. The PDK requires the deep
+n-well to enclose the n-well hole by 1.03 um (nwell.6 of the KLayout deck)
+and the n-well to overlap the deep n-well edge by 0.40 um outside and 1.03 um
+inside (nwell.5a in Magic's rules). A cell drawn with either distance one
+grid step (0.005 um) smaller fails ``signoff run --only drc``, on nwell.6
+and nwell.5a for the inner one and on nwell.5a for the outer one.
+
+The library cells enclose one unit of ``sky130_fd_pr__res_xhigh_po_1p41``,
+because signoff's LVS refuses a cell without a device. The unit is placed by
+the PDK's device generator with its own guard ring turned off, and a p-tap
+ring on VPW encloses it 0.75 um away. That ring taps the isolated p-well, which
+is the resistor's substrate terminal. The n-well ring starts 0.50 um outside
+the p-tap ring. Each end of the resistor leaves on metal2 across both rings,
+R1 southwards from the bottom head and R2 northwards from the top head.
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Cell
+     - Resistor
+     - Enclosed box
+     - Size
+   * - ``guard_ring_dnw_L5p30``
+     - l = 5.30 um, the core's unit
+     - 4.73 by 12.78 um
+     - 7.59 by 18.04 um
+   * - ``guard_ring_dnw_L3p00``
+     - l = 3.00 um
+     - 4.73 by 10.48 um
+     - 7.59 by 15.74 um
+
+The enclosed boxes are the ``inner_um`` of the records that
+``python3 -m cliprim.build guard_ring_dnw_L5p30 guard_ring_dnw_L3p00``
+writes. The sizes include the metal2 port stubs outside the ring, and they
+are the ``area_um2`` figures (136.92 and 119.47 um2) of
+``signoff run signoff/refbias.toml``. For ``guard_ring_dnw_L3p00`` the
+enclosed box follows from the resistor's 1.41 by 7.16 um (two heads of
+2.16 um and a body of 3.00 - 0.16 um), grown by 0.75 + 0.41 + 0.50 um on
+every side, and ``python3 -m pytest tests/test_guard_ring_dnw.py`` compares
+the record of the built cell with that calculation.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - R1
+     - metal2, south edge
+     - bottom end of the resistor
+   * - R2
+     - metal2, north edge
+     - top end of the resistor
+   * - VPW
+     - metal1, p-tap ring
+     - isolated p-well, the resistor's substrate terminal
+   * - VNW
+     - metal1, n-tap ring
+     - n-well ring and deep n-well
+
+The netlist holds one instance, ``XR R1 R2 VPW sky130_fd_pr__res_xhigh_po_1p41``
+with only ``l``. Both cells pass drc, lvs and pex in
+``signoff run signoff/refbias.toml``. In the netlist that its pex writes for
+``guard_ring_dnw_L3p00``, the resistor's substrate terminal is VPW, VNW has
+8.37 fF to VPW and 14.44 fF to the substrate, and VPW has 0.24 fF to the
+substrate. Note that the cell does not tap the substrate outside the ring,
+so you tie the substrate at the level above. The extracted netlist calls it
+``untied_substrate`` and ties it to node 0.
+
+The ring's record holds ``kind`` ``"dnw"``, the layers ``dnwell``, ``nwell``,
+``tap``, ``li1`` and ``met1``, the net, ``closed``, the enclosed box
+(``inner_um``), the outer edge of the n-well ring (``outer_um``) and its
+width of 1.43 um. The record of a library cell lists the VPW p-tap ring
+first and the deep n-well ring second.
+
+Matching check of the deep n-well ring
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The matching check reads the deep n-well from GDS layer 64/18 and holds
+every ring with ``dnwell`` among its layers as below. The band of the ring is
+the area between ``inner_um`` and ``outer_um``.
+
+.. list-table:: Property ``ring`` of a deep n-well ring
+   :header-rows: 1
+
+   * - Fails when
+     - Message
+   * - a layer of the ring has no shape in the band
+     - ``no LAYER in the NET ring's band``
+   * - the shape of a layer in the band does not close around the enclosed
+       box
+     - ``the LAYER ring around BOX is open``
+   * - the band holds no licon or no mcon
+     - ``no licon joins tap and li1``
+   * - the deep n-well leaves part of the enclosed box bare
+     - ``the dnwell of the NET ring leaves BOX of the enclosed box ... bare``
+   * - the metal1 of the ring carries no label of the net
+     - ``the met1 ring carries no NET label``
+
+A slot of one grid step across the band opens the ring in every layer, and
+a notch that stops one step short of the enclosed box keeps it closed. A
+record whose ring has ``dnwell`` among its layers but another ``kind``, or
+whose ``"dnw"`` ring lacks one of the five layers or is not ``closed``, stops
+the check with ``MATCH ERROR`` and exit 2.
+
+Note that only the matching check finds a missing deep n-well. With the
+deep n-well left out and the rest of the cell drawn as usual, the p-tap ring
+taps the substrate, which then carries VPW, and ``guard_ring_dnw_L5p30``
+passed signoff's drc, lvs and pex. The matching check failed it on ``ring``.
+
+.. list-table:: Planted fault
+   :header-rows: 1
+
+   * - Patch
+     - Cell
+     - Layout
+     - Caught on
+   * - ``dnw_ring_deleted``
+     - ``guard_ring_dnw_L5p30``
+     - the deep n-well, the n-well ring and the n-tap ring left out
+     - ring, in ``signoff run --only faults``
 
 Resistor string
 ---------------
@@ -630,6 +777,688 @@ checkerboard (ABAB over BABA) fails the same way.
        output under ``signoff run --only faults``
      - pattern
 
+MIM array
+---------
+
+``mim_array.build(out, spec)`` draws one or two capacitors as a grid of equal
+square units of ``sky130_fd_pr__cap_mim_m3_1`` inside a ring of dummy units.
+Each unit is placed by the PDK's device generator and flattened into the
+cell. A unit has its bottom plate on metal3, the cap layer 0.2 um inside it,
+its top plate on metal4, and a metal4 strip on its east side that via3 ties
+to the bottom plate. The units keep the generator's own spacing of 1.2 um
+between bottom plates in both directions, so the pitch is the side plus
+3.06 um across and the side plus 1.6 um up. The capacitors share one
+centroid at the centre of the grid. Every dummy has both plates on VSS.
+
+A spec (``mim_array.Array``) gives the cell name, the unit side, the
+capacitors with their top and bottom plate nets, and the inner rows of the
+grid from the bottom. ``build`` adds the ring of dummies around those rows.
+Every capacitor needs a top plate net of its own. A bottom plate can be on
+VSS or on a signal net, but the routing carries only two signal nets besides
+VSS, that is two top plates, or one top and one bottom plate.
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Cell
+     - Capacitors
+     - Unit side
+     - Inner rows, from the bottom
+     - Grid
+     - Pitch (x, y)
+     - Size
+   * - ``mim_array_miller``
+     - C, 16 units, CT to CB
+     - 12.3 um
+     - CCCC four times
+     - 6 by 6
+     - 15.36 um, 13.90 um
+     - 90.96 by 89.80 um
+   * - ``mim_array_filter``
+     - A and B, 8 units each, TA and TB to VSS
+     - 17.5 um
+     - BAAB, ABBA, ABBA, BAAB
+     - 6 by 6
+     - 20.56 um, 19.10 um
+     - 122.16 by 121.00 um
+
+``mim_array_miller`` holds the amplifier's Miller capacitor of about 5 pF.
+Its bottom plate carries the plate's capacitance to the substrate, so it is
+on CB, which you connect to the low-impedance side (the amplifier's output).
+``mim_array_filter`` holds the VREF filter of about 10 pF as two equal halves,
+which you join at VREF. The halves have top plates of their own, so that the
+matching check can tell them apart and hold each one to the centre of the
+array. Their bottom plates are on VSS.
+
+Each cell has 36 units, 20 of them dummies, which keeps extraction short.
+Signoff notes 2 to 3 minutes for 256 MIM units, and its pex of both cells
+took 2 s. The sizes are the bounding boxes of the GDS that
+``python3 -m cliprim.build mim_array_miller mim_array_filter`` wrote, and
+they agree with the lvs figures ``mim_array_miller.area_um2`` (8168.2 um2)
+and ``mim_array_filter.area_um2`` (14781 um2) of
+``signoff run --only drc,lvs,pex`` on a configuration that lists the two
+cells. Three such runs passed drc, lvs and pex on both cells in 9.6 to
+14.0 s of wall time.
+
+You can draw other sizes through the spec. ``build`` refuses a side outside
+the generator's 2 to 30 um or off a 0.01 um grid, and a side with no room for
+the via4 and metal5 lines on the top plate, which is below 4.3 um for one
+capacitor and below 5.57 um for two. The trial cells of one capacitor at
+4.3 um and of two at 5.57, 6.0 and 30 um passed drc, lvs and pex in signoff.
+
+Routing
+~~~~~~~
+
+Every signal net has one metal5 line, 1.6 um wide, over each column that
+holds its units, and a metal5 bus outside the grid. The first capacitor's
+top plate runs north, and the other signal net runs south. A top plate line
+lands on each of its units with a via4 at the height of the unit's centre,
+over the middle of the top plate for one capacitor and 2 um west or east of
+it for two. A bottom plate on a signal net is brought from the unit's metal4
+strip to a metal4 pad with a via4 under a line over the strip.
+
+Bottom plate strips on VSS are joined along the column on metal4 and reach
+a metal4 bus on VSS north and south of the grid. Each dummy has its top
+plate tied to its own strip on metal4. The cell has no tap ring
+(``rings`` is empty), because it holds no diffusion, and refbias places
+its blocks inside one p-tap guard ring.
+
+.. list-table:: Ports of ``mim_array_miller``
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - CT
+     - metal5, north bus
+     - top plates of C
+   * - CB
+     - metal5, south bus
+     - bottom plates of C
+   * - VSS
+     - metal4, north and south buses
+     - both plates of every dummy
+
+.. list-table:: Ports of ``mim_array_filter``
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - TA
+     - metal5, north bus
+     - top plates of A
+   * - TB
+     - metal5, south bus
+     - top plates of B
+   * - VSS
+     - metal4, north and south buses
+     - bottom plates of A and B, and both plates of every dummy
+
+The port list gives the top plate first, as signoff's lvs expects of a MIM.
+The netlist repeats one instance for each of the 36 units with ``w`` and
+``l`` and no ``m``, dummies included.
+
+Capacitance
+~~~~~~~~~~~
+
+The hand figure of a unit is the generator's carea times the plate area
+plus its cperi times the perimeter, 2.00 fF/um2 times 151.29 um2 plus
+0.19 fF/um times 49.2 um, which is 311.93 fF at 12.3 um and 625.80 fF at
+17.5 um. ``signoff extract`` wrote the netlists, and
+``python3 -m cliprim.primitives.mim_array build/extracted/mim_array_miller.spice build/extracted/mim_array_filter.spice``
+counted each capacitor's units in them and summed the wiring capacitance
+between its plates.
+
+.. list-table:: Capacitors, extraction against the hand figure
+   :header-rows: 1
+
+   * - Cell, capacitor
+     - Units
+     - Hand
+     - Units as extracted
+     - Between the plates
+     - Total
+   * - ``mim_array_miller``, C (CT to CB)
+     - 16
+     - 4990.8 fF
+     - 4990.8 fF
+     - 254.8 fF
+     - 5245.6 fF, +5.1%
+   * - ``mim_array_filter``, A (TA to VSS)
+     - 8
+     - 5006.4 fF
+     - 5006.4 fF
+     - 256.0 fF
+     - 5262.4 fF, +5.1%
+   * - ``mim_array_filter``, B (TB to VSS)
+     - 8
+     - 5006.4 fF
+     - 5006.4 fF
+     - 256.4 fF
+     - 5262.8 fF, +5.1%
+
+The extracted netlist holds every unit as a device with its drawn ``w`` and
+``l``, and wiring capacitance between nets. Wire resistance is not
+extracted. Beside the devices Magic reports capacitance between the two
+plates of each capacitor, 5.1% of the device value in both cells, so it
+grows with the plate area. It was not traced to a rule of Magic's
+extraction style, and it is not known whether the PDK's model of the unit
+already holds it. The other wiring capacitance is small.
+
+.. list-table:: Other wiring capacitance of the extraction
+   :header-rows: 1
+
+   * - Cell
+     - Between
+     - Value
+   * - ``mim_array_miller``
+     - CB and substrate
+     - 49.3 fF
+   * - ``mim_array_miller``
+     - CB and VSS
+     - 29.4 fF
+   * - ``mim_array_miller``
+     - CT and VSS
+     - 23.2 fF
+   * - ``mim_array_miller``
+     - CT and substrate
+     - 12.1 fF
+   * - ``mim_array_filter``
+     - VSS and substrate
+     - 219.4 fF
+   * - ``mim_array_filter``
+     - TA and TB
+     - 67.5 fF
+   * - ``mim_array_filter``
+     - TA and substrate, TB and substrate
+     - 17.2 fF, 16.8 fF
+
+Most of the plate capacitance to the substrate is on the metal3 bottom
+plates, which is why the bottom plate of the Miller capacitor goes on the
+driven side. CB and CT see VSS mostly where their lines cross the dummies
+and the VSS buses. In the filter the metal5 line of each half runs over the top
+plates of the other half's units in the same column, which couples TA to TB
+by 67.5 fF (1.3%). That does not matter when both halves are on VREF.
+
+Note that the PDK's model takes W and L 0.025 um smaller (``m3_dw``), so at
+tt it gives 4970.9 fF for C and 4992.3 fF for each half, 0.4% under the
+generator's figure. The cap corners of its combined library set the area
+figure to 1.778 and 2.231 fF/um2. These figures are worked out from the
+model files and were not simulated.
+
+Matching record and check
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The matching record holds the model, the unit side as W and L, the grid with
+its rows, columns, pitch in x and y and the centre of unit (0, 0), the
+device and centre of every unit, the top and bottom plate nets, unit count
+and centroid of every capacitor, the common-centroid group, a centroid
+tolerance of 0.01 um, the dummy count of 20 on VSS, and an empty list of
+rings. The centre of a unit is the centre of its cap layer. Every capacitor
+has its centroid at the centre of the grid, (44.75, 41.10) um in
+``mim_array_miller`` and (60.35, 56.70) um in ``mim_array_filter``.
+``python3 -m pytest tests/test_mim_array.py`` works these out from the pitch
+alone and compares them with the units that it reads from the extracted
+layout.
+
+The check reads each extracted ``sky130_fd_pr__cap_mim_m3_1`` with its top
+and bottom plate nets, in that order, and places it at the centre of its
+cap layer (GDS layer 89/44). The capacitor of a unit is told by its top
+plate net, and a unit with its top plate on VSS stands at a dummy's place.
+
+.. list-table:: Properties of the MIM array
+   :header-rows: 1
+
+   * - Property
+     - Fails when
+   * - grid
+     - a unit of the record is missing, lies off its place by more than the
+       tolerance, or is wired as another capacitor, a unit has its bottom
+       plate off its capacitor's bottom net, a capacitor has another unit
+       count than the record's, or the cell holds a device of another model
+   * - centroid
+     - a capacitor's centroid lies more than the tolerance from the
+       record's, or two capacitors of the common-centroid group lie farther
+       apart than it
+   * - unit
+     - a unit's extracted W or L differs from the record's by more than
+       0.001 um, or the extraction gives no size
+   * - dummy count
+     - the number of units with both plates on VSS differs from the
+       record's
+
+Note that a dummy with only its bottom plate rewired still has its top plate
+on VSS, so it passes the grid and fails the dummy count.
+
+.. list-table:: Planted fault
+   :header-rows: 1
+
+   * - Patch
+     - Layout
+     - Caught on
+   * - ``mim_dummies_removed``
+     - no dummy unit in ``mim_array_miller``, while the record and the
+       netlist still list all 20
+     - dummy count (0 against 20), and grid, because the 20 places have
+       no unit, in ``signoff run --only faults``
+
+Shielded line
+-------------
+
+``shield.build(out, cell, path)`` draws a signal line on metal2 between two
+VSS lines on metal2, over a VSS plate on metal1. Each 1 uA output of the bias
+block runs to the block edge this way. You give the line's centre as a list
+of points in um, for example ``[(0, 0), (20, 0), (20, 10), (40, 10)]``. The
+first point is the IN end and the last point the OUT end. Every segment must
+be horizontal or vertical, and every point between the two ends must be a
+right-angle bend. The side lines and the plate follow the line around every
+bend and end flush with it at both ends, so the line leaves the cell between
+its shields.
+
+.. list-table:: Cross-section
+   :header-rows: 1
+
+   * - Part
+     - Layer
+     - Width
+     - Position
+   * - signal line
+     - metal2
+     - 0.30 um
+     - on the path
+   * - side lines
+     - metal2
+     - 0.30 um
+     - 0.30 um gap to each side of the line
+   * - plate
+     - metal1
+     - 1.50 um
+     - under the line and both side lines
+
+Each side line is tied to the plate by via1 contacts at most 2.00 um apart,
+centred at least 0.40 um from each bend and end of the side line. ``build`` raises ``ValueError`` for a path
+with fewer than two points, a segment that is not axis-parallel, two
+segments that do not bend, a segment shorter than the plate width, or a
+first segment too short to hold the resistor segment and the IN label.
+
+.. list-table:: Library cells
+   :header-rows: 1
+
+   * - Cell
+     - Path (um)
+     - Length
+     - Size
+   * - ``shield_line_L40``
+     - (0, 0) to (40, 0)
+     - 40 um
+     - 40.0 by 1.5 um
+   * - ``shield_line_L50_B2``
+     - (0, 0), (20, 0), (20, 10), (40, 10)
+     - 50 um, two bends
+     - 40.0 by 11.5 um
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - IN
+     - metal2, first point of the path
+     - signal, before the resistor segment
+   * - OUT
+     - metal2, last point of the path
+     - signal, after the resistor segment
+   * - VSS
+     - metal1, plate
+     - side lines and plate
+
+Resistor segment
+~~~~~~~~~~~~~~~~
+
+A line of bare metal contains no device, and signoff's LVS refuses a
+schematic without one. The line therefore carries a 1.00 um piece of the
+PDK's metal2 resistor marker (GDS 69/13), starting 1.00 um after IN. Magic
+extracts that piece as ``sky130_fd_pr__res_generic_m2`` with w 0.3 and l 1,
+which the PDK's ngspice models define as an ``r`` model of 0.124 ohm/sq
+(about 0.4 ohm here). The netlist holds this one resistor between IN and OUT,
+and signoff's LVS matches it. Note that Magic puts the capacitance of the
+marked piece on a node of its own, which the extracted netlist ties to ground
+through 1e15 ohm.
+
+Matching record and check
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The matching record holds the path (``path_um``), the shielded length
+(``length_um``, the sum of the segment lengths) with a tolerance of 0.01 um,
+the signal nets IN and OUT with the line's layer and width, the net of each
+side line and of the plate (``shield_nets``, VSS for all three), the gap, the
+widths of the side lines and the plate, the via count of each side, and the
+resistor segment.
+
+``python3 -m cliprim.matching build/shield_line_L40`` takes the line as the
+metal2 shape under the IN label, which must also hold the OUT label. A path of
+one width w with square bends has area L w and perimeter 2 L + 2 w, so the
+check measures the centre-line length L from the shape's area and perimeter
+alone. It then follows the centre line of each side line and the line's
+centre and both edges, as the record places them, and looks for pieces with
+no metal2 (for a side line) or metal1 (for the plate) over them. The left side
+is to the left of the path's direction from IN to OUT. The nets of the side
+lines and the plate are grown from their labels through via1.
+
+.. list-table:: Properties of the shielded line
+   :header-rows: 1
+
+   * - Property
+     - Fails when
+   * - length
+     - the measured length differs from the record's by more than the
+       tolerance, the line under IN does not reach an OUT label, or the line
+       is not a path of one width
+   * - shield
+     - a side line or the plate is missing, is broken anywhere along the
+       line (a gap of one 0.005 um grid step fails), or stops more than one
+       grid step short of an end. Each finding gives the uncovered piece with
+       its ends and length.
+   * - terminals
+     - a metal2 shape on a side line's path or a metal1 shape under the line
+       is not on its record's net, or the line itself is joined to a shield
+       net
+
+.. list-table:: Planted fault
+   :header-rows: 1
+
+   * - Patch
+     - Layout
+     - Caught on
+   * - ``shield_deleted``
+     - no right side line and none of its vias in ``shield_line_L50_B2``
+     - shield
+
+Capacitance to the shields
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The capacitance between the line and VSS can be estimated from the metal2
+figures in the PDK's Magic extraction rules. These figures are 133.86
+aF/um\ :sup:`2` of area and 67.05 aF/um of fringe over metal1, and 50 aF/um
+of side coupling with a 0.3 um offset. Magic divides the side coupling by
+the gap plus the offset. A fringe reaches the plate only as far as the next
+metal2 edge, which Magic weighs as 2/pi atan(0.02 x 133.86 x gap).
+
+.. list-table:: Capacitance per um of line
+   :header-rows: 1
+
+   * - Part
+     - Formula
+     - aF/um
+   * - area
+     - 133.86 x 0.30
+     - 40.16
+   * - fringe, both edges
+     - 2 x 67.05 x 2/pi atan(2.677 x 0.30)
+     - 57.78
+   * - side coupling, both sides
+     - 2 x 50 / (0.30 + 0.30)
+     - 166.67
+   * - total
+     -
+     - 264.60
+
+``signoff extract`` writes ``build/extracted/CELL.spice``. The sum of the
+capacitances between VSS and the nets of the line (IN, OUT and the resistor
+segment's own node) is compared below with the total above times the length.
+``python3 -m pytest tests/test_shield.py -s`` prints both figures. The
+straight cell agrees to within 0.01%. The hand calculation treats the bent
+line as straight, and the bent cell comes out 0.4% below it.
+
+.. list-table:: Capacitance of the line to VSS
+   :header-rows: 1
+
+   * - Cell
+     - Hand calculation
+     - Extracted
+   * - ``shield_line_L40``
+     - 10.584 fF
+     - 10.584 fF
+   * - ``shield_line_L50_B2``
+     - 13.230 fF
+     - 13.173 fF
+
+Both cells pass drc, lvs and pex in ``signoff run --only drc,lvs,pex`` on a
+configuration that lists the two cells.
+
+MOS
+---
+
+``mos.build(out, spec)`` draws one ``sky130_fd_pr__nfet_01v8`` or
+``sky130_fd_pr__pfet_01v8`` with its contacts, its wiring and a tap ring of
+its own. The device is placed by the PDK's device generator as one
+diffusion of ``nf`` gates, with the generator's guard ring turned off, and is
+flattened into the cell. The wiring of the contacted diffusion strips between
+the gates decides what the cell is. In a device of parallel fingers the strips
+alternate between S and D. In a stack every finger is one device in series,
+and each strip between two gates is an inner node of the stack, so the inner
+nodes are shared diffusion and carry no metal route. All gates share one net.
+The primitive draws the devices of the reference that need no matched
+partner, such as the trim switches, the start-up injector and the
+pull-downs (DR16 of the design review).
+
+A spec (``mos.Mos``) gives the cell name, the model, the finger W and L, the
+number of parallel fingers and the number of devices in series. A stack is
+drawn with one finger a device. W and L must lie on the 0.005 um grid, with W
+of at least 1 um and L of at least 0.5 um, because below an L of 0.5 um the
+generator draws the poly contacts in another way than the cell expects.
+``build`` raises ``ValueError`` for any other request.
+
+An nfet sits inside a p-tap ring (tap, li1, metal1) on the bulk net B, and a
+pfet inside an n-tap ring on B, with one n-well under the ring and the
+device. The rings are ``guard_ring.draw_ptap`` and ``guard_ring.draw_ntap``,
+0.5 um from the generator's cell.
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Fingers
+     - Use
+     - Size
+   * - ``mos_n_trim_switch``
+     - ``sky130_fd_pr__nfet_01v8``, W 8 um, L 0.5 um
+     - 12 in parallel (W 96 um)
+     - switch across one trim segment of R2a or R2b, gate on a TRIM bit
+     - 11.84 by 12.88 um
+   * - ``mos_n_pulldown_L8x4``
+     - ``sky130_fd_pr__nfet_01v8``, W 1 um, L 8 um
+     - 4 in series, inner nodes N1 to N3
+     - long pull-down of the start-up circuit
+     - 35.52 by 5.88 um
+   * - ``mos_p_injector``
+     - ``sky130_fd_pr__pfet_01v8``, W 1 um, L 1 um
+     - 1
+     - start-up injector into A and B
+     - 4.12 by 6.00 um
+
+The trim switch is sized below. The pull-down and the injector are first
+sizes of the start-up circuit's kind, and their final sizes come with the
+start-up design. The sizes in the table are the bounding boxes of
+the GDS that ``python3 -m cliprim.build mos_n_trim_switch mos_n_pulldown_L8x4
+mos_p_injector`` writes. ``signoff run --only drc,lvs,pex`` on a
+configuration that lists the three cells passed them and gave areas of
+152.5 um2 (``mos_n_trim_switch``), 208.86 um2 (``mos_n_pulldown_L8x4``) and
+24.72 um2 (``mos_p_injector``).
+
+Routing
+~~~~~~~
+
+The gate contacts along the top of the device are joined by a metal1 bar,
+and G leaves northwards on metal2 across the ring. Every D strip runs south on
+metal2 to a metal1 bus below the ring, and every S strip to a second bus
+below that. In a stack only the two outer strips are routed, D from the west
+end and S from the east end. The inner nodes carry labels N1, N2 and so on,
+which are not ports.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - D
+     - metal1, bus below the ring
+     - drain, or the west end of a stack
+   * - G
+     - metal2, north edge
+     - every gate
+   * - S
+     - metal1, second bus below the ring
+     - source, or the east end of a stack
+   * - B
+     - metal1, ring
+     - bulk: the substrate under an nfet, the n-well of a pfet, and the ring
+
+Note that S and B are separate ports, because the source of a trim switch
+sits above VSS while its bulk is on VSS. You tie them together in the block
+where a device needs it.
+
+The netlist repeats one instance for every finger and puts no ``m`` on any
+of them, 12 lines in ``mos_n_trim_switch`` and 4 in ``mos_n_pulldown_L8x4``,
+where they run D, N1, N2, N3, S.
+
+Matching record and check
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The matching record holds the device (model, W, L and the fingers of each
+series device), the stack (the number of devices in series and the names of
+its inner nodes), the drain, gate, source and bulk nets, and the tap ring.
+A record whose ring is on another net than the bulk, that lists no ring, or
+whose inner nodes do not number one less than the devices in series is
+refused with ``MATCH ERROR``.
+
+``python3 -m cliprim.matching build/mos_n_trim_switch`` reads every extracted
+device of the record's model. The check follows the chain of nets from D
+through the inner nodes to S, and every link of the chain must be drawn by
+exactly as many fingers as the record gives.
+
+.. list-table:: Properties
+   :header-rows: 1
+
+   * - Property
+     - Fails when
+   * - device
+     - the number of fingers of the record's model differs from the fingers
+       times the devices in series, or the cell holds a device of another
+       model
+   * - unit
+     - a finger's drawn W or L differs from the record's by more than half
+       the 0.005 um grid, or the extraction gives no size
+   * - stack
+     - a link from D through the inner nodes to S has another number of
+       fingers than the record's, or a finger has both ends on one net or
+       runs between two nets that are no link of the chain (a broken or
+       shorted inner node, or a stack out of order)
+   * - terminals
+     - a finger has its gate off G or its bulk off B
+   * - ring
+     - as for every primitive, with the ring's label on B
+
+.. list-table:: Planted fault
+   :header-rows: 1
+
+   * - Patch
+     - Layout
+     - Caught on
+   * - ``mos_ring_deleted``
+     - no tap ring around ``mos_n_trim_switch``
+     - ring, and terminals, because the fingers' bulk is then the bare
+       substrate
+
+Trim switch on-resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each trim segment of R2a and R2b is shorted by one switch, and the switches
+add their on-resistance to R2. Between neighbouring codes the number of
+closed switches changes by up to four (code 15 to code 16), so the
+resistance in series with R2 jumps by up to four on-resistances. The switch
+is sized so that four on-resistances stay under 5% of one trim step at
+125 C, as DR9 of the design review asks.
+
+The worst case is taken at ss, 125 C, with the gate at 1.62 V. The source of
+a switch sits up to 31 steps of 1.5 uA above VSS, which is 0.42 V at the res
+high step of 9.03 kohm, and the run sweeps the source from 0 to 0.45 V. The
+smallest step is one core unit of ``sky130_fd_pr__res_xhigh_po_1p41``
+(l = 5.3 um) at the res low corner and 125 C. You rerun the study with
+``python3 benches/study/trim_switch.py``. It writes two decks into
+``build/study``, runs them in ngspice with one thread each (runs
+``trim_switch_ss125`` and ``trim_step_ll125``), and records the figures in
+``benches/study/results/trim_switch.json``. The switch deck simulates the
+netlist of ``mos_n_trim_switch`` itself, fed 1.5 uA from D to S.
+
+.. list-table:: On-resistance of ``mos_n_trim_switch`` at ss, 125 C, gate at 1.62 V
+   :header-rows: 1
+
+   * - Source voltage
+     - 0 V
+     - 0.1 V
+     - 0.2 V
+     - 0.3 V
+     - 0.42 V
+     - 0.45 V
+   * - On-resistance
+     - 34.9 ohm
+     - 38.6 ohm
+     - 43.5 ohm
+     - 50.1 ohm
+     - 62.0 ohm
+     - 66.0 ohm
+
+.. list-table:: Jump between neighbouring codes
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst on-resistance (source at 0.45 V)
+     - 65.95 ohm
+   * - Jump, four on-resistances
+     - 263.8 ohm
+   * - Trim step at res low, 125 C (run ``trim_step_ll125``)
+     - 6678.6 ohm
+   * - Jump as a share of the step
+     - 3.95%, against 5%
+   * - Step with the model's own TC applied (hand)
+     - 5343.7 ohm
+   * - Jump as a share of that step
+     - 4.94%
+
+The step from ngspice is 15% smaller than the typical unit, as the res low
+corner gives. Note that ngspice does not apply the TC of the unit's body
+(section Resistor TC and corners). With the TC that the model states, applied
+by the resistor's model equations, the step at 125 C is 20% smaller again,
+and the jump is 4.94% of it, still under 5% with the source at 0.45 V.
+Eight fingers, scaled from the same run, would give about 5.9% of the
+simulated step, so 12 fingers are drawn.
+
+The hand figure is the square law in the linear region,
+R = L / (W mu Cox (VGS - VT)), for one finger of W 8 um and L 0.5 um with
+the source at 0.42 V (VGS = 1.2 V). The kit's parameters of that bin, as
+ngspice prints them, are u0 = 0.0291 m2/Vs at tnom = 30 C with
+ute = -1.932, and toxe = 4.148 nm with epsrox = 3.9, which give mu = 0.0172
+m2/Vs at 125 C and Cox = 8.33 fF/um2. VT is 0.646 V, the threshold that
+ngspice reports for the finger at that point, with its body 0.42 V below the
+source. The square law gives 788 ohm for the finger and ngspice 745 ohm, a
+ratio of 0.945. Twelve fingers give 62.0 ohm in the run, the single
+finger's figure divided by 12 within 0.2%.
+
+``tests/test_mos.py`` holds the hand function to a known case, the 5% limit
+to a jump just inside and just past it, the choice of the worst
+on-resistance to both orders of the sweep, and the reading of the kit's
+parameters to missing and garbled ngspice output, which must raise
+``MeasurementError``. It reruns the study once and holds the finger's
+simulated figure within 15% of the hand figure.
+
+The off-state leakage of the switches at 125 C was not simulated.
+
 Matching check
 --------------
 
@@ -642,7 +1471,20 @@ shared reading of a layout is ``cliprim/matching/layout.py``, and the record's
 ``primitive`` names the module of the package that judges it, so a new
 primitive adds one judge module. The properties of the resistor string, the
 mirror and the input pair are given in their own sections. Every record's
-rings are held to their layers, closure and label as below.
+rings are held to their layers, closure, label and contacts as below.
+
+A tap ring must be tied down along every side, because a ring contacted at
+one side only leaves the far side to the resistance of the tap. The check
+therefore takes each side of the ring over the length of the enclosed box
+and fails when a stretch longer than the record's ``contact_gap_um`` has no
+licon, or no mcon. The rings of ``guard_ring.draw_tap`` record 0.70 um. Their
+contact strips stop up to 0.68 um short of an inner corner, and one missing
+square inside a strip leaves 0.51 um. ``tests/test_ring_contacts.py`` holds
+the rule to a gap 5 nm past and 5 nm inside the limit, in the middle and at
+the end of a side, and to the four rings that a random probe of the check
+had let pass: all licon of one side removed, all mcon of one side removed,
+and every licon or every mcon but one square removed. Each of the four now
+fails.
 
 .. list-table:: Properties of the PNP array
    :header-rows: 1
@@ -666,6 +1508,9 @@ rings are held to their layers, closure and label as below.
      - a ring layer has no shape in the ring's band, its shape in the band
        does not close around the enclosed box, or the metal1 ring has no
        label of its net
+   * - ring contacts
+     - one side of a tap ring has a stretch longer than the record's
+       ``contact_gap_um`` (0.70 um) without licon, or without mcon
 
 A missing or unreadable record or layout, an extraction line that cannot be
 read, or a Magic failure stops the check with ``MATCH ERROR`` and exit 2.
@@ -695,6 +1540,10 @@ the other primitives in their own sections.
    * - ``pnp_ring_deleted``
      - no guard ring
      - ring
+   * - ``ring_contacts_one_side``
+     - every tap ring drawn without licon and mcon on its east side, checked
+       on ``pnp_array_W3p40L3p40``
+     - ring contacts
 
 Electrical check of the array
 -----------------------------

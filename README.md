@@ -28,6 +28,13 @@ make test   # installs pytest if it is missing, then runs the tests
 | `mirror_p_bias` | `cliprim.primitives.mirror` | A diode-connected M0 and four 1:1 outputs, units of W 2, L 4. |
 | `input_pair_lvt_amp` | `cliprim.primitives.input_pair` | The amplifier's `sky130_fd_pr__pfet_01v8_lvt` pair, ABBAABBA over BAABBAAB (eight units of W 10, L 4 a device) inside a ring of dummies, with an n-tap ring on W and an n-tap strip between the active rows. |
 | `input_pair_lvt_small` | `cliprim.primitives.input_pair` | ABBA over BAAB, units of W 2, L 1. |
+| `guard_ring_dnw_L5p30`, `guard_ring_dnw_L3p00` | `cliprim.primitives.guard_ring` | A deep n-well ring (deep n-well, n-well ring and n-tap ring on VNW) around an isolated p-well with its own p-tap ring on VPW, which holds one `sky130_fd_pr__res_xhigh_po_1p41` unit of 5.30 or 3.00 um. |
+| `mim_array_miller` | `cliprim.primitives.mim_array` | The amplifier's Miller capacitor: 16 units of `sky130_fd_pr__cap_mim_m3_1` (12.3 um, 4.99 pF) in a 6 by 6 grid with 20 dummies on VSS. |
+| `mim_array_filter` | `cliprim.primitives.mim_array` | The VREF filter as two 5 pF halves A and B in common centroid (8 units of 17.5 um each) inside a ring of dummies. |
+| `shield_line_L40`, `shield_line_L50_B2` | `cliprim.primitives.shield` | A signal line on metal2 between two VSS lines on metal2, over a VSS plate on metal1, 40 um straight or 50 um with two bends. A 1 um `sky130_fd_pr__res_generic_m2` segment gives LVS a device. |
+| `mos_n_trim_switch` | `cliprim.primitives.mos` | The trim switch: `sky130_fd_pr__nfet_01v8`, 12 fingers of W 8, L 0.5, in its own p-tap ring. |
+| `mos_n_pulldown_L8x4` | `cliprim.primitives.mos` | A stack of four nfets of W 1, L 8 with one gate, in a p-tap ring. |
+| `mos_p_injector` | `cliprim.primitives.mos` | A `sky130_fd_pr__pfet_01v8` of W 1, L 1 in its own n-tap ring. |
 
 Every PNP is drawn by the PDK's own device generator (`magic::gencell`), which places the PDK's fixed-geometry cell. The library draws the wiring, the ties and the ring around it. Base and collector of every unit are tied to VSS, as the reference uses them, and each dummy has its emitter tied to its base as well.
 
@@ -65,7 +72,7 @@ Magic saves only the library's own cell. It never runs `writeall`, because that 
 python3 -m cliprim.matching build/pnp_array_W3p40L3p40
 ```
 
-The check flattens and extracts the cell in Magic and reads the flat GDS with KLayout. The record's `primitive` names the module of `cliprim.matching` that judges it. For the PNP array the check finds which units belong to which device by their emitter net and holds the layout to the record as below. The resistor string is judged on the order of its units, the shared centroid, the dummy count, the tap positions and the unit size. The mirror is judged on order, terminals, ratio, centroid, unit size and dummy count, and the input pair on its grid, terminals, centroid, the common-centroid pattern, its well tap, unit size and dummy count. `doc/primitives.rst` gives every property.
+The check flattens and extracts the cell in Magic and reads the flat GDS with KLayout. The record's `primitive` names the module of `cliprim.matching` that judges it. For the PNP array the check finds which units belong to which device by their emitter net and holds the layout to the record as below. The resistor string is judged on the order of its units, the shared centroid, the dummy count, the tap positions and the unit size. The mirror is judged on order, terminals, ratio, centroid, unit size and dummy count, and the input pair on its grid, terminals, centroid, the common-centroid pattern, its well tap, unit size and dummy count. The MIM array is judged on its grid, centroid, unit size and dummy count, the shielded line on its measured length, the coverage of both side lines and the plate, and the nets of its shields, and a MOS cell on its device count, finger size, stack order and terminals. Every ring must be closed on each layer and carry licon and mcon along every side. `doc/primitives.rst` gives every property.
 
 | Property | Fails when |
 |---|---|
@@ -75,10 +82,11 @@ The check flattens and extracts the cell in Magic and reads the flat GDS with KL
 | dummy count | the number of units with every terminal on VSS differs from the record's |
 | terminals | a base or collector is not on VSS |
 | ring | a ring layer is missing from the ring's band, is open, or the metal1 ring carries no label of its net |
+| ring contacts | one side of a tap ring has a stretch longer than the record's `contact_gap_um` (0.70 um) without licon, or without mcon |
 
 It prints `MATCH PASS CELL` and exits 0, or prints each failing property and exits 1. A missing or unreadable record or layout, or a Magic failure, gives `MATCH ERROR` and exit 2.
 
-The planted faults in `tests/faults/` draw the PNP array as 1:4, move Q1 off the centre, leave out its dummies and delete its guard ring, leave out the resistor string's end dummies, place its resistors as blocks, move one of its taps, leave out the mirror's dummies, and place the input pair AABB. Each is a `[[fault]]` of `signoff/refbias.toml` that signoff applies to a copy of the project, and the matching check must fail on it.
+The planted faults in `tests/faults/` draw the PNP array as 1:4, move Q1 off the centre, leave out its dummies and delete its guard ring, leave out the resistor string's end dummies, place its resistors as blocks, move one of its taps, leave out the mirror's dummies, place the input pair AABB, leave out the MIM array's dummies, delete the deep n-well ring, a shield line and a MOS cell's guard ring, and leave out the contacts of one side of every tap ring. Each is a `[[fault]]` of `signoff/refbias.toml` that signoff applies to a copy of the project, and the matching check must fail on it.
 
 ## Repository
 
