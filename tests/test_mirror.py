@@ -370,7 +370,7 @@ def test_ntap_ring_record(core):
 
 def test_missing_ring_fails(core):
     drawn = dataclasses.replace(clean_drawn(core), regions={})
-    assert properties(judge(core, drawn)) == {"ring"}
+    assert properties(judge(core, drawn)) == {"ring", "ring contacts"}
 
 
 def test_ring_labelled_with_another_net_fails(core):

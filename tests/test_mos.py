@@ -296,7 +296,7 @@ def test_missing_ring_layer_fails_ring(switch, layer):
 
 def test_missing_ring_fails_ring(any_record):
     drawn = dataclasses.replace(clean_drawn(any_record), regions={})
-    assert properties(judge(any_record, drawn)) == {"ring"}
+    assert properties(judge(any_record, drawn)) == {"ring", "ring contacts"}
 
 
 def test_ring_labelled_with_another_net_fails(switch):
