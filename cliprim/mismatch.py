@@ -198,3 +198,23 @@ def corner_spread(r_high: float, r_low: float, r_typical: float) -> float:
     if r_high < r_low:
         raise MeasurementError(f"high corner {r_high} is below low corner {r_low}")
     return (r_high - r_low) / r_typical
+
+
+# Share the amplifier's offset budget
+
+def remaining_share(budget: float, used: float) -> float:
+    """The part of an offset sigma budget left beside a term that takes used, in quadrature."""
+    if not (math.isfinite(budget) and math.isfinite(used)) or budget <= 0 or used < 0:
+        raise MeasurementError(f"budget {budget} and term {used} must be finite, the budget positive")
+    if used > budget:
+        raise MeasurementError(f"the term {used} alone exceeds the budget {budget}")
+    return math.sqrt(budget ** 2 - used ** 2)
+
+
+def input_referred_offset(current_sigma: float, pair_gm_over_id: float) -> float:
+    """Input offset sigma in V of a pair whose loads mismatch by current_sigma, a fraction of the current."""
+    if not (math.isfinite(current_sigma) and math.isfinite(pair_gm_over_id)) or pair_gm_over_id <= 0:
+        raise MeasurementError("the pair's gm/Id must be positive and the current sigma finite")
+    if current_sigma < 0:
+        raise MeasurementError(f"a sigma cannot be negative: {current_sigma}")
+    return current_sigma / pair_gm_over_id

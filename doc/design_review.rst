@@ -149,7 +149,11 @@ that holds it, so you can follow it to the part that will close it.
        (W/L of 10 or more, 0.38 V of headroom at ff, 125 C).
      - The operating point at ss, -40 C, 1.62 V and at ff, 125 C, 1.98 V,
        with the saturation margin of each device printed.
-     - Open: not built yet. ``brief:study:op_margins``.
+     - Open. The loads are sized (eight units of W 10, L 4, device W/L of
+       20). At ff, 125 C they need 0.334 V of VGS and leave the pair
+       0.273 V (runs ``load_W10L4x8_ff125`` and ``pair_W10L4x8_ff125``),
+       less than the 0.38 V that was planned. The operating points of the
+       amplifier are not run. ``brief:study:op_margins``.
 
 Second review of the cliprim architecture
 -----------------------------------------
@@ -204,8 +208,12 @@ concern is built. Each row gives the rule that the part must keep.
        mirror of ``biasgen`` all need one.
      - Add a matched nfet primitive with its matching record and check, and
        a plain MOS or switch primitive, before block layout.
-     - Open: not built yet. ``brief:primitive:nfet_matched``,
-       ``brief:primitive:mos_switch``.
+     - Closed for the primitives. The mirror draws nfet units
+       (``mirror_n_load``, ``mirror_n_bias``) with its record and check, and
+       ``mos`` draws the trim switch, a stacked pull-down and the injector
+       pfet, each with its own ring. All pass drc, lvs and pex in
+       ``signoff run signoff/refbias.toml``. The blocks that use them are not
+       built.
 
 Review of the start-up and trim changes
 ---------------------------------------

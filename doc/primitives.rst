@@ -25,8 +25,9 @@ so a new primitive adds one module and no other file changes.
      - ``res_string_A2B4_L5p30``, ``res_string_A4B2C1_L3p00``
      - ``sky130_fd_pr__res_xhigh_po_1p41``
    * - Mirror
-     - ``mirror_p_core``, ``mirror_p_bias``
-     - ``sky130_fd_pr__pfet_01v8``
+     - ``mirror_p_core``, ``mirror_p_bias``, ``mirror_n_load``,
+       ``mirror_n_bias``
+     - ``sky130_fd_pr__pfet_01v8``, ``sky130_fd_pr__nfet_01v8``
    * - Input pair
      - ``input_pair_lvt_amp``, ``input_pair_lvt_small``
      - ``sky130_fd_pr__pfet_01v8_lvt``
@@ -445,8 +446,8 @@ one, and the number of dummies at each end. Any ratio of an output to the
 reference is drawn as a unit count. The order is built from the counts, and
 at most one device can have an odd count, because only one unit can take the
 middle of the row. The unit must lie on the 0.005 um grid, with W and L of at
-least 1 um. The model is a parameter of the spec as well, but only the
-pfet is drawn for now.
+least 1 um. The model is ``sky130_fd_pr__pfet_01v8`` or
+``sky130_fd_pr__nfet_01v8`` (see nfet mirror cells below).
 
 .. list-table:: Cells
    :header-rows: 1
@@ -571,6 +572,128 @@ no unit. ``signoff run`` applies it to a copy of the project.
    * - ``mirror_no_dummies``
      - no dummy unit at either end of the row
      - dummy count
+
+nfet mirror cells
+~~~~~~~~~~~~~~~~~
+
+With ``model=mirror.NFET`` the mirror primitive draws
+``sky130_fd_pr__nfet_01v8`` units. The row, the unit order, the dummies and
+the wiring are those of the pfet mirror, with VSS in place of VDD. The units
+sit in the substrate, and a p-tap ring (tap, li1, metal1) on VSS encloses the
+row 0.5 um from the units' cells. ``guard_ring.draw_ptap(layout, box, net)``
+draws that ring, the same ring that encloses the PNP array. One dummy unit at
+each end has its gate, source and drain on VSS.
+
+The amplifier's load pair is two matched diodes, not a mirror, because each
+diode's gate also drives one side of the push-pull output stage. You ask for
+such a cell with ``own_gates=True`` in the spec. Every unit then has its
+drain tied to its own top gate contact on metal1, the cell has no common gate
+bar and no G port, and the units of one device are joined through their drain
+bus. A spec with ``own_gates`` names no diode device, and no drain may be
+on G. ``build`` raises ``ValueError`` otherwise. The pfet cells do not use
+the option.
+
+.. list-table:: nfet cells
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Unit
+     - Size
+   * - ``mirror_n_load``
+     - M1 and M2, 1:1, eight units each, each gate on its own drain
+     - W = 10 um, L = 4 um
+     - 90.6 by 14.1 um
+   * - ``mirror_n_bias``
+     - M0, diode connected, and M1, 1:1, two units each
+     - W = 2 um, L = 4 um
+     - 31.4 by 6.3 um
+
+The unit of ``mirror_n_load`` is the one that the load-pair study below
+chose, W 80 um and L 4 um a device (W/L of 20). In the amplifier each diode
+takes about 0.5 uA from one side of the folded input pair. In
+``mirror_n_bias`` the 1 uA from M5 of the core mirror enters G, the drain of
+the diode M0, and D1 sinks the 1 uA that sets ``mirror_p_bias``. Its unit is
+not sized yet, because the bias block is not designed. The sizes are the
+bounding boxes of the GDS that
+``python3 -m cliprim.build mirror_n_load mirror_n_bias`` writes.
+
+.. list-table:: Unit order of the nfet cells, from west to east
+   :header-rows: 1
+
+   * - Cell
+     - Order
+   * - ``mirror_n_load``
+     - D M1 M2 M1 M2 M1 M2 M1 M2 M2 M1 M2 M1 M2 M1 M2 M1 D
+   * - ``mirror_n_bias``
+     - D M0 M1 M1 M0 D
+
+The PDK's nfet cell is L + 0.58 um wide and its diffusion reaches both
+edges, so the units are placed 0.36 um apart. The pitch is then L + 0.94 um,
+as in the pfet cells, which is 4.94 um here. The gate of an nfet unit starts
+0.29 um from the west edge of its cell (0.47 um in the pfet). The record puts
+every device's centroid at x = 44.28 um in ``mirror_n_load`` and at
+x = 14.64 um in ``mirror_n_bias``, and
+``python3 -m pytest tests/test_mirror.py`` measures each device's centroid in
+the extracted layout within 0.005 um of these figures.
+
+.. list-table:: Ports of the nfet cells
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - G (``mirror_n_bias`` only)
+     - metal2, north edge
+     - gates of the active units and the drains of M0
+   * - D1, D2 (D1 only in ``mirror_n_bias``)
+     - metal1, bus below the ring
+     - drains of M1 and M2, and in ``mirror_n_load`` the gates of the same
+       device
+   * - VSS
+     - metal1, ring
+     - sources, substrate, dummies and ring
+
+The netlist repeats one instance for each of the 18 and 6 units and puts no
+``m`` on any of them. Both cells pass drc, lvs and pex in ``signoff run``
+with a configuration that lists only them, which gives areas of 1278 um2
+(``mirror_n_load``) and 197 um2 (``mirror_n_bias``).
+
+The matching record of an nfet cell holds the same entries as that of a pfet
+cell, with VSS as the source, bulk and dummy net and a p-tap ring. Every
+record also holds ``own_gates``. In a cell of own gates the record's gate
+terminal is null and no device is named as the diode. The check changes for
+these cells in two properties.
+
+.. list-table:: Properties of the nfet cells
+   :header-rows: 1
+
+   * - Property
+     - Fails when
+   * - terminals
+     - an active unit of a cell of own gates has its gate off its own drain,
+       an active unit of ``mirror_n_bias`` has its gate off G, an active unit
+       has neither end on VSS, or any unit has its bulk off VSS
+   * - dummy count
+     - the number of units with gate, source and drain on VSS differs from
+       the record's
+
+The other properties are those of the pfet mirror.
+
+.. list-table:: Planted faults of the nfet cells
+   :header-rows: 1
+
+   * - Patch
+     - Layout
+     - Caught on
+   * - ``nfet_load_no_dummies``
+     - ``mirror_n_load`` without its two end dummies, while the record
+       still lists them
+     - dummy count
+   * - ``nfet_load_block``
+     - ``mirror_n_load`` with all eight units of M1 west of all eight of M2,
+       record and layout alike, so the centroids lie 39.52 um apart
+     - centroid
 
 Input pair
 ----------
@@ -1707,6 +1830,96 @@ quadrature to the 11.7 mV that the amplifier budget allows (1.3 mV times an
 error gain of 9), that is 13.1 mV, over the 12 mV that keeps every one of 40
 untrimmed samples inside 0.50 to 0.60 V. This is a hand estimate and was not
 simulated in the core. It is DR23 of the project's design review table.
+
+Load pair mismatch
+------------------
+
+A current mismatch between the two load diodes shifts the amplifier's input
+offset by sigma(dI/I) divided by the gm/Id of the input pair. The pair as
+drawn in ``input_pair_lvt_amp`` gives an offset sigma of 0.917 mV (runs
+``pair_W10L4x8_mm01`` to ``mm40``) and a gm/Id of 18.4/V at tt, 27 C (run
+``pair_W10L4x8_tt27``). Of the amplifier's budget of 1.3 mV (DR2 of the
+design review) that leaves sqrt(1.3^2 - 0.917^2) = 0.921 mV to the loads.
+
+The testbench (``benches/study/load_match.cir``) holds the drains and gates
+of both diodes at one voltage and moves that voltage until the first diode
+carries 0.5 uA. Both diodes then see the same VGS, so the figure is the
+current mismatch (I2 - I1)/I1. Feeding both diodes the same current would
+show no mismatch in the currents. Every unit has its own gate on its own
+drain and its source and body on ground. ``python3 benches/study/run.py load``
+writes the decks (runs ``load_SIZE_tt27``, ``_ssm40``, ``_ff125`` and
+``_mm01`` to ``_mm40``) and records their commands in
+``benches/study/results/load_commands.txt``. The Monte Carlo is run as in the
+other studies, with the ``tt_mm`` section at 27 C and ``.options seed=N``
+for N from 1 to 40. ``python3 benches/study/summary.py`` writes the figures
+below into ``benches/study/results/summary.json``.
+
+The hand figure is Pelgrom's. The PDK draws one mismatch term for the
+nfet_01v8, a VT shift with a sigma of A / sqrt(W L) for each unit, where
+A = 3.356 mV um (``sw_mm_vth0_sky130_fd_pr__nfet_01v8`` in the PDK's global
+model parameters). The current sigma between two devices of N units is
+gm/Id times A sqrt(2 / (N W L)), with the load's gm/Id from its tt run. Note
+that the PDK scales the nfet's draw by a factor of its W and L, which is
+0.998 at W 10, L 4 and 1.043 at W 5, L 2. The hand figure leaves it out.
+
+.. list-table:: Load pair current mismatch, 40 samples, tt, 27 C, 0.5 uA
+   :header-rows: 1
+
+   * - Unit, units a device (device W/L)
+     - Runs
+     - Sigma of (I2 - I1)/I1
+     - Hand
+     - Input offset sigma, simulated and hand
+     - VGS at tt 27 C, ss -40 C, ff 125 C
+   * - W 10, L 4, 8 (20), the layout of ``mirror_n_load``
+     - ``load_W10L4x8_mm01`` to ``mm40``
+     - 0.70%
+     - 0.64%
+     - 0.381 mV, 0.350 mV
+     - 0.448, 0.532, 0.334 V
+   * - W 10, L 4, 4 (10)
+     - ``load_W10L4_mm01`` to ``mm40``
+     - 1.06%
+     - 0.89%
+     - 0.575 mV, 0.485 mV
+     - 0.477, 0.555, 0.371 V
+   * - W 10, L 2, 4 (20)
+     - ``load_W10L2_mm01`` to ``mm40``
+     - 1.54%
+     - 1.28%
+     - 0.838 mV, 0.696 mV
+     - 0.460, 0.547, 0.343 V
+   * - W 5, L 2, 4 (10)
+     - ``load_W5L2_mm01`` to ``mm40``
+     - 2.19%
+     - 1.77%
+     - 1.188 mV, 0.960 mV
+     - 0.494, 0.576, 0.383 V
+
+The load's gm/Id is 24.3/V at tt, 27 C for W 10, L 4, 8 (run
+``load_W10L4x8_tt27``) and between 23.6 and 24.1/V for the other sizes. All
+40 samples of every size are distinct.
+
+W 10, L 4 with eight units a device was chosen. Its input offset sigma of
+0.381 mV is 41% of the 0.921 mV that the loads can take, and with the pair's
+0.917 mV it gives 0.993 mV for the amplifier, against the 1.3 mV budget.
+The simulated sigma is 9% over the hand figure, inside the 11% standard
+error of a sigma from 40 samples. The three sizes of four units share their
+draws, and on those draws the VT of the first unit has a sample sigma 14%
+over A / sqrt(W L) (0.605 against 0.531 mV at W 10, L 4), which is most of
+their 19 to 24% excess. W 5, L 2 misses the share, and W 10, L 2 keeps it
+with 9% to spare.
+
+At ff, 125 C the chosen loads need 0.334 V of VGS at 0.5 uA. The pair's
+source sits at 0.607 V there in run ``pair_W10L4x8_ff125`` (0.48 V of VBE1
+and 0.127 V of \|VGS\|), which leaves the pair 0.273 V between source and
+drain. From the 0.69 V source that the section Error amplifier of the
+cliprim architecture assumes, it would be 0.356 V. Both are below the 0.38 V
+that the same section expects with weak-inversion loads, while the chosen size leaves 37 mV more than a device
+W/L of 10. The loads sit at about 24/V of gm/Id at tt, which is moderate
+inversion. Whether 0.273 V keeps the pair saturated at ff, 125 C is for the
+amplifier's own operating point bench (DR11 of the design review) to show,
+and it was not simulated here.
 
 Resistor TC and corners
 -----------------------

@@ -44,6 +44,15 @@ def test_patch_is_marked_as_a_deliberate_bug(name):
     assert "Deliberate test bug" in first
 
 
+@pytest.mark.parametrize("patch_file", sorted(path.name for path in FAULTS.glob("*.patch")))
+def test_patch_applies_at_its_exact_lines(patch_file):
+    with open(FAULTS / patch_file) as patch:
+        tried = subprocess.run(["patch", "-p1", "--dry-run", "-F0", "--force"], cwd=ROOT, stdin=patch,
+                               capture_output=True, text=True)
+    assert tried.returncode == 0, tried.stdout + tried.stderr
+    assert not re.search(r"offset|fuzz", tried.stdout, re.I), tried.stdout
+
+
 @pytest.mark.parametrize("name", sorted(FAULT_LIST))
 def test_matching_catches_fault(tmp_path, name):
     patch_file, cell, prop = FAULT_LIST[name]

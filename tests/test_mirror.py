@@ -1,4 +1,4 @@
-"""Matched pfet mirror: cells built in Magic and rules on hand-made layouts."""
+"""Matched MOS mirror: cells built in Magic and rules on hand-made layouts."""
 
 import dataclasses
 import json
@@ -17,12 +17,17 @@ from cliprim.primitives import mirror
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-CELLS = [mirror.CORE.cell, mirror.BIAS.cell]
+CELLS = [mirror.CORE.cell, mirror.BIAS.cell, mirror.LOAD.cell, mirror.NBIAS.cell]
 DBU = 0.001
 
-# Kit pfet cell is L + 0.94 um wide, and the row's unit pitch is that width
-PITCH_UM = {mirror.CORE.cell: 4.94, mirror.BIAS.cell: 4.94}
+# Kit pfet cell is L + 0.94 um wide, and the row's unit pitch is that width; nfet units keep that pitch
+PITCH_UM = {mirror.CORE.cell: 4.94, mirror.BIAS.cell: 4.94, mirror.LOAD.cell: 4.94, mirror.NBIAS.cell: 4.94}
 UNITS_IN_ROW = 12
+
+# Units in the row, units a device, rail, the first gate's centre (the kit cell's gate offset, 0.47 um
+# for the pfet and 0.29 um for the nfet, plus L/2), and the row's middle
+ROWS = {mirror.CORE.cell: (12, 2, "VDD", 2.47, 29.64), mirror.BIAS.cell: (12, 2, "VDD", 2.47, 29.64),
+        mirror.LOAD.cell: (18, 8, "VSS", 2.29, 44.28), mirror.NBIAS.cell: (6, 2, "VSS", 2.29, 14.64)}
 
 
 @pytest.fixture(scope="module")
@@ -49,6 +54,16 @@ def bias():
     return record_of(mirror.BIAS)
 
 
+@pytest.fixture
+def load():
+    return record_of(mirror.LOAD)
+
+
+@pytest.fixture
+def nbias():
+    return record_of(mirror.NBIAS)
+
+
 def to_dbu(values):
     return [round(value / DBU) for value in values]
 
@@ -69,10 +84,12 @@ def unit_device(record, index, **nets):
     if role == mirror.DUMMY:
         wiring = {"gate": rail, "source": rail, "drain": rail}
     else:
-        ends = [rail, record["devices"][role]["net"]]
+        drain = record["devices"][role]["net"]
+        ends = [rail, drain]
         if index % 2:
             ends.reverse()
-        wiring = {"gate": record["terminals"]["gate"], "source": ends[0], "drain": ends[1]}
+        gate = drain if record["own_gates"] else record["terminals"]["gate"]
+        wiring = {"gate": gate, "source": ends[0], "drain": ends[1]}
     wiring["bulk"] = record["terminals"]["bulk"]
     wiring.update(nets)
     x0, y0 = record["row"]["origin_um"]
@@ -101,6 +118,8 @@ def as_device(record, drawn, index, role):
     """The unit at index wired as a unit of another device."""
     net = record["terminals"]["source"] if role == mirror.DUMMY else record["devices"][role]["net"]
     gate = record["terminals"]["source"] if role == mirror.DUMMY else record["terminals"]["gate"]
+    if role != mirror.DUMMY and record["own_gates"]:
+        gate = net
     return rewired(record, drawn, index, gate=gate, drain=net, source=record["terminals"]["source"])
 
 
@@ -143,9 +162,9 @@ def test_two_devices_of_odd_count_are_refused():
         mirror.unit_order({"M1": 1, "M2": 3})
 
 
-def test_nfet_model_is_not_drawn_yet():
-    spec = dataclasses.replace(mirror.CORE, model="sky130_fd_pr__nfet_01v8")
-    with pytest.raises(ValueError, match="no mirror of sky130_fd_pr__nfet_01v8"):
+def test_model_without_a_well_entry_is_refused():
+    spec = dataclasses.replace(mirror.CORE, model="nokit_nfet")
+    with pytest.raises(ValueError, match="no mirror of nokit_nfet"):
         mirror.draw(magic.Layout("x"), spec)
 
 
@@ -164,7 +183,7 @@ def test_smallest_unit_is_drawn():
 
 # Clean layouts
 
-@pytest.mark.parametrize("spec", [mirror.CORE, mirror.BIAS], ids=lambda spec: spec.cell)
+@pytest.mark.parametrize("spec", [mirror.CORE, mirror.BIAS, mirror.LOAD, mirror.NBIAS], ids=lambda spec: spec.cell)
 def test_clean_layout_has_no_findings(spec):
     record = record_of(spec)
     assert judge(record, clean_drawn(record)) == []
@@ -420,8 +439,21 @@ def drain_on_the_gate_without_diode(record):
     record["devices"]["M2"]["net"] = "G"
 
 
+def drop_own_gates(record):
+    del record["own_gates"]
+
+
+def own_gates_as_text(record):
+    record["own_gates"] = "false"
+
+
+def own_gates_beside_a_common_gate(record):
+    record["own_gates"] = True
+
+
 GARBLES = [drop_order, drop_diode, unknown_device_in_order, count_beside_order, centroid_beside_order, string_width,
-           zero_pitch, unknown_reference, dummy_count_beside_order, drain_on_the_gate_without_diode]
+           zero_pitch, unknown_reference, dummy_count_beside_order, drain_on_the_gate_without_diode, drop_own_gates,
+           own_gates_as_text, own_gates_beside_a_common_gate]
 
 
 @pytest.mark.parametrize("garble", GARBLES)
@@ -434,8 +466,8 @@ def test_garbled_record_is_refused(core, garble):
 
 # Missing and garbled files, through the command line
 
-def write_record(folder, record):
-    (folder / f"{mirror.CORE.cell}.match.json").write_text(json.dumps({"cell": mirror.CORE.cell, "version": 1, **record}))
+def write_record(folder, record, cell=mirror.CORE.cell):
+    (folder / f"{cell}.match.json").write_text(json.dumps({"cell": cell, "version": 1, **record}))
 
 
 def run_check(folder, cell=mirror.CORE.cell):
@@ -515,16 +547,17 @@ def test_measured_centroids_match_hand_calculation(built, cell):
 
     # Every unit centre and the row's centroid from the pitch alone
     pitch = PITCH_UM[cell]
+    units, per_device, rail, first, hand_middle = ROWS[cell]
     centres = sorted(device.x for device in drawn.devices)
-    assert len(centres) == UNITS_IN_ROW
-    assert centres == pytest.approx([(index + 0.5) * pitch for index in range(UNITS_IN_ROW)], abs=0.005)
-    middle = UNITS_IN_ROW / 2 * pitch
-    assert middle == pytest.approx(29.64, abs=1e-9)
+    assert len(centres) == units
+    assert centres == pytest.approx([first + index * pitch for index in range(units)], abs=0.005)
+    middle = first + (units - 1) / 2 * pitch
+    assert middle == pytest.approx(hand_middle, abs=1e-9)
 
     # Each device's measured centroid against it
     for role, device in record["devices"].items():
-        xs = [unit.x for unit in drawn.devices if unit.ends - {"VDD"} == {device["net"]}]
-        assert len(xs) == device["units"] == 2
+        xs = [unit.x for unit in drawn.devices if unit.ends - {rail} == {device["net"]}]
+        assert len(xs) == device["units"] == per_device
         assert sum(xs) / len(xs) == pytest.approx(middle, abs=0.005)
 
 
@@ -532,8 +565,9 @@ def test_measured_centroids_match_hand_calculation(built, cell):
 def test_netlist_has_one_line_a_unit_and_listed_ports(built, cell):
     lines = (built / f"{cell}.spice").read_text().splitlines()
     instances = [line for line in lines if line.startswith("X")]
-    assert len(instances) == UNITS_IN_ROW
-    assert all(line.split()[5] == mirror.PFET for line in instances)
+    units, _, rail, _, _ = ROWS[cell]
+    assert len(instances) == units
+    assert all(line.split()[5] == (mirror.PFET if rail == "VDD" else mirror.NFET) for line in instances)
     assert not any(re.search(r"\b(m|mult)\s*=", line, re.I) for line in instances)
     subckt = [line.split() for line in lines if line.startswith(".subckt")]
     ports = [line.split()[0] for line in (built / f"{cell}.ports").read_text().splitlines()
@@ -547,3 +581,274 @@ def test_measured_unit_size_is_the_record_unit(built):
     assert len(drawn.devices) == UNITS_IN_ROW
     for device in drawn.devices:
         assert device.size == pytest.approx({"w": 24.0, "l": 4.0}, abs=1e-6)
+
+
+# nfet cells: order, ring and own gates
+
+NFET_SPECS = [mirror.LOAD, mirror.NBIAS]
+
+
+def test_load_order_interleaves_the_two_diodes(load):
+    assert load["order"] == ["D"] + ["M1", "M2"] * 4 + ["M2", "M1"] * 4 + ["D"]
+    assert load["own_gates"] is True and load["diode"] is None
+    assert load["terminals"] == {"gate": None, "source": "VSS", "bulk": "VSS"}
+
+
+def test_nbias_order_and_diode(nbias):
+    assert nbias["order"] == ["D", "M0", "M1", "M1", "M0", "D"]
+    assert nbias["diode"] == "M0" and nbias["own_gates"] is False
+    assert nbias["devices"]["M0"]["net"] == nbias["terminals"]["gate"] == "G"
+
+
+@pytest.mark.parametrize("spec", NFET_SPECS, ids=lambda spec: spec.cell)
+def test_ptap_ring_record(spec):
+    ring = record_of(spec)["rings"][0]
+    assert (ring["kind"], ring["net"], ring["layers"]) == ("ptap", "VSS", ["tap", "li1", "met1"])
+
+
+def test_load_ports_and_netlist_put_each_gate_on_its_own_drain():
+    assert [name for name, _, _ in mirror.ports(mirror.LOAD)] == ["D1", "D2", "VSS"]
+    lines = [line.split() for line in mirror.netlist(mirror.LOAD).splitlines() if line.startswith("X")]
+    for fields in lines:
+        drain, gate, source, bulk = fields[1:5]
+        assert (source, bulk) == ("VSS", "VSS")
+        assert gate == drain
+    assert sum(fields[1] == "VSS" for fields in lines) == 2
+
+
+def test_nbias_ports():
+    assert [name for name, _, _ in mirror.ports(mirror.NBIAS)] == ["G", "D1", "VSS"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(diode="M1"), "none is named as the diode"),
+    (dict(devices={"M1": ("G", 8), "M2": ("D2", 8)}), "no drain may be on G"),
+    (dict(devices={"M1": ("D1", 8), "M2": ("VSS", 8)}), "drain net of its own"),
+])
+def test_load_spec_errors_are_refused(change, message):
+    with pytest.raises(ValueError, match=message):
+        mirror.draw(magic.Layout("x"), dataclasses.replace(mirror.LOAD, **change))
+
+
+# A diode unit with its gate off its own drain
+
+@pytest.mark.parametrize("spec, role, gate", [
+    (mirror.LOAD, "M1", "D2"),
+    (mirror.LOAD, "M2", "D1"),
+    (mirror.LOAD, "M1", "VSS"),
+    (mirror.NBIAS, "M0", "D1"),
+    (mirror.NBIAS, "M1", "VSS"),
+], ids=["load M1 on D2", "load M2 on D1", "load M1 on VSS", "nbias M0 on D1", "nbias M1 on VSS"])
+def test_diode_gate_off_its_drain_fails_terminals(spec, role, gate):
+    record = record_of(spec)
+    index = places_of(record, role)[1]
+    findings = judge(record, rewired(record, clean_drawn(record), index, gate=gate))
+    assert properties(findings) == {"terminals"}
+    assert len(messages(findings, "terminals")) == 1
+
+
+def test_load_unit_with_neither_end_on_vss_fails(load):
+    index = places_of(load, "M1")[0]
+    findings = judge(load, rewired(load, clean_drawn(load), index, source="D2", drain="D1", gate="D1"))
+    assert "terminals" in properties(findings)
+    assert any("off the source net" in message for message in messages(findings, "order"))
+
+
+# nfet bulk off VSS
+
+@pytest.mark.parametrize("spec", NFET_SPECS, ids=lambda spec: spec.cell)
+@pytest.mark.parametrize("place", ["dummy", "active"])
+@pytest.mark.parametrize("bulk", ["VDD", "VSUBS"])
+def test_nfet_bulk_off_vss_fails_terminals(spec, place, bulk):
+    record = record_of(spec)
+    index = 0 if place == "dummy" else 2
+    findings = judge(record, rewired(record, clean_drawn(record), index, bulk=bulk))
+    assert properties(findings) == {"terminals"}
+    assert f"bulk on {bulk}, not VSS" in messages(findings, "terminals")[0]
+
+
+# nfet dummies
+
+@pytest.mark.parametrize("spec, gate", [(mirror.LOAD, "D1"), (mirror.LOAD, "D2"), (mirror.NBIAS, "G")],
+                         ids=["load on D1", "load on D2", "nbias on G"])
+@pytest.mark.parametrize("end", ["west", "east"])
+def test_nfet_dummy_gate_rewired_fails_dummy_count(spec, gate, end):
+    record = record_of(spec)
+    index = 0 if end == "west" else len(record["order"]) - 1
+    findings = judge(record, rewired(record, clean_drawn(record), index, gate=gate))
+    assert messages(findings, "dummy count")[0].startswith("1 dummies with gate, source and drain on VSS")
+
+
+def test_load_dummies_left_out_fail_dummy_count(load):
+    drawn = clean_drawn(load)
+    drawn = dataclasses.replace(drawn, devices=drawn.devices[1:-1])
+    assert messages(judge(load, drawn), "dummy count")[0].startswith("0 dummies")
+
+
+# nfet centroids
+
+@pytest.mark.parametrize("spec", NFET_SPECS, ids=lambda spec: spec.cell)
+def test_nfet_device_just_past_tolerance_fails_centroid(spec):
+    record = record_of(spec)
+    role = list(record["devices"])[-1]
+    shift = record["centroid_tolerance_um"] * 1.1
+    assert "centroid" in properties(judge(record, shifted(record, clean_drawn(record), role, shift)))
+
+
+@pytest.mark.parametrize("spec", NFET_SPECS, ids=lambda spec: spec.cell)
+def test_nfet_device_just_inside_tolerance_passes(spec):
+    record = record_of(spec)
+    role = list(record["devices"])[-1]
+    shift = record["centroid_tolerance_um"] * 0.9
+    assert judge(record, shifted(record, clean_drawn(record), role, shift)) == []
+
+
+@pytest.mark.parametrize("spec", NFET_SPECS, ids=lambda spec: spec.cell)
+@pytest.mark.parametrize("first", [True, False], ids=["first device moved", "second device moved"])
+def test_nfet_unequal_centroids_fail_in_either_order(spec, first):
+    record = record_of(spec)
+    names = list(record["devices"])
+    role = names[0] if first else names[1]
+    drawn = shifted(record, clean_drawn(record), role, 0.5)
+    swapped = dict(record, devices=dict(reversed(list(record["devices"].items()))),
+                   common_centroid=list(reversed(record["common_centroid"])))
+    assert list(swapped["devices"]) == names[::-1]
+
+    for findings in (judge(record, drawn), judge(swapped, drawn)):
+        found = messages(findings, "centroid")
+        assert sum(message.startswith(f"{role} lies at") for message in found) == 1
+        assert sum("0.500 um apart" in message for message in found) == 1
+        assert len(found) == 2
+
+
+def test_load_blocks_fail_centroid(load):
+    """Eight M1 units, then eight M2 units, between the dummies, as a record and a layout that agree."""
+    blocks = ["D"] + ["M1"] * 8 + ["M2"] * 8 + ["D"]
+    record = dict(load, order=blocks)
+    spots = [(load["row"]["origin_um"][0] + index * load["row"]["pitch_um"], load["row"]["origin_um"][1])
+             for index in range(len(blocks))]
+    for role in ("M1", "M2"):
+        xs = [spot[0] for spot, name in zip(spots, blocks) if name == role]
+        record["devices"] = dict(record["devices"])
+        record["devices"][role] = dict(record["devices"][role], centroid_um=[sum(xs) / 8, spots[0][1]])
+    findings = judge(record, clean_drawn(record))
+    assert properties(findings) == {"centroid"}
+    assert messages(findings, "centroid")[0].startswith("M1 and M2 centroids are 39.520 um apart")
+
+
+# nfet unit size
+
+@pytest.mark.parametrize("key, step", [("l", 0.005), ("w", -0.005)])
+def test_nfet_unit_one_grid_step_off_fails_unit(load, key, step):
+    drawn = clean_drawn(load)
+    device = drawn.devices[4]
+    size = dict(device.size, **{key: device.size[key] + step})
+    assert properties(judge(load, replaced(drawn, 4, dataclasses.replace(device, size=size)))) == {"unit"}
+
+
+# nfet records
+
+def drop_terminal_gate(record):
+    del record["terminals"]["gate"]
+
+
+def common_gate_in_an_own_gate_record(record):
+    record["terminals"]["gate"] = "G"
+
+
+def diode_in_an_own_gate_record(record):
+    record["diode"] = "M1"
+
+
+def common_gate_dropped(record):
+    record["own_gates"] = False
+
+
+def last_device_count_beside_order(record):
+    record["devices"][list(record["devices"])[-1]]["units"] += 1
+
+
+def last_device_centroid_beside_order(record):
+    record["devices"][list(record["devices"])[-1]]["centroid_um"][0] += 0.01
+
+
+NFET_GARBLES = [drop_order, drop_diode, drop_own_gates, own_gates_as_text, unknown_device_in_order,
+                last_device_count_beside_order, last_device_centroid_beside_order, string_width, zero_pitch,
+                unknown_reference, dummy_count_beside_order, drop_terminal_gate]
+LOAD_GARBLES = [common_gate_in_an_own_gate_record, diode_in_an_own_gate_record, common_gate_dropped]
+
+
+@pytest.mark.parametrize("spec", NFET_SPECS, ids=lambda spec: spec.cell)
+@pytest.mark.parametrize("garble", NFET_GARBLES)
+def test_garbled_nfet_record_is_refused(spec, garble):
+    record = record_of(spec)
+    drawn = clean_drawn(record)
+    garble(record)
+    with pytest.raises(MatchError):
+        judge(record, drawn)
+
+
+@pytest.mark.parametrize("garble", LOAD_GARBLES)
+def test_garbled_own_gate_record_is_refused(load, garble):
+    drawn = clean_drawn(load)
+    garble(load)
+    with pytest.raises(MatchError):
+        judge(load, drawn)
+
+
+@pytest.mark.parametrize("cell", [mirror.LOAD.cell, mirror.NBIAS.cell])
+def test_missing_nfet_record_exits_2(tmp_path, cell):
+    code, out = run_check(tmp_path, cell)
+    assert code == 2 and f"MATCH ERROR {cell}" in out
+
+
+@pytest.mark.parametrize("cell", [mirror.LOAD.cell, mirror.NBIAS.cell])
+def test_nfet_record_that_is_not_json_exits_2(tmp_path, cell):
+    shutil.copy(CASES / "mirror_not_json.match.json", tmp_path / f"{cell}.match.json")
+    code, out = run_check(tmp_path, cell)
+    assert code == 2 and "is not JSON" in out
+
+
+@pytest.mark.parametrize("spec", NFET_SPECS, ids=lambda spec: spec.cell)
+@pytest.mark.parametrize("garble", [drop_own_gates, drop_order, last_device_centroid_beside_order])
+def test_garbled_nfet_record_exits_2(tmp_path, spec, garble):
+    record = record_of(spec)
+    garble(record)
+    write_record(tmp_path, record, spec.cell)
+    code, out = run_check(tmp_path, spec.cell)
+    assert code == 2 and f"MATCH ERROR {spec.cell}" in out
+
+
+# Extraction line of an nfet
+
+NFET_LINE = ('device msubckt sky130_fd_pr__nfet_01v8 9974 100 9975 101 l=800 w=2000 "VSS" "D1" 1600 0 '
+             '"D1" 2000 34800,1316 "VSS" 2000 34800,1316')
+
+
+def test_parse_ext_reads_an_nfet_line():
+    devices = matching.parse_ext(f"tech sky130A\n{NFET_LINE}\n", 0.005)
+    assert len(devices) == 1
+    device = devices[0]
+    assert device.nets["gate"] == "D1" and device.nets["bulk"] == "VSS"
+    assert device.ends == frozenset({"D1", "VSS"})
+    assert device.size == pytest.approx({"w": 10.0, "l": 4.0})
+
+
+def test_measured_load_units_are_the_record_unit(built):
+    cell = mirror.LOAD.cell
+    drawn = matching.read_layout(built / f"{cell}.mag", built / "run" / "size" / cell)
+    assert len(drawn.devices) == ROWS[cell][0]
+    for device in drawn.devices:
+        assert device.size == pytest.approx({"w": 10.0, "l": 4.0}, abs=1e-6)
+        if not all(device.nets.get(key) == "VSS" for key in ("gate", "source", "drain")):
+            assert device.nets["gate"] == sorted(device.ends - {"VSS"})[0]
+
+
+@pytest.mark.parametrize("spec", NFET_SPECS, ids=lambda spec: spec.cell)
+def test_nfet_ring_missing_or_on_vdd_fails(spec):
+    record = record_of(spec)
+    ring = record["rings"][0]
+    missing = dataclasses.replace(clean_drawn(record), regions={})
+    on_vdd = dataclasses.replace(clean_drawn(record), labels=[Label("VDD", "met1", *bottom_middle(ring))])
+    assert "ring" in properties(judge(record, missing))
+    assert properties(judge(record, on_vdd)) == {"ring"}

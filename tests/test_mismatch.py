@@ -171,6 +171,47 @@ def test_pair_offset_needs_a_real_device(arguments):
         mismatch.pair_offset_sigma(*arguments)
 
 
+
+# Share the amplifier's offset budget
+
+def test_remaining_share_of_a_known_case():
+    # 5 and 3 leave 4; 1.3 mV beside 0.917 mV leaves 0.9215 mV
+    assert mismatch.remaining_share(5.0, 3.0) == pytest.approx(4.0, rel=1e-12)
+    assert mismatch.remaining_share(1.3e-3, 0.917e-3) == pytest.approx(0.9215e-3, rel=1e-3)
+
+
+def test_remaining_share_at_and_just_inside_the_budget():
+    assert mismatch.remaining_share(1.3e-3, 1.3e-3) == 0.0
+    assert mismatch.remaining_share(1.3e-3, 1.299e-3) == pytest.approx(math.sqrt(1.3 ** 2 - 1.299 ** 2) * 1e-3)
+
+
+@pytest.mark.parametrize("budget, used", [(1.3e-3, 1.301e-3), (0.0, 0.0), (1.3e-3, -1e-4), (float("nan"), 1e-3),
+                                          (1.3e-3, float("inf"))])
+def test_remaining_share_past_the_budget_or_garbled_raises(budget, used):
+    with pytest.raises(MeasurementError):
+        mismatch.remaining_share(budget, used)
+
+
+def test_input_referred_offset_of_a_known_case():
+    # 1.8% of load current at a pair gm/Id of 18/V is 1 mV
+    assert mismatch.input_referred_offset(0.018, 18.0) == pytest.approx(1e-3, rel=1e-12)
+
+
+def test_load_pair_hand_figure_of_a_known_case():
+    # nfet A of 3.356 mV um over 4 units of 10 by 4 um: 3.356 sqrt(2 / 160) = 0.3752 mV of VT,
+    # times 24/V is 0.900% of current, over a pair gm/Id of 18/V is 0.500 mV at the input
+    current = mismatch.mirror_current_sigma(3.356e-3, 10.0, 4.0, 4, 24.0)
+    assert current == pytest.approx(0.009005, rel=1e-3)
+    assert mismatch.input_referred_offset(current, 18.0) == pytest.approx(0.5003e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("sigma, gm_over_id", [(0.01, 0.0), (0.01, -18.0), (-0.01, 18.0), (float("nan"), 18.0),
+                                               (0.01, float("inf"))])
+def test_input_referred_offset_of_garbled_figures_raises(sigma, gm_over_id):
+    with pytest.raises(MeasurementError):
+        mismatch.input_referred_offset(sigma, gm_over_id)
+
+
 # Work out resistor figures
 
 BODY = 2000 * (5.3 - 0.0592) / (1.41 - 0.056)

@@ -24,6 +24,9 @@ PAIR_SIZES = [(20.0, 4.0, 4), (15.0, 5.0, 4), (10.0, 8.0, 4), (10.0, 4.0, 8)]
 MIRROR_SIZES = [(24.0, 4.0), (16.0, 4.0), (10.0, 4.0)]
 MIRROR_UNITS = 2
 
+# Amplifier load pair: unit W, L and units a device, every device W/L of 10 or more
+LOAD_SIZES = [(10.0, 4.0, 4), (5.0, 2.0, 4), (10.0, 4.0, 8), (10.0, 2.0, 4)]
+
 # corner, temperature, supply, VBE1 at that temperature
 CORNERS = [("tt", 27, 1.80, 0.69), ("ss", -40, 1.62, 0.80), ("ff", 125, 1.98, 0.48)]
 RES_SECTIONS = ["tt", "hh", "hl", "ll", "lh"]
@@ -32,9 +35,11 @@ RES_TEMPERATURES = [-40, 27, 125]
 PAIR_PARAMS = {"vdrain": 0.35, "itail": 1e-6, "loop": 1e9}
 MIRROR_PARAMS = {"vdrop": 1.0, "iref": 1.5e-6, "loop": 1e9}
 RES_PARAMS = {"lres": 5.3, "itest": 1e-6}
+LOAD_PARAMS = {"iload": 0.5e-6, "vbase": 0.3, "loop": 1e9}
 
 PAIR_DEVICE = "msky130_fd_pr__pfet_01v8_lvt"
 MIRROR_DEVICE = "msky130_fd_pr__pfet_01v8"
+LOAD_DEVICE = "msky130_fd_pr__nfet_01v8"
 
 
 def kit_library() -> Path:
@@ -70,6 +75,18 @@ def mirror_measures() -> list[tuple[str, str]]:
     measures += [(f"i{device}", f"i(vd{device})") for device in range(1, 6)]
     measures += [(f"e{device}", f"i(vd{device}) / i(vd1) - 1") for device in range(2, 6)]
     return measures
+
+
+def load_units(units: int) -> list[str]:
+    """The load pair's unit lines, each unit with its gate on its own drain."""
+    return [f"X{device}{unit} d{device} d{device} 0 0 sky130_fd_pr__nfet_01v8 w={{wu}} l={{lu}}"
+            for device in (1, 2) for unit in range(1, units + 1)]
+
+
+def load_measures() -> list[tuple[str, str]]:
+    return [("vgs", "v(g)"), ("i1", "i(vd1)"), ("i2", "i(vd2)"), ("e", "i(vd2) / i(vd1) - 1"),
+            ("gm_over_id", f"@m.x11.{LOAD_DEVICE}[gm] / @m.x11.{LOAD_DEVICE}[id]"),
+            ("vth_11", f"@m.x11.{LOAD_DEVICE}[vth]")]
 
 
 def write_deck(path: Path, title: str, section: str, temperature: float, params: dict,
@@ -158,6 +175,26 @@ def mirror_jobs(out: Path) -> list[dict]:
     return jobs
 
 
+def load_jobs(out: Path) -> list[dict]:
+    names = [name for name, _ in load_measures()]
+    jobs = []
+    for w, l, units in LOAD_SIZES:
+        tag = size_tag(w, l, units)
+        for corner, temperature, _, _ in CORNERS:
+            run = f"load_{tag}_{corner}{temperature:g}".replace("-", "m")
+            params = {"wu": w, "lu": l, **LOAD_PARAMS}
+            jobs.append(make_job(out, run, names, ["vgs", "gm_over_id"], title=f"Load pair {tag} at {corner}",
+                                 section=corner, temperature=temperature, params=params, bench="load_match.cir",
+                                 measures=load_measures(), devices=load_units(units)))
+        for seed in SEEDS:
+            run = f"load_{tag}_mm{seed:02d}"
+            params = {"wu": w, "lu": l, **LOAD_PARAMS}
+            jobs.append(make_job(out, run, names, ["e"], title=f"Load pair {tag} mismatch seed {seed}",
+                                 section="tt_mm", temperature=27, params=params, seed=seed,
+                                 bench="load_match.cir", measures=load_measures(), devices=load_units(units)))
+    return jobs
+
+
 def resistor_jobs(out: Path) -> list[dict]:
     measures = [("r", "v(a) / {:g}".format(RES_PARAMS["itest"]))]
     names = [f"r_t{t:g}".replace("-", "m") for t in RES_TEMPERATURES]
@@ -177,7 +214,7 @@ def resistor_jobs(out: Path) -> list[dict]:
     return jobs
 
 
-STUDIES = {"pair": pair_jobs, "mirror": mirror_jobs, "resistor": resistor_jobs}
+STUDIES = {"pair": pair_jobs, "mirror": mirror_jobs, "resistor": resistor_jobs, "load": load_jobs}
 
 
 def main(argv=None) -> int:

@@ -19,6 +19,14 @@ MIRROR_GDS_LIMIT = 0.05
 AMPLIFIER_SIGMA_BUDGET = 1.3e-3
 PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 MIRROR_MODEL = "sky130_fd_pr__pfet_01v8"
+LOAD_MODEL = "sky130_fd_pr__nfet_01v8"
+
+# Input pair as drawn in input_pair_lvt_amp, whose offset and operating point the loads are set against
+AMPLIFIER_PAIR = (10.0, 4.0, 8)
+LOAD_DEVICE_W_OVER_L = 10.0
+
+# Source of the pair at ff, 125 C, as the architecture gives it
+ARCHITECTURE_PAIR_SOURCE_FF125 = 0.69
 
 
 def load(results: Path, study: str) -> dict[str, dict]:
@@ -100,6 +108,52 @@ def mirror_summary(runs: dict, a_vt: float) -> list[dict]:
     return rows
 
 
+def load_summary(runs: dict, pair_runs: dict, a_vt: float) -> list[dict]:
+    pair_prefix = f"pair_{run.size_tag(*AMPLIFIER_PAIR)}"
+    pair_sigma = mismatch.sample_sigma([record["vos"] for record in seed_runs(pair_runs, pair_prefix)])
+    pair_corners = corner_runs(pair_runs, pair_prefix)
+    pair_gm_over_id = pair_corners["tt"]["gm_over_id"]
+    share = mismatch.remaining_share(AMPLIFIER_SIGMA_BUDGET, pair_sigma)
+    vcm_ff = {corner: vcm for corner, _, _, vcm in run.CORNERS}["ff"]
+    pair_source_ff = vcm_ff + pair_corners["ff"]["vgs"]
+
+    rows = []
+    for w, l, units in run.LOAD_SIZES:
+        prefix = f"load_{run.size_tag(w, l, units)}"
+        samples = seed_runs(runs, prefix)
+        corners = corner_runs(runs, prefix)
+        errors = [record["e"] for record in samples]
+        sigma = mismatch.sample_sigma(errors)
+        gm_over_id = corners["tt"]["gm_over_id"]
+        hand = mismatch.mirror_current_sigma(a_vt, w, l, units, gm_over_id)
+        offset = mismatch.input_referred_offset(sigma, pair_gm_over_id)
+        hand_offset = mismatch.input_referred_offset(hand, pair_gm_over_id)
+        total = (pair_sigma ** 2 + offset ** 2) ** 0.5
+        vgs_ff = corners["ff"]["vgs"]
+        rows.append({
+            "size": run.size_tag(w, l, units), "w": w, "l": l, "units": units, "device_w_over_l": units * w / l,
+            "runs": f"{prefix}_mm01 to {prefix}_mm40",
+            "sigma_percent": sigma * 100, "mean_percent": sum(errors) / len(errors) * 100,
+            "hand_percent": hand * 100, "ratio_to_hand": sigma / hand,
+            "distinct_samples": mismatch.distinct_count(errors),
+            "unit_vt_sigma_mv": mismatch.sample_sigma([record["vth_11"] for record in samples]) * 1e3,
+            "unit_vt_hand_mv": a_vt / (w * l) ** 0.5 * 1e3,
+            "gm_over_id": {corner: record["gm_over_id"] for corner, record in corners.items()},
+            "vgs": {corner: record["vgs"] for corner, record in corners.items()},
+            "pair_runs": f"{pair_prefix}_mm01 to {pair_prefix}_mm40, {pair_prefix}_tt27, {pair_prefix}_ff125",
+            "pair_sigma_mv": pair_sigma * 1e3, "pair_gm_over_id_tt": pair_gm_over_id,
+            "loads_share_mv": share * 1e3,
+            "input_offset_mv": offset * 1e3, "hand_input_offset_mv": hand_offset * 1e3,
+            "amplifier_sigma_mv": total * 1e3,
+            "offset_within_share": mismatch.within(offset, share),
+            "w_over_l_at_least_limit": units * w / l >= LOAD_DEVICE_W_OVER_L,
+            "pair_source_ff125": pair_source_ff,
+            "headroom_ff125": pair_source_ff - vgs_ff,
+            "headroom_ff125_architecture_source": ARCHITECTURE_PAIR_SOURCE_FF125 - vgs_ff,
+        })
+    return rows
+
+
 def resistor_summary(runs: dict) -> dict:
     def resistance(section, temperature):
         return runs[f"res_{section}"][f"r_t{temperature:g}".replace("-", "m")]
@@ -140,7 +194,8 @@ def main() -> int:
     results = HERE / "results"
     global_text, fet_text = kit_texts()
     try:
-        constants = {model: mismatch.kit_matching_constant(global_text, model) for model in (PAIR_MODEL, MIRROR_MODEL)}
+        constants = {model: mismatch.kit_matching_constant(global_text, model)
+                     for model in (PAIR_MODEL, MIRROR_MODEL, LOAD_MODEL)}
         terms = {model: mismatch.kit_mismatch_terms(fet_text, model) for model in constants}
     except mismatch.MeasurementError as error:
         print(f"kit: {error}")
@@ -151,7 +206,8 @@ def main() -> int:
     summary = {"generator": "benches/study/summary.py", "matching_constants": constants, "mismatch_terms": terms}
     for study, function in (("pair", lambda runs: pair_summary(runs, constants[PAIR_MODEL])),
                             ("mirror", lambda runs: mirror_summary(runs, constants[MIRROR_MODEL])),
-                            ("resistor", resistor_summary)):
+                            ("resistor", resistor_summary),
+                            ("load", lambda runs: load_summary(runs, load(results, "pair"), constants[LOAD_MODEL]))):
         try:
             summary[study] = function(load(results, study))
         except mismatch.MeasurementError as error:

@@ -31,9 +31,16 @@ def check_record(record: dict) -> None:
     point(need(row, "origin_um", list, "record row"), "record row origin_um")
 
     # Devices and their terminals
+    own_gates = need(record, "own_gates", bool)
     terminals = need(record, "terminals", dict)
-    for key in ("gate", "source", "bulk"):
+    for key in ("source", "bulk"):
         need(terminals, key, str, "record terminals")
+    if "gate" not in terminals:
+        raise MatchError("record terminals has no 'gate'")
+    if own_gates and terminals["gate"] is not None:
+        raise MatchError("record terminals: a cell of own gates has no common gate, so 'gate' must be null")
+    if not own_gates:
+        need(terminals, "gate", str, "record terminals")
     devices = need(record, "devices", dict)
     if not devices:
         raise MatchError("record lists no device")
@@ -80,6 +87,8 @@ def check_record(record: dict) -> None:
     diode = record["diode"]
     if diode is not None and (not isinstance(diode, str) or diode not in devices):
         raise MatchError(f"record diode names an unknown device {diode!r}")
+    if own_gates and diode is not None:
+        raise MatchError("record: a cell of own gates names no diode, because every device is one")
     gated = [role for role, device in devices.items() if device["net"] == terminals["gate"]]
     if gated != ([diode] if diode else []):
         raise MatchError("record: only the diode device may have its drain on the gate net")
@@ -141,8 +150,14 @@ def judge(record: dict, drawn: Drawn) -> list[Finding]:
             findings.append(Finding("terminals", f"{where} has its bulk on {device.nets.get('bulk')}, not {terminals['bulk']}"))
         if is_dummy(device):
             continue
-        if device.nets.get("gate") != terminals["gate"]:
-            findings.append(Finding("terminals", f"{where} has its gate on {device.nets.get('gate')}, not {terminals['gate']}"))
+        gate = device.nets.get("gate")
+        if record["own_gates"]:
+            drains = sorted(device.ends - {source})
+            if len(drains) != 1 or gate != drains[0]:
+                findings.append(Finding("terminals", f"{where} has its gate on {gate}, not on its own drain "
+                                                     f"({', '.join(drains) or source})"))
+        elif gate != terminals["gate"]:
+            findings.append(Finding("terminals", f"{where} has its gate on {gate}, not {terminals['gate']}"))
         if source not in device.ends:
             findings.append(Finding("terminals", f"{where} has neither end on {source}"))
 

@@ -10,24 +10,40 @@ from cliprim.magic import Box, Layout, snap
 from cliprim.primitives import guard_ring
 
 PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
 DUMMY = "D"
 
 # Well rail and tap ring of each model
-WELLS = {PFET: {"rail": "VDD", "ring": guard_ring.draw_ntap}}
+WELLS = {PFET: {"rail": "VDD", "ring": guard_ring.draw_ntap},
+         NFET: {"rail": "VSS", "ring": guard_ring.draw_ptap}}
 
-# Offsets in the kit's MOS cell (nf 1, guard ring off), read from its layout
-GATE_X = 0.47
-GATE_Y = 0.50
-CELL_EXTRA_X = 0.94
-CELL_EXTRA_Y = 1.00
+
+@dataclasses.dataclass(frozen=True)
+class Geometry:
+    """Offsets in the kit's MOS cell (nf 1, guard ring off), read from its layout."""
+
+    gate_x: float
+    gate_y: float
+    pitch_over_l: float
+    height_over_w: float
+    gate_strip_gap: float
+    width_over_l: float
+
+
+# The kit's nfet cell is L + 0.58 um wide with its diffusion out to both edges, so the nfet
+# units are spaced 0.36 um apart, which keeps the pfet's pitch of L + 0.94 um.
+GEOMETRY = {PFET: Geometry(gate_x=0.47, gate_y=0.50, pitch_over_l=0.94, height_over_w=1.00, gate_strip_gap=0.205,
+                           width_over_l=0.94),
+            NFET: Geometry(gate_x=0.29, gate_y=0.44, pitch_over_l=0.94, height_over_w=0.88, gate_strip_gap=0.16,
+                           width_over_l=0.58)}
 STRIP_WIDTH = 0.23
 STRIP_INSET = 0.03
 GATE_STRIP_START = 0.02
-GATE_STRIP_GAP = 0.205
 GATE_STRIP_HEIGHT = 0.23
 
-# Smallest unit drawn. The offsets above were read at W of 1 to 3 um and L of 0.5 to 4 um,
-# and below an L of 1 um the gate via comes too close to a diode tie.
+# Smallest unit drawn. The pfet offsets above were read at W of 1 to 3 um and L of 0.5 to 4 um,
+# the nfet offsets at W of 1 to 10 um and L of 1 to 4 um, and below an L of 1 um the gate via
+# comes too close to a diode tie.
 MIN_W = 1.0
 MIN_L = 1.0
 
@@ -47,17 +63,23 @@ class Unit:
 
     w: float
     l: float
+    model: str = PFET
+
+    @property
+    def geometry(self) -> Geometry:
+        return GEOMETRY[self.model]
 
     @property
     def width(self) -> float:
-        return snap(self.l + CELL_EXTRA_X)
+        return snap(self.l + self.geometry.pitch_over_l)
 
     @property
     def height(self) -> float:
-        return snap(self.w + CELL_EXTRA_Y)
+        return snap(self.w + self.geometry.height_over_w)
 
     def gate(self, x0: float) -> Box:
-        return Box(x0 + GATE_X, GATE_Y, x0 + GATE_X + self.l, GATE_Y + self.w)
+        x, y = self.geometry.gate_x, self.geometry.gate_y
+        return Box(x0 + x, y, x0 + x + self.l, y + self.w)
 
     def drain_strip(self, x0: float) -> Box:
         gate = self.gate(x0)
@@ -69,13 +91,17 @@ class Unit:
 
     def gate_strip(self, x0: float) -> Box:
         gate = self.gate(x0)
-        bottom = gate.y1 + GATE_STRIP_GAP
+        bottom = gate.y1 + self.geometry.gate_strip_gap
         return Box(gate.x0 + GATE_STRIP_START, bottom, gate.x1 - GATE_STRIP_START, bottom + GATE_STRIP_HEIGHT)
 
 
 @dataclasses.dataclass(frozen=True)
 class Mirror:
-    """A mirror cell: each device with its drain net and unit count."""
+    """A mirror cell: each device with its drain net and unit count.
+
+    With own_gates every device is a diode of its own, its gate on its own drain, and the
+    cell has no common gate.
+    """
 
     cell: str
     devices: dict[str, tuple[str, int]]
@@ -86,6 +112,7 @@ class Mirror:
     dummies: int = 1
     model: str = PFET
     gate: str = "G"
+    own_gates: bool = False
 
     def check(self) -> None:
         if self.model not in WELLS:
@@ -95,8 +122,12 @@ class Mirror:
                              f"and at least W = {MIN_W} um, L = {MIN_L} um")
         if self.reference not in self.devices:
             raise ValueError(f"{self.cell}: the reference {self.reference} is not one of the devices")
+        if self.own_gates and self.diode is not None:
+            raise ValueError(f"{self.cell}: with own gates every device is a diode, so none is named as the diode")
         if self.diode is not None and self.devices.get(self.diode, ("",))[0] != self.gate:
             raise ValueError(f"{self.cell}: the diode device must have its drain on {self.gate}")
+        if self.own_gates and self.gate in [net for net, _ in self.devices.values()]:
+            raise ValueError(f"{self.cell}: with own gates no drain may be on {self.gate}")
         nets = [net for net, _ in self.devices.values()]
         if len(set(nets)) != len(nets) or WELLS[self.model]["rail"] in nets or DUMMY in self.devices:
             raise ValueError(f"{self.cell}: every device needs a drain net of its own")
@@ -129,7 +160,7 @@ def _centroid(points: list[tuple[float, float]]) -> list[float]:
 
 def draw(layout: Layout, spec: Mirror) -> dict:
     spec.check()
-    unit = Unit(spec.w, spec.l)
+    unit = Unit(spec.w, spec.l, spec.model)
     rail = WELLS[spec.model]["rail"]
     counts = {name: count for name, (_, count) in spec.devices.items()}
     order = unit_order(counts, spec.dummies)
@@ -145,10 +176,11 @@ def draw(layout: Layout, spec: Mirror) -> dict:
         layout.device(spec.model, f"M_{index}", x0, 0.0, params=params, flatten=True)
 
     # Gates of the active units on one metal1 bar
-    layout.comment("gate bar")
-    first, last = unit.gate_strip(corners[active[0]]), unit.gate_strip(corners[active[-1]])
-    bar = Box(first.x0, first.y0, last.x1, last.y1)
-    layout.paint("m1", bar)
+    if not spec.own_gates:
+        layout.comment("gate bar")
+        first, last = unit.gate_strip(corners[active[0]]), unit.gate_strip(corners[active[-1]])
+        bar = Box(first.x0, first.y0, last.x1, last.y1)
+        layout.paint("m1", bar)
 
     # Tie dummies off, and each diode unit's drain to its gate
     layout.comment("dummy and diode ties")
@@ -156,7 +188,7 @@ def draw(layout: Layout, spec: Mirror) -> dict:
         drain, gate_strip = unit.drain_strip(corners[index]), unit.gate_strip(corners[index])
         if role == DUMMY:
             east = unit.source_strip(corners[index]).x1
-        elif role == spec.diode:
+        elif role == spec.diode or spec.own_gates:
             east = gate_strip.x0 + TIE_DROP
         else:
             continue
@@ -164,14 +196,15 @@ def draw(layout: Layout, spec: Mirror) -> dict:
 
     # Ring around the row
     outputs = [name for name in spec.devices if name != spec.diode]
-    inner = Box(0.0, 0.0, corners[-1] + unit.width, unit.height).grown(RING_GAP)
-    ring = WELLS[spec.model]["ring"](layout, inner, rail, port=len(outputs) + 2)
+    first_drain = 1 if spec.own_gates else 2
+    inner = Box(0.0, 0.0, corners[-1] + snap(spec.l + unit.geometry.width_over_l), unit.height).grown(RING_GAP)
+    ring = WELLS[spec.model]["ring"](layout, inner, rail, port=len(outputs) + first_drain)
     outer = Box(*ring["outer_um"])
     top_side = (inner.y1 + outer.y1) / 2
 
     # Sources up to the ring on metal2
     layout.comment("source tracks")
-    middle = GATE_Y + spec.w / 2
+    middle = unit.geometry.gate_y + spec.w / 2
     for x0 in corners:
         x = unit.source_strip(x0).centre[0]
         layout.paint("m2", Box(x - VIA / 2, middle, x + VIA / 2, top_side))
@@ -194,16 +227,19 @@ def draw(layout: Layout, spec: Mirror) -> dict:
                 via(layout, x, level)
 
     # Gate out north across the ring on metal2
-    layout.comment("gate track")
-    x = centres[len(order) // 2][0]
-    level = bar.centre[1]
-    track = Box(x - VIA / 2, level, x + VIA / 2, outer.y1 + PORT_REACH)
-    layout.paint("m2", track)
-    via(layout, x, level)
+    if not spec.own_gates:
+        layout.comment("gate track")
+        x = centres[len(order) // 2][0]
+        level = bar.centre[1]
+        track = Box(x - VIA / 2, level, x + VIA / 2, outer.y1 + PORT_REACH)
+        layout.paint("m2", track)
+        via(layout, x, level)
 
     # Ports on metal in the top cell
-    layout.label(spec.gate, "m2", Box(track.x0 + 0.03, track.y1 - 0.35, track.x1 - 0.03, track.y1 - 0.05), port=1)
-    for number, name in enumerate(outputs, 2):
+    if not spec.own_gates:
+        layout.label(spec.gate, "m2", Box(track.x0 + 0.03, track.y1 - 0.35, track.x1 - 0.03, track.y1 - 0.05),
+                     port=1)
+    for number, name in enumerate(outputs, first_drain):
         bus = buses[name]
         layout.label(spec.devices[name][0], "m1", Box(bus.x0 + 0.03, bus.y0 + 0.03, bus.x0 + 0.23, bus.y1 - 0.03),
                      port=number)
@@ -223,10 +259,11 @@ def draw(layout: Layout, spec: Mirror) -> dict:
         "devices": devices,
         "reference": spec.reference,
         "diode": spec.diode,
+        "own_gates": spec.own_gates,
         "common_centroid": list(spec.devices),
         "centroid_tolerance_um": CENTROID_TOLERANCE_UM,
         "dummies": {"count": order.count(DUMMY), "net": rail},
-        "terminals": {"gate": spec.gate, "source": rail, "bulk": rail},
+        "terminals": {"gate": None if spec.own_gates else spec.gate, "source": rail, "bulk": rail},
         "rings": [ring],
     }
 
@@ -234,7 +271,8 @@ def draw(layout: Layout, spec: Mirror) -> dict:
 def ports(spec: Mirror) -> list[tuple[str, str, str]]:
     rail = WELLS[spec.model]["rail"]
     drains = [(net, "inout", "met1") for name, (net, _) in spec.devices.items() if name != spec.diode]
-    return [(spec.gate, "inout", "met2"), *drains, (rail, "inout", "met1")]
+    gate = [] if spec.own_gates else [(spec.gate, "inout", "met2")]
+    return [*gate, *drains, (rail, "inout", "met1")]
 
 
 def netlist(spec: Mirror) -> str:
@@ -245,10 +283,13 @@ def netlist(spec: Mirror) -> str:
         if role == DUMMY:
             lines.append(f"XD_{index} {rail} {rail} {rail} {rail} {spec.model} {size}")
         else:
-            lines.append(f"X{role}_{index} {spec.devices[role][0]} {spec.gate} {rail} {rail} {spec.model} {size}")
+            drain = spec.devices[role][0]
+            gate = drain if spec.own_gates else spec.gate
+            lines.append(f"X{role}_{index} {drain} {gate} {rail} {rail} {spec.model} {size}")
     units = ", ".join(f"{name} of {count}" for name, (_, count) in spec.devices.items())
+    kind = "diode-connected devices" if spec.own_gates else "mirror"
     return cellfiles.subcircuit(spec.cell, [name for name, _, _ in ports(spec)], lines,
-                                f"mirror of {spec.model} units ({units}), one row, dummies at both ends")
+                                f"{kind} of {spec.model} units ({units}), one row, dummies at both ends")
 
 
 def build(out: Path, spec: Mirror) -> str:
@@ -263,4 +304,11 @@ CORE = Mirror("mirror_p_core", {f"M{n}": (f"D{n}", 2) for n in range(1, 6)}, ref
 BIAS = Mirror("mirror_p_bias", {"M0": ("G", 2), **{f"M{n}": (f"D{n}", 2) for n in range(1, 5)}},
               reference="M0", w=2.0, l=4.0, diode="M0")
 
-CELLS = {spec.cell: (lambda out, spec=spec: build(out, spec)) for spec in (CORE, BIAS)}
+
+# Amplifier loads from the load-pair study; the bias diode is not sized yet
+LOAD = Mirror("mirror_n_load", {"M1": ("D1", 8), "M2": ("D2", 8)}, reference="M1", w=10.0, l=4.0, model=NFET,
+              own_gates=True)
+NBIAS = Mirror("mirror_n_bias", {"M0": ("G", 2), "M1": ("D1", 2)}, reference="M0", w=2.0, l=4.0, diode="M0",
+               model=NFET)
+
+CELLS = {spec.cell: (lambda out, spec=spec: build(out, spec)) for spec in (CORE, BIAS, LOAD, NBIAS)}

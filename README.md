@@ -26,6 +26,8 @@ make test   # installs pytest if it is missing, then runs the tests
 | `res_string_A4B2C1_L3p00` | `cliprim.primitives.res_string` | Resistors A, B and C of 4, 2 and 1 units of 3.00 um, D A B A C A B A D, taps TA2 and TB1. |
 | `mirror_p_core` | `cliprim.primitives.mirror` | The core mirror M1 to M5 of `sky130_fd_pr__pfet_01v8`, 1:1:1:1:1, two units of W 24, L 4 each, gates on G, one drain port a device, end dummies, n-tap ring on VDD. |
 | `mirror_p_bias` | `cliprim.primitives.mirror` | A diode-connected M0 and four 1:1 outputs, units of W 2, L 4. |
+| `mirror_n_load` | `cliprim.primitives.mirror` | The amplifier's folded load pair: two matched diode-connected `sky130_fd_pr__nfet_01v8` devices, each gate on its own drain, eight units of W 10, L 4 each, end dummies on VSS, p-tap ring. |
+| `mirror_n_bias` | `cliprim.primitives.mirror` | The bias block's nfet diode M0 with its 1:1 mirror M1, units of W 2, L 4. |
 | `input_pair_lvt_amp` | `cliprim.primitives.input_pair` | The amplifier's `sky130_fd_pr__pfet_01v8_lvt` pair, ABBAABBA over BAABBAAB (eight units of W 10, L 4 a device) inside a ring of dummies, with an n-tap ring on W and an n-tap strip between the active rows. |
 | `input_pair_lvt_small` | `cliprim.primitives.input_pair` | ABBA over BAAB, units of W 2, L 1. |
 | `guard_ring_dnw_L5p30`, `guard_ring_dnw_L3p00` | `cliprim.primitives.guard_ring` | A deep n-well ring (deep n-well, n-well ring and n-tap ring on VNW) around an isolated p-well with its own p-tap ring on VPW, which holds one `sky130_fd_pr__res_xhigh_po_1p41` unit of 5.30 or 3.00 um. |
@@ -86,7 +88,7 @@ The check flattens and extracts the cell in Magic and reads the flat GDS with KL
 
 It prints `MATCH PASS CELL` and exits 0, or prints each failing property and exits 1. A missing or unreadable record or layout, or a Magic failure, gives `MATCH ERROR` and exit 2.
 
-The planted faults in `tests/faults/` draw the PNP array as 1:4, move Q1 off the centre, leave out its dummies and delete its guard ring, leave out the resistor string's end dummies, place its resistors as blocks, move one of its taps, leave out the mirror's dummies, place the input pair AABB, leave out the MIM array's dummies, delete the deep n-well ring, a shield line and a MOS cell's guard ring, and leave out the contacts of one side of every tap ring. Each is a `[[fault]]` of `signoff/refbias.toml` that signoff applies to a copy of the project, and the matching check must fail on it.
+The planted faults in `tests/faults/` draw the PNP array as 1:4, move Q1 off the centre, leave out its dummies and delete its guard ring, leave out the resistor string's end dummies, place its resistors as blocks, move one of its taps, leave out the mirror's dummies, draw the nfet load pair without its dummies or with one device as a block, place the input pair AABB, leave out the MIM array's dummies, delete the deep n-well ring, a shield line and a MOS cell's guard ring, and leave out the contacts of one side of every tap ring. Each is a `[[fault]]` of `signoff/refbias.toml` that signoff applies to a copy of the project, and the matching check must fail on it.
 
 ## Repository
 
