@@ -2,10 +2,14 @@
 
 from __future__ import annotations
 
+import math
 from typing import Callable
 
 from cliprim.matching.layout import Device, Drawn
 from cliprim.matching.record import DUMMY, Finding, MatchError, distance, need, point
+
+# Allow less than one step of Magic's 0.005 um grid in a drawn W or L
+SIZE_TOLERANCE_UM = 0.001
 
 
 def check_units(record: dict, devices: dict) -> list[dict]:
@@ -95,3 +99,26 @@ def place(record_units: list[dict], units: list[Device], role_of: Callable[[Devi
         if index not in taken:
             findings.append(Finding("grid", f"a unit at ({device.x:.3f}, {device.y:.3f}) is not on the record's grid"))
     return findings, taken
+
+
+def unit_counts(units: list[Device], role_of: Callable[[Device], str], devices: dict) -> list[Finding]:
+    """A finding for every device whose drawn unit count differs from the record's."""
+    findings = []
+    for role, device in devices.items():
+        count = sum(role_of(unit) == role for unit in units)
+        if count != device["units"]:
+            findings.append(Finding("grid", f"{role} has {count} units, the record says {device['units']}"))
+    return findings
+
+
+def unit_sizes(units: list[Device], size: dict) -> list[Finding]:
+    """A finding for every unit whose drawn W or L is off the record's unit by a grid step."""
+    findings = []
+    want_w, want_l = float(size["w_um"]), float(size["l_um"])
+    for device in units:
+        w, l = device.size.get("w"), device.size.get("l")
+        if (w is None or l is None or not math.isclose(w, want_w, abs_tol=SIZE_TOLERANCE_UM)
+                or not math.isclose(l, want_l, abs_tol=SIZE_TOLERANCE_UM)):
+            findings.append(Finding("unit", f"the unit at ({device.x:.3f}, {device.y:.3f}) is drawn W {w} L {l}, "
+                                            f"the record says W {want_w:g} L {want_l:g}"))
+    return findings

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 
 import klayout.db as db
 
@@ -11,9 +10,6 @@ from cliprim.matching.layout import SHAPES, TERMINALS, Device, Drawn, touches
 from cliprim.matching.record import (DUMMY, Finding, MatchError, box, centroid, compare_centroids, need,
                                      point, tolerance)
 from cliprim.matching.rings import CONTACTS
-
-# Allow less than one step of Magic's 0.005 um grid in the drawn W and L
-SIZE_TOLERANCE_UM = 0.001
 
 
 def check_record(record: dict) -> None:
@@ -83,10 +79,7 @@ def judge(record: dict, drawn: Drawn) -> list[Finding]:
         if got in devices and devices[got]["drain"] not in units[index].ends:
             findings.append(Finding("grid", f"the {got} unit at row {row} col {col} has no end on its drain "
                                             f"{devices[got]['drain']}"))
-    count = {role: sum(role_of(device) == role for device in units) for role in devices}
-    for role, device in devices.items():
-        if count[role] != device["units"]:
-            findings.append(Finding("grid", f"{role} has {count[role]} units, the record says {device['units']}"))
+    findings += grid.unit_counts(units, role_of, devices)
 
     # Check the sources on the tail node and every bulk in the well
     for device in units:
@@ -108,13 +101,7 @@ def judge(record: dict, drawn: Drawn) -> list[Finding]:
                                  if index in taken}, limit)
 
     # Check the unit size
-    want_w, want_l = float(record["unit"]["w_um"]), float(record["unit"]["l_um"])
-    for device in units:
-        w, l = device.size.get("w"), device.size.get("l")
-        if (w is None or l is None or not math.isclose(w, want_w, abs_tol=SIZE_TOLERANCE_UM)
-                or not math.isclose(l, want_l, abs_tol=SIZE_TOLERANCE_UM)):
-            findings.append(Finding("unit", f"the unit at ({device.x:.3f}, {device.y:.3f}) is drawn W {w} L {l}, "
-                                            f"the record says W {want_w:g} L {want_l:g}"))
+    findings += grid.unit_sizes(units, record["unit"])
 
     # Count the dummies
     dummies = sum(all(device.nets.get(key) == dummy_net for key in TERMINALS["mos"]) for device in units)
