@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-
 import klayout.db as db
 
 from cliprim.matching import grid
