@@ -87,8 +87,12 @@ that holds it, so you can follow it to the part that will close it.
        that value.
      - A case forced into a false state with ``.nodeset`` must fail, and one
        just inside 10% must pass.
-     - Open: not built yet, nothing simulated. ``brief:sizing``,
-       ``brief:block:bgr``.
+     - Partly closed. ``cliprim.sizing`` writes the expected branch current
+       for every corner, temperature and code, and ``cliprim.window`` holds
+       a current within 10% of it. ``tests/test_window.py`` passes just
+       inside and fails just past 10% at codes 0 and 31, and refuses a
+       ``.nodeset`` false state of the ideal-amplifier core (29 fA). No DC
+       testbench of ``bgr`` calls it yet. ``brief:block:bgr``.
    * - **DR6, line regulation.** At ff, 125 C a 60 dB amplifier whose output
        follows VDD by half lets the error between A and B move by 0.18 mV
        over the sweep. That is 1.7 mV at VREF, or 4.7 mV/V against 2 mV/V.
@@ -132,8 +136,12 @@ that holds it, so you can follow it to the part that will close it.
        that the circuit gives Q1 and Q3.
      - The trim testbench over all 32 codes at three corners, and a test of
        the fit against a hand calculation.
-     - Open: not built yet. ``brief:bench:trim``, ``brief:block:trim``,
-       ``brief:sizing``.
+     - Partly closed. The fit is held to a hand figure of dVBE/dT
+       (-1.863 mV/K against -1.861 mV/K) in ``tests/test_sizing.py``, and it
+       is made at the currents that the core gives Q1 and Q3. The switch is
+       sized for a jump of 3.95% of a step at 125 C (``mos_n_trim_switch``).
+       The trim testbench of ``bgr`` is not built. ``brief:bench:trim``,
+       ``brief:block:trim``.
    * - **DR10, open-loop gain.** With diode loads and a push-pull output the
        gain is about 50 dB at tt and 46 dB at ss, -40 C, whatever the device
        ratios, and 60 dB cannot be met.
@@ -176,7 +184,10 @@ concern is built. Each row gives the rule that the part must keep.
        31 ppm/K at one of the supplies.
      - One code per corner, chosen by the least worst-case drift over both
        supplies. VREF and drift are reported at both supplies with that code.
-     - Open: not built yet. ``brief:rule:trim_one_code``.
+     - Partly closed. ``cliprim.drift`` picks one code by the worse drift
+       of the two supplies, and ``tests/test_drift.py`` gives it two
+       supplies whose best codes differ, in both orders. The trim testbench
+       that hands it a table is not built. ``brief:rule:trim_one_code``.
    * - **DR13, start-up with amplifier offset.** At ss, -40 C a 3-sigma
        amplifier offset of 4 mV puts a false state near 0.55 uA, which is 40%
        of the intended current. The quarter-size sense device overcomes a
@@ -267,7 +278,10 @@ built yet.
        6 to 7%.
      - The sizing script writes the expected current for every code, and
        the offset runs hold the current at no less than 70% of it.
-     - Open: not built yet. ``brief:sizing``.
+     - Closed for the window. The parameter file holds the current of every
+       code, and ``cliprim.window.in_offset_window`` holds the offset runs
+       at no less than 70% of it, tested at codes 0 and 31. The start-up
+       benches that use it are not built. ``brief:bench:startup``.
    * - **DR21, the minimum-width pull-down fault on a row without offset.**
        A favourable systematic offset keeps A minus B positive below the
        intended current, so the loop starts on its own and a pull-down that
@@ -279,7 +293,8 @@ built yet.
 Findings of the primitive studies
 ---------------------------------
 
-The mismatch and resistor studies of the primitives guide gave three cases
+The mismatch and resistor studies of the primitives guide and the sizing
+script gave four cases
 that the cliprim architecture did not foresee. They are numbered after the findings of the
 design review.
 
@@ -318,6 +333,18 @@ design review.
      - Redo the bias output spread (stretch row ``ibias``) and the start-up
        threshold window with the simulated spread.
      - Open. ``brief:study:res_corner_spread``.
+   * - **DR25, R4 well below R2 / 4.1.** The R4 currents leave the Q3
+       emitter, so Q3's current depends on R4 and equation (11) has no
+       fixed point in this core. ``python3 -m cliprim.sizing`` steps R4 over
+       whole units and keeps the least drift on the fitted model, which
+       gives R4 = 11 units against R2 = 91 (R2 / 8.3). The error gain
+       R3 (1/R1 + 1/R2 + 1/R4) becomes 9.7, not 9, so 1.3 mV of amplifier
+       offset gives about 12.6 mV of VREF sigma against the 12 mV that the
+       untrimmed Monte Carlo row allows.
+     - Take the amplifier's offset budget, and the noise shares, at a gain
+       of 9.7, or resize R4 within its flat range (9 to 13 units give 4.0
+       to 4.3 ppm/K on the fitted model).
+     - Open. ``brief:study:amp_mc``.
 
 Not settled
 -----------
