@@ -2,12 +2,22 @@
 PYTHON ?= python3
 CELLS = $(shell $(PYTHON) -m cliprim.build --list)
 
-.PHONY: all cells match test signoff deps clean
+.PHONY: all cells symbols netlist match test signoff deps clean
 
-all: cells
+all: cells symbols netlist
 
 cells:
 	$(PYTHON) -m cliprim.build
+
+symbols: cells
+	$(PYTHON) -m cliprim.symbols
+	$(PYTHON) -m cliprim.symbols --schematic xschem/bgr_core.sch
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder, as in CI
+netlist: symbols
+	@mkdir -p "$(HOME)/.xschem" build/netlist netlist
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist bgr_core.sch
+	sed 's|^\*\* sch_path: .*/xschem/\(.*\)|** Written by make netlist: xschem netlist of xschem/\1|' build/netlist/bgr_core.spice > netlist/bgr_core.spice
 
 match: cells
 	$(PYTHON) -m cliprim.matching $(addprefix build/,$(CELLS))

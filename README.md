@@ -9,11 +9,11 @@ You need Magic 8.3, netgen, KLayout (with its Python module), ngspice 45 and the
 On a fresh machine two commands do the whole set-up:
 
 ```
-make        # draws every primitive into build/
+make        # draws every primitive into build/, writes the xschem symbols and the bgr_core netlist
 make test   # installs pytest if it is missing, then runs the tests
 ```
 
-`make match` runs the matching check on every built cell, and `make signoff` runs `signoff run signoff/refbias.toml`. CI runs `.ci/run`, which installs what is missing, runs `make` and `make test`, prints `signoff/pending`, and runs the whole sign-off.
+You also need xschem for `make netlist`, which writes `netlist/bgr_core.spice` from `xschem/bgr_core.sch`. `make symbols` writes the xschem symbol of every cell that the core uses from its port list (`python3 -m cliprim.symbols`). `python3 -m cliprim.sizing` sizes the reference core from ngspice runs of the PDK's PNP and writes `sizing/bgr.toml` and `sizing/bgr.param`; `doc/sizing.rst` describes it, together with the drift measurement (`python3 -m cliprim.drift`), the operating-point window (`python3 -m cliprim.window`) and the core schematic. `make match` runs the matching check on every built cell, and `make signoff` runs `signoff run signoff/refbias.toml`. CI runs `.ci/run`, which installs what is missing, runs `make` and `make test`, prints `signoff/pending`, and runs the whole sign-off.
 
 ## Primitives
 
@@ -37,6 +37,9 @@ make test   # installs pytest if it is missing, then runs the tests
 | `mos_n_trim_switch` | `cliprim.primitives.mos` | The trim switch: `sky130_fd_pr__nfet_01v8`, 12 fingers of W 8, L 0.5, in its own p-tap ring. |
 | `mos_n_pulldown_L8x4` | `cliprim.primitives.mos` | A stack of four nfets of W 1, L 8 with one gate, in a p-tap ring. |
 | `mos_p_injector` | `cliprim.primitives.mos` | A `sky130_fd_pr__pfet_01v8` of W 1, L 1 in its own n-tap ring. |
+| `res_string_R2_L5p30` | `cliprim.primitives.core_cells` | R2a and R2b of the core, 106 units each, interdigitated, with taps at the trim segment boundaries; unit counts from `sizing/bgr.toml`. |
+| `res_string_R4_L5p30` | `cliprim.primitives.core_cells` | R4a and R4b, 12 units each (11 active and one shorted spare). |
+| `res_string_R1R3_L5p30` | `cliprim.primitives.core_cells` | R1 (10 units) and R3 (48 units). |
 
 Every PNP is drawn by the PDK's own device generator (`magic::gencell`), which places the PDK's fixed-geometry cell. The library draws the wiring, the ties and the ring around it. Base and collector of every unit are tied to VSS, as the reference uses them, and each dummy has its emitter tied to its base as well.
 
@@ -94,8 +97,11 @@ The planted faults in `tests/faults/` draw the PNP array as 1:4, move Q1 off the
 
 | Folder | Content |
 |---|---|
-| `cliprim/` | the library: Magic Tcl writer, primitives, the matching check package, and `mismatch.py`, the measurement code of the studies |
+| `cliprim/` | the library: Magic Tcl writer, primitives, the matching check package, `mismatch.py` (the measurement code of the studies), `sizing.py`, `drift.py`, `window.py` and `symbols.py` |
 | `signoff/` | `refbias.toml`, the locked `refbias.limits.toml`, and `pending` |
 | `tests/` | pytest, with `tests/faults` (deliberate test bugs) and `tests/cases` |
-| `benches/` | ngspice testbenches that signoff runs (`pnp_dvbe.sp`, the delta-VBE of the PNP array), and in `benches/study/` the mismatch and resistor studies of the primitives guide with their recorded results |
-| `doc/` | `primitives.rst`, the user's guide to the primitives, and `design_review.rst`, the project's table of design-review findings |
+| `benches/` | ngspice testbenches that signoff runs (`pnp_dvbe.sp`, the delta-VBE of the PNP array), and in `benches/study/` the mismatch, resistor and trim-switch studies of the primitives guide and the ideal-amplifier trim study of the core, with their recorded results |
+| `sizing/` | the parameter file of the reference core, written by `python3 -m cliprim.sizing` |
+| `xschem/` | generated symbols of the core's cells, the `bgr_core` schematic and the project's xschem rc file |
+| `netlist/` | `bgr_core.spice`, written from xschem by `make netlist` |
+| `doc/` | `primitives.rst`, the user's guide to the primitives, `sizing.rst`, the sizing, drift, window and core schematic, and `design_review.rst`, the project's table of design-review findings |
