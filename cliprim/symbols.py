@@ -1,0 +1,229 @@
+"""xschem symbols of library cells."""
+
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from cliprim.primitives import core_cells as strings
+from cliprim.primitives import res_string
+
+GENERATOR = "python3 -m cliprim.symbols"
+VERSION = "v {xschem version=3.4.7 file_version=1.2"
+DIRECTIONS = {"input": "in", "output": "out", "inout": "inout"}
+LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
+PORT_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+HEADER = "# port direction layer"
+
+# The cells that the reference core instantiates
+CORE_CELLS = ["pnp_array_W3p40L3p40", "mirror_p_core", "mos_n_trim_switch"]
+
+# Drawing grid in xschem units
+PIN_PITCH = 20
+PIN_LENGTH = 20
+BODY_HALF_WIDTH = 60
+
+
+class SymbolError(RuntimeError):
+    """A port list is missing or garbled, so no symbol can be written."""
+
+
+def read_ports(path: Path) -> list[tuple[str, str, str]]:
+    """Ports of a cell in the order of its port list, as (name, direction, layer)."""
+    if not path.is_file():
+        raise SymbolError(f"port list {path} does not exist")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != HEADER:
+        raise SymbolError(f"port list {path} does not start with '{HEADER}'")
+    ports = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 3:
+            raise SymbolError(f"{path} line {number} has {len(fields)} fields, expected name, direction and layer")
+        name, direction, layer = fields
+        if not PORT_NAME.match(name):
+            raise SymbolError(f"{path} line {number}: port name {name!r} is not a net name")
+        if direction not in DIRECTIONS:
+            raise SymbolError(f"{path} line {number}: direction {direction!r} is not one of {', '.join(DIRECTIONS)}")
+        if layer not in LAYERS:
+            raise SymbolError(f"{path} line {number}: layer {layer!r} is not one of {', '.join(LAYERS)}")
+        if name in (port[0] for port in ports):
+            raise SymbolError(f"{path} line {number}: port {name} is listed twice")
+        ports.append((name, direction, layer))
+    if not ports:
+        raise SymbolError(f"port list {path} holds no ports")
+    return ports
+
+
+def pin_places(count: int) -> list[tuple[int, int]]:
+    """Pin end points: the first half down the left side, the rest down the right side."""
+    left = (count + 1) // 2
+    places = []
+    for index in range(count):
+        side, row = (-1, index) if index < left else (1, index - left)
+        places.append((side * (BODY_HALF_WIDTH + PIN_LENGTH), (row + 1) * PIN_PITCH))
+    return places
+
+
+def symbol(cell: str, ports: list[tuple[str, str, str]]) -> str:
+    places = pin_places(len(ports))
+    rows = (len(ports) + 1) // 2
+    height = (rows + 1) * PIN_PITCH
+    lines = [VERSION, f"* Written by {GENERATOR} from the port list of {cell}, do not edit", "}", "G {}",
+             "K {type=subcircuit",
+             'format="@name @pinlist @symname"',
+             "spice_primitive=true",
+             'template="name=x1"',
+             "}",
+             "V {}", "S {}", "E {}"]
+
+    # Body outline
+    lines += [f"L 4 {-BODY_HALF_WIDTH} 0 {BODY_HALF_WIDTH} 0 {{}}",
+              f"L 4 {-BODY_HALF_WIDTH} {height} {BODY_HALF_WIDTH} {height} {{}}",
+              f"L 4 {-BODY_HALF_WIDTH} 0 {-BODY_HALF_WIDTH} {height} {{}}",
+              f"L 4 {BODY_HALF_WIDTH} 0 {BODY_HALF_WIDTH} {height} {{}}"]
+
+    # Pins in port-list order, which sets the order of @pinlist
+    for number, ((name, direction, layer), (x, y)) in enumerate(zip(ports, places)):
+        inner = -BODY_HALF_WIDTH if x < 0 else BODY_HALF_WIDTH
+        lines.append(f"L 4 {x} {y} {inner} {y} {{}}")
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} "
+                     f"{{name={name} dir={DIRECTIONS[direction]} sim_pinnumber={number + 1} layer_name={layer}}}")
+        anchor, flip = (inner + 4, 0) if x < 0 else (inner - 4, 1)
+        lines.append(f"T {{{name}}} {anchor} {y - 6} 0 {flip} 0.2 0.2 {{}}")
+
+    # Names
+    lines += [f"T {{@symname}} {-BODY_HALF_WIDTH} {-22} 0 0 0.25 0.25 {{}}",
+              f"T {{@name}} {-BODY_HALF_WIDTH} {height + 4} 0 0 0.25 0.25 {{}}"]
+    return "\n".join(lines) + "\n"
+
+
+def pin_order(text: str) -> list[str]:
+    """Pin names of a written symbol, in the order of their sim_pinnumber."""
+    pins = []
+    for line in text.splitlines():
+        if line.startswith("B 5 "):
+            name = re.search(r"\bname=(\S+)", line)
+            number = re.search(r"\bsim_pinnumber=(\d+)", line)
+            if not name or not number:
+                raise SymbolError(f"symbol pin without a name or number: {line}")
+            pins.append((int(number.group(1)), name.group(1)))
+    return [name for _, name in sorted(pins)]
+
+
+def write(cell: str, build: Path, out: Path) -> Path:
+    ports = read_ports(build / f"{cell}.ports")
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{cell}.sym"
+    path.write_text(symbol(cell, ports))
+    return path
+
+
+# Reference core: each instance with its connections by port name
+FIRST_END = {"res_string_R2_L5p30": {"A": "VSS", "B": "VSS"},
+             "res_string_R4_L5p30": {"A": "E3", "B": "E3"},
+             "res_string_R1R3_L5p30": {"A": "E2", "B": "VSS"}}
+LAST_END = {"res_string_R2_L5p30": {"A": "A", "B": "B"},
+            "res_string_R4_L5p30": {"A": "A", "B": "B"},
+            "res_string_R1R3_L5p30": {"A": "B", "B": "VREF"}}
+STRING_INSTANCES = {"res_string_R2_L5p30": "XR2", "res_string_R4_L5p30": "XR4", "res_string_R1R3_L5p30": "XR13"}
+
+
+def string_nets(plan) -> dict[str, str]:
+    """Nets of a core string: its ends, the trim taps on their own nets, a spare unit's tap on its first end."""
+    nets = {"VSS": "VSS"}
+    for name in plan.units:
+        first, last = res_string.end_ports(name)
+        nets[first] = FIRST_END[plan.cell][name]
+        nets[last] = LAST_END[plan.cell][name]
+        if name in plan.spare:
+            nets[res_string.tap_port(name, 1)] = nets[first]
+        for tap in plan.segment_taps(name):
+            nets[tap] = tap
+    return nets
+
+
+def trim_switches(plan, name: str) -> list[tuple[str, str, dict[str, str]]]:
+    """One switch across each trim segment, gate on its TRIM bit, so a set bit shorts its segment."""
+    taps = plan.segment_taps(name)
+    switches = []
+    for bit, upper in enumerate(taps):
+        lower = "VSS" if bit == 0 else taps[bit - 1]
+        switches.append((f"XS{name}{bit}", "mos_n_trim_switch", {"D": upper, "G": f"TRIM{bit}", "S": lower, "B": "VSS"}))
+    return switches
+
+
+def core_instances(units: dict[str, int] | None = None) -> list[tuple[str, str, dict[str, str]]]:
+    plans = strings.plans(units)
+    r2 = plans["res_string_R2_L5p30"]
+
+    # Q3 is the centre unit of a second array with its eight Q2 units on VSS, because the
+    # pnp_array primitive draws only the 1:8 grid
+    return [
+        ("XQ12", "pnp_array_W3p40L3p40", {"E1": "A", "E2": "E2", "VSS": "VSS"}),
+        ("XQ3", "pnp_array_W3p40L3p40", {"E1": "E3", "E2": "VSS", "VSS": "VSS"}),
+        ("XM", "mirror_p_core", {"G": "G", "D1": "A", "D2": "B", "D3": "VREF", "D4": "E3", "D5": "IOUT", "VDD": "VDD"}),
+        *[(STRING_INSTANCES[cell], cell, string_nets(plan)) for cell, plan in plans.items()],
+        *trim_switches(r2, "A"),
+        *trim_switches(r2, "B"),
+    ]
+
+
+CORE_PORTS = [("A", "iopin"), ("B", "iopin"), ("G", "iopin"), ("VREF", "opin"), ("IOUT", "opin"),
+              *[(f"TRIM{bit}", "ipin") for bit in range(5)], ("VDD", "iopin"), ("VSS", "iopin")]
+INSTANCE_PITCH = 260
+
+
+def schematic(build: Path, units: dict[str, int] | None = None) -> str:
+    lines = [VERSION, f"* Written by {GENERATOR} --schematic from the core's connection table, do not edit", "}",
+             "G {}", "K {}", "V {}", "S {}", "E {}"]
+
+    # Ports of the core, in subcircuit order
+    for index, (name, kind) in enumerate(CORE_PORTS):
+        lines.append(f"C {{{kind}.sym}} -200 {index * PIN_PITCH} 0 0 {{name=p{index + 1} lab={name}}}")
+
+    # Instances in a row, each pin tied to its net by a label
+    label = 0
+    for index, (instance, cell, nets) in enumerate(core_instances(units)):
+        ports = read_ports(build / f"{cell}.ports")
+        names = [name for name, _, _ in ports]
+        if sorted(names) != sorted(nets):
+            raise SymbolError(f"{instance}: {cell} has ports {' '.join(names)}, the core connects {' '.join(nets)}")
+        x0 = index * INSTANCE_PITCH
+        lines.append(f"C {{{cell}.sym}} {x0} 0 0 0 {{name={instance}}}")
+        for (name, _, _), (x, y) in zip(ports, pin_places(len(ports))):
+            label += 1
+            flip = 0 if x < 0 else 1
+            lines.append(f"C {{lab_pin.sym}} {x0 + x} {y} 0 {flip} {{name=l{label} lab={nets[name]}}}")
+    return "\n".join(lines) + "\n"
+
+
+def core_cells() -> list[str]:
+    return CORE_CELLS + list(strings.CELLS)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Writes an xschem symbol for each cell from its port list.")
+    parser.add_argument("cells", nargs="*", help="cells (default: every cell of the reference core)")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--out", type=Path, default=Path("xschem"))
+    parser.add_argument("--schematic", type=Path, help="write the core's schematic to this file instead of symbols")
+    options = parser.parse_args(argv)
+    try:
+        if options.schematic:
+            options.schematic.write_text(schematic(options.build))
+            print(f"schematic {options.schematic}", flush=True)
+            return 0
+        for cell in options.cells or core_cells():
+            path = write(cell, options.build, options.out)
+            print(f"symbol {path}", flush=True)
+    except (SymbolError, strings.SizingFileError) as error:
+        print(f"SYMBOL ERROR {error}", file=sys.stderr, flush=True)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+[units]
+r1 = 10
+r2_fixed = 75
+r3 = 48
+r4 = 11

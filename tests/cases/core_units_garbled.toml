@@ -1,0 +1,2 @@
+[units
+r1 = 10
