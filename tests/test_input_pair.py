@@ -3,7 +3,6 @@
 import dataclasses
 import json
 import re
-import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -460,40 +459,10 @@ def run_check(folder, capsys):
     return code, capsys.readouterr().out
 
 
-def test_missing_record_is_an_error(tmp_path, capsys):
-    code, out = run_check(tmp_path, capsys)
-    assert code == 2 and f"MATCH ERROR {CELL}" in out
-
-
-def test_record_that_is_not_json_is_an_error(tmp_path, capsys):
-    shutil.copy(CASES / "not_json.match.json", tmp_path / f"{CELL}.match.json")
-    code, out = run_check(tmp_path, capsys)
-    assert code == 2 and "is not JSON" in out
-
-
 @pytest.mark.parametrize("garble", [shared_gate, no_unit_size, wide_tolerance, no_strips])
 def test_garbled_record_on_the_command_line_is_an_error(tmp_path, capsys, record, garble):
     garble(record)
     write_record(tmp_path, record)
-    code, out = run_check(tmp_path, capsys)
-    assert code == 2 and f"MATCH ERROR {CELL}" in out
-
-
-def test_missing_layout_is_an_error(tmp_path, capsys, record):
-    write_record(tmp_path, record)
-    code, out = run_check(tmp_path, capsys)
-    assert code == 2 and "no layout" in out
-
-
-@pytest.mark.parametrize("layout", ["garbled", "empty"])
-def test_garbled_layout_is_an_error(tmp_path, capsys, record, layout):
-    write_record(tmp_path, record)
-    target = tmp_path / f"{CELL}.mag"
-    if layout == "garbled":
-        shutil.copy(CASES / "garbled.mag", target)
-    else:
-        target.write_text("")
-    print(f"extracting the {layout} layout in Magic")
     code, out = run_check(tmp_path, capsys)
     assert code == 2 and f"MATCH ERROR {CELL}" in out
 

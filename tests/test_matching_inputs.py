@@ -1,12 +1,14 @@
 """Matching check on missing and garbled inputs."""
 
+import importlib
 import json
+import pkgutil
 import shutil
 from pathlib import Path
 
 import pytest
 
-from cliprim import magic, matching
+from cliprim import build, magic, matching, primitives
 from cliprim.primitives import pnp_array
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -27,17 +29,51 @@ def run_check(folder, capsys):
     return code, capsys.readouterr().out
 
 
+# One cell of every primitive module, built in Magic for its record
+
+def first_cells():
+    cells = {}
+    for info in sorted(pkgutil.iter_modules(primitives.__path__), key=lambda info: info.name):
+        module = importlib.import_module(f"{primitives.__name__}.{info.name}")
+        if getattr(module, "CELLS", None):
+            cells[info.name] = sorted(module.CELLS)[0]
+    return cells
+
+
+FIRST_CELLS = first_cells()
+
+
+@pytest.fixture(scope="module")
+def records(tmp_path_factory):
+    out = tmp_path_factory.mktemp("records")
+    print(f"building {', '.join(FIRST_CELLS.values())}")
+    assert build.main(["--out", str(out), *FIRST_CELLS.values()]) == 0
+    return {cell: json.loads((out / f"{cell}.match.json").read_text()) for cell in FIRST_CELLS.values()}
+
+
+def check_folder(folder, cell, capsys):
+    code = matching.main([str(folder / cell)])
+    return code, capsys.readouterr().out
+
+
+def test_every_primitive_module_has_a_cell_here():
+    assert {"guard_ring", "input_pair", "mim_array", "mirror", "mos", "pnp_array", "res_string",
+            "shield"} <= set(FIRST_CELLS)
+
+
 # Record
 
-def test_missing_record_is_an_error(tmp_path, capsys):
-    code, out = run_check(tmp_path, capsys)
+@pytest.mark.parametrize("cell", FIRST_CELLS.values())
+def test_missing_record_is_an_error(tmp_path, capsys, cell):
+    code, out = check_folder(tmp_path, cell, capsys)
     assert code == 2
-    assert f"MATCH ERROR {CELL}" in out
+    assert f"MATCH ERROR {cell}" in out
 
 
-def test_record_that_is_not_json_is_an_error(tmp_path, capsys):
-    shutil.copy(CASES / "not_json.match.json", tmp_path / f"{CELL}.match.json")
-    code, out = run_check(tmp_path, capsys)
+@pytest.mark.parametrize("cell", FIRST_CELLS.values())
+def test_record_that_is_not_json_is_an_error(tmp_path, capsys, cell):
+    shutil.copy(CASES / "not_json.match.json", tmp_path / f"{cell}.match.json")
+    code, out = check_folder(tmp_path, cell, capsys)
     assert code == 2
     assert "is not JSON" in out
 
@@ -86,25 +122,27 @@ def test_record_that_is_a_list_is_an_error(tmp_path, capsys):
 
 # Layout
 
-def test_missing_layout_is_an_error(tmp_path, capsys):
-    write_record(tmp_path, good_record())
-    code, out = run_check(tmp_path, capsys)
+@pytest.mark.parametrize("cell", FIRST_CELLS.values())
+def test_missing_layout_is_an_error(tmp_path, capsys, records, cell):
+    (tmp_path / f"{cell}.match.json").write_text(json.dumps(records[cell]))
+    code, out = check_folder(tmp_path, cell, capsys)
     assert code == 2
     assert "no layout" in out
 
 
 @pytest.mark.parametrize("layout", ["garbled", "empty"])
-def test_garbled_layout_is_an_error(tmp_path, capsys, layout):
-    write_record(tmp_path, good_record())
-    target = tmp_path / f"{CELL}.mag"
+@pytest.mark.parametrize("cell", FIRST_CELLS.values())
+def test_garbled_layout_is_an_error(tmp_path, capsys, records, cell, layout):
+    (tmp_path / f"{cell}.match.json").write_text(json.dumps(records[cell]))
+    target = tmp_path / f"{cell}.mag"
     if layout == "garbled":
         shutil.copy(CASES / "garbled.mag", target)
     else:
         target.write_text("")
-    print(f"extracting the {layout} layout in Magic")
-    code, out = run_check(tmp_path, capsys)
+    print(f"extracting the {layout} layout of {cell} in Magic")
+    code, out = check_folder(tmp_path, cell, capsys)
     assert code == 2
-    assert f"MATCH ERROR {CELL}" in out
+    assert f"MATCH ERROR {cell}" in out
 
 
 # Extraction lines

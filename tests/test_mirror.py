@@ -3,7 +3,6 @@
 import dataclasses
 import json
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -476,40 +475,10 @@ def run_check(folder, cell=mirror.CORE.cell):
     return checked.returncode, checked.stdout
 
 
-def test_missing_record_exits_2(tmp_path):
-    code, out = run_check(tmp_path)
-    assert code == 2 and f"MATCH ERROR {mirror.CORE.cell}" in out
-
-
-def test_record_that_is_not_json_exits_2(tmp_path):
-    shutil.copy(CASES / "mirror_not_json.match.json", tmp_path / f"{mirror.CORE.cell}.match.json")
-    code, out = run_check(tmp_path)
-    assert code == 2 and "is not JSON" in out
-
-
 @pytest.mark.parametrize("garble", [drop_order, centroid_beside_order, unknown_reference])
 def test_garbled_record_exits_2(tmp_path, core, garble):
     garble(core)
     write_record(tmp_path, core)
-    code, out = run_check(tmp_path)
-    assert code == 2 and f"MATCH ERROR {mirror.CORE.cell}" in out
-
-
-def test_missing_layout_exits_2(tmp_path, core):
-    write_record(tmp_path, core)
-    code, out = run_check(tmp_path)
-    assert code == 2 and "no layout" in out
-
-
-@pytest.mark.parametrize("layout", ["garbled", "empty"])
-def test_garbled_layout_exits_2(tmp_path, core, layout):
-    write_record(tmp_path, core)
-    target = tmp_path / f"{mirror.CORE.cell}.mag"
-    if layout == "garbled":
-        shutil.copy(CASES / "garbled.mag", target)
-    else:
-        target.write_text("")
-    print(f"extracting the {layout} layout in Magic")
     code, out = run_check(tmp_path)
     assert code == 2 and f"MATCH ERROR {mirror.CORE.cell}" in out
 
@@ -800,13 +769,6 @@ def test_garbled_own_gate_record_is_refused(load, garble):
 def test_missing_nfet_record_exits_2(tmp_path, cell):
     code, out = run_check(tmp_path, cell)
     assert code == 2 and f"MATCH ERROR {cell}" in out
-
-
-@pytest.mark.parametrize("cell", [mirror.LOAD.cell, mirror.NBIAS.cell])
-def test_nfet_record_that_is_not_json_exits_2(tmp_path, cell):
-    shutil.copy(CASES / "mirror_not_json.match.json", tmp_path / f"{cell}.match.json")
-    code, out = run_check(tmp_path, cell)
-    assert code == 2 and "is not JSON" in out
 
 
 @pytest.mark.parametrize("spec", NFET_SPECS, ids=lambda spec: spec.cell)

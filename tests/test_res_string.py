@@ -436,17 +436,6 @@ def run_check(folder, capsys):
     return code, capsys.readouterr().out
 
 
-def test_missing_record_is_an_error(tmp_path, capsys):
-    code, out = run_check(tmp_path, capsys)
-    assert code == 2 and f"MATCH ERROR {THREE}" in out
-
-
-def test_record_that_is_not_json_is_an_error(tmp_path, capsys):
-    shutil.copy(CASES / "not_json.match.json", tmp_path / f"{THREE}.match.json")
-    code, out = run_check(tmp_path, capsys)
-    assert code == 2 and "is not JSON" in out
-
-
 GARBLES = {
     "no taps": lambda record: record.pop("taps"),
     "no body length": lambda record: record["unit"].pop("body_um"),
@@ -474,19 +463,6 @@ def test_garbled_record_is_an_error(tmp_path, capsys, garble):
     code, out = run_check(tmp_path, capsys)
     assert code == 2, out
     assert f"MATCH ERROR {THREE}" in out
-
-
-@pytest.mark.parametrize("layout", ["missing", "garbled", "empty"])
-def test_missing_or_garbled_layout_is_an_error(tmp_path, capsys, layout):
-    write_record(tmp_path, good_record())
-    target = tmp_path / f"{THREE}.mag"
-    if layout == "garbled":
-        shutil.copy(CASES / "garbled.mag", target)
-    elif layout == "empty":
-        target.write_text("")
-    print(f"extracting the {layout} layout")
-    code, out = run_check(tmp_path, capsys)
-    assert code == 2 and f"MATCH ERROR {THREE}" in out
 
 
 def test_built_layout_with_a_broken_rect_is_an_error(built, tmp_path, capsys):

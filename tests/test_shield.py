@@ -367,17 +367,6 @@ def run_check(folder, capsys):
     return code, capsys.readouterr().out
 
 
-def test_missing_record_is_an_error(tmp_path, capsys):
-    code, out = run_check(tmp_path, capsys)
-    assert code == 2 and f"MATCH ERROR {CELL}" in out
-
-
-def test_record_that_is_not_json_is_an_error(tmp_path, capsys):
-    shutil.copy(CASES / "shield_not_json.match.json", tmp_path / f"{CELL}.match.json")
-    code, out = run_check(tmp_path, capsys)
-    assert code == 2 and "is not JSON" in out
-
-
 def test_garbled_record_file_is_an_error(tmp_path, capsys):
     shutil.copy(CASES / "shield_garbled.match.json", tmp_path / f"{CELL}.match.json")
     code, out = run_check(tmp_path, capsys)
@@ -389,25 +378,6 @@ def test_garbled_record_on_the_command_line_is_an_error(tmp_path, capsys, garble
     record = record_of(CELL)
     garble(record)
     write_record(tmp_path, record)
-    code, out = run_check(tmp_path, capsys)
-    assert code == 2 and f"MATCH ERROR {CELL}" in out
-
-
-def test_missing_layout_is_an_error(tmp_path, capsys):
-    write_record(tmp_path, record_of(CELL))
-    code, out = run_check(tmp_path, capsys)
-    assert code == 2 and "no layout" in out
-
-
-@pytest.mark.parametrize("layout", ["garbled", "empty"])
-def test_garbled_layout_is_an_error(tmp_path, capsys, layout):
-    write_record(tmp_path, record_of(CELL))
-    target = tmp_path / f"{CELL}.mag"
-    if layout == "garbled":
-        shutil.copy(CASES / "garbled.mag", target)
-    else:
-        target.write_text("")
-    print(f"extracting the {layout} layout in Magic")
     code, out = run_check(tmp_path, capsys)
     assert code == 2 and f"MATCH ERROR {CELL}" in out
 
