@@ -152,11 +152,12 @@ def unit_string(name: str, start: str, end: str, count: int) -> list[str]:
 
 # Run ngspice
 
-def run_deck(name: str, lines: list[str], outputs: list[str]) -> dict[str, str]:
+def run_deck(name: str, lines: list[str], outputs: list[str], work: Path = WORK,
+             spiceinit: list[str] = SPICEINIT) -> dict[str, str]:
     """Run one deck in batch with one thread and return the text of its data files."""
-    folder = WORK / name
+    folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"

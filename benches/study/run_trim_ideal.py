@@ -4,8 +4,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
-import subprocess
 import sys
 import time
 import tomllib
@@ -36,7 +34,6 @@ PROBES = "v(vref) i(viout) v(a) v(b) v(g)"
 # The sign-off runs also set ngbehavior=hsa, which made a sweep of 14 temperatures here take 86 s
 # instead of about 1 s and moved VREF by 1 nV at tt, -40 C, code 3, 1.62 V, so it is left out
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-FAILURES = ("error", "singular matrix", "timestep too small", "no convergence", "aborted", "fatal")
 NODESET = {"a": 0.69, "b": 0.69, "g": 0.75, "vref": 0.55}
 WORKERS = 3
 DRIFT_BUDGET_PPM = (11.0, 13.0)
@@ -126,33 +123,12 @@ def sense_deck(code: int, gate: float) -> list[str]:
 
 
 def run(name: str, lines: list[str], outputs: list[str]) -> tuple[dict[str, str], str]:
-    folder = WORK / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    command = f"cd {folder.relative_to(ROOT)} && OMP_NUM_THREADS=1 ngspice -b {deck.name}"
-    started = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    print(f"  {name}: ngspice {time.monotonic() - started:.1f} s", flush=True)
-    for line in log.splitlines():
-        lowered = line.lower()
-        if any(failure in lowered for failure in FAILURES) and "warning" not in lowered:
-            raise StudyError(f"{name}: ngspice reported: {line.strip()}")
-    if result.returncode != 0:
-        raise StudyError(f"{name}: ngspice exit {result.returncode}")
-    texts = {}
-    for output in outputs:
-        path = folder / output
-        if not path.is_file() or not path.read_text().strip():
-            raise StudyError(f"{name}: ngspice wrote no {output}")
-        texts[output] = path.read_text()
-    return texts, command
+    """Run one deck through the sizing script's runner, with this study's .spiceinit and folder."""
+    command = f"cd {(WORK / name).relative_to(ROOT)} && OMP_NUM_THREADS=1 ngspice -b {name}.sp"
+    try:
+        return sizing.run_deck(name, lines, outputs, work=WORK, spiceinit=SPICEINIT), command
+    except sizing.SizingError as error:
+        raise StudyError(str(error)) from None
 
 
 def read_sweep(text: str, names: list[str]) -> list[tuple[float, dict[str, float]]]:
