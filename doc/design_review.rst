@@ -344,7 +344,7 @@ design review.
      - Take the amplifier's offset budget, and the noise shares, at a gain
        of 9.7, or resize R4 within its flat range (9 to 13 units give 4.0
        to 4.3 ppm/K on the fitted model).
-     - Open. ``brief:study:amp_mc``.
+     - Open. ``brief:study:error_gain``, ``brief:study:amp_mc``.
 
 Not settled
 -----------
