@@ -13,8 +13,9 @@ from cliprim.magic import Box
 from cliprim.matching import Drawn, Label, MatchError, judge
 from cliprim.primitives import guard_ring
 
+from helpers import bottom_middle, properties, to_dbu
+
 ROOT = Path(__file__).resolve().parents[1]
-DBU = 0.001
 NET = "VNW"
 ENCLOSED = Box(0.0, 0.0, 10.0, 8.0)
 
@@ -25,21 +26,12 @@ def record():
     return {"primitive": "guard_ring", "rings": [ring]}
 
 
-def to_dbu(values):
-    return [round(value / DBU) for value in values]
-
-
 def band(ring):
     return db.Region(db.Box(*to_dbu(ring["outer_um"]))) - db.Region(db.Box(*to_dbu(ring["inner_um"])))
 
 
 def deep_well(ring):
     return db.Region(db.Box(*to_dbu(Box(*ring["inner_um"]).grown(guard_ring.DNW_INSIDE).as_list())))
-
-
-def bottom_middle(ring):
-    inner, outer = ring["inner_um"], ring["outer_um"]
-    return (outer[0] + outer[2]) / 2, (outer[1] + inner[1]) / 2
 
 
 def clean_drawn(record):
@@ -51,10 +43,6 @@ def clean_drawn(record):
 
 def with_region(drawn, layer, region):
     return dataclasses.replace(drawn, regions={**drawn.regions, layer: region})
-
-
-def properties(findings):
-    return {finding.property for finding in findings}
 
 
 def messages(findings):

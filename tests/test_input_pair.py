@@ -13,8 +13,9 @@ from cliprim.matching import Device, Drawn, Label, MatchError, judge
 from cliprim.matching import input_pair as pair_judge
 from cliprim.primitives import input_pair
 
+from helpers import DBU, index_of, messages, nudged, properties, ring_band, to_dbu
+
 CASES = Path(__file__).resolve().parent / "cases"
-DBU = 0.001
 CELLS = [input_pair.cell_name(kind) for kind in input_pair.SIZES]
 
 # Pitch in x and y, unit W and L in um, and groups a row, as the hand calculation takes them
@@ -41,14 +42,6 @@ def places(record):
     return record["grid"]["rows"] * record["grid"]["cols"]
 
 
-def to_dbu(values):
-    return [round(value / DBU) for value in values]
-
-
-def ring_band(ring):
-    return db.Region(db.Box(*to_dbu(ring["outer_um"]))) - db.Region(db.Box(*to_dbu(ring["inner_um"])))
-
-
 def unit_device(record, unit, size=None, **nets):
     role = unit["device"]
     if role == "D":
@@ -73,10 +66,6 @@ def clean_drawn(record):
     return Drawn(devices, regions, [label])
 
 
-def index_of(record, row, col):
-    return next(index for index, unit in enumerate(record["units"]) if (unit["row"], unit["col"]) == (row, col))
-
-
 def rewired(record, drawn, row, col, size=None, **nets):
     devices = list(drawn.devices)
     index = index_of(record, row, col)
@@ -88,21 +77,6 @@ def shifted(drawn, gate, dx, dy=0.0):
     devices = [dataclasses.replace(device, x=device.x + dx, y=device.y + dy) if device.nets["gate"] == gate else device
                for device in drawn.devices]
     return dataclasses.replace(drawn, devices=devices)
-
-
-def nudged(record, drawn, row, col, dx):
-    devices = list(drawn.devices)
-    index = index_of(record, row, col)
-    devices[index] = dataclasses.replace(devices[index], x=devices[index].x + dx)
-    return dataclasses.replace(drawn, devices=devices)
-
-
-def properties(findings):
-    return {finding.property for finding in findings}
-
-
-def messages(findings, name):
-    return [finding.message for finding in findings if finding.property == name]
 
 
 # Clean layout

@@ -9,26 +9,14 @@ from cliprim import magic
 from cliprim.matching import Device, Drawn, Label, MatchError, judge
 from cliprim.primitives import pnp_array
 
-DBU = 0.001
+from helpers import bottom_middle, index_of, messages, nudged, properties, ring_band, to_dbu
+
 NETS = pnp_array.NETS
 
 
 @pytest.fixture
 def record():
     return pnp_array.draw(magic.Layout("x"), "W3p40L3p40", pnp_array.roles())
-
-
-def to_dbu(values):
-    return [round(value / DBU) for value in values]
-
-
-def ring_band(ring):
-    return db.Region(db.Box(*to_dbu(ring["outer_um"]))) - db.Region(db.Box(*to_dbu(ring["inner_um"])))
-
-
-def bottom_middle(ring):
-    inner, outer = ring["inner_um"], ring["outer_um"]
-    return (outer[0] + outer[2]) / 2, (outer[1] + inner[1]) / 2
 
 
 def unit_device(record, unit, **nets):
@@ -45,10 +33,6 @@ def clean_drawn(record):
     return Drawn(devices, regions, [Label(ring["net"], "met1", *bottom_middle(ring))])
 
 
-def index_of(record, row, col):
-    return next(index for index, unit in enumerate(record["units"]) if (unit["row"], unit["col"]) == (row, col))
-
-
 def rewired(record, drawn, row, col, **nets):
     devices = list(drawn.devices)
     index = index_of(record, row, col)
@@ -60,14 +44,6 @@ def shifted(drawn, emitter, dx, dy=0.0):
     devices = [dataclasses.replace(device, x=device.x + dx, y=device.y + dy) if device.nets["emitter"] == emitter else device
                for device in drawn.devices]
     return dataclasses.replace(drawn, devices=devices)
-
-
-def properties(findings):
-    return {finding.property for finding in findings}
-
-
-def messages(findings, name):
-    return [finding.message for finding in findings if finding.property == name]
 
 
 # Clean layout
@@ -217,13 +193,6 @@ def test_ring_label_must_be_vss_on_met1(record, text, layer, where):
 
 
 # Grid
-
-def nudged(record, drawn, row, col, dx):
-    devices = list(drawn.devices)
-    index = index_of(record, row, col)
-    devices[index] = dataclasses.replace(devices[index], x=devices[index].x + dx)
-    return dataclasses.replace(drawn, devices=devices)
-
 
 def test_dummy_just_off_its_place_fails_grid(record):
     tolerance = record["centroid_tolerance_um"]

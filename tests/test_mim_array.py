@@ -11,6 +11,8 @@ from cliprim import build, magic, matching
 from cliprim.matching import Device, Drawn, MatchError, judge
 from cliprim.primitives import mim_array
 
+from helpers import index_of, messages, nudged, properties
+
 CASES = Path(__file__).resolve().parent / "cases"
 SPECS = {spec.cell: spec for spec in (mim_array.MILLER, mim_array.FILTER)}
 CELLS = list(SPECS)
@@ -50,10 +52,6 @@ def clean_drawn(record):
     return Drawn([unit_device(record, unit) for unit in record["units"]], {}, [])
 
 
-def index_of(record, row, col):
-    return next(index for index, unit in enumerate(record["units"]) if (unit["row"], unit["col"]) == (row, col))
-
-
 def rewired(record, drawn, row, col, size=None, **nets):
     devices = list(drawn.devices)
     index = index_of(record, row, col)
@@ -65,21 +63,6 @@ def shifted(drawn, top, dx, dy=0.0):
     devices = [dataclasses.replace(device, x=device.x + dx, y=device.y + dy) if device.nets["top"] == top else device
                for device in drawn.devices]
     return dataclasses.replace(drawn, devices=devices)
-
-
-def nudged(record, drawn, row, col, dx):
-    devices = list(drawn.devices)
-    index = index_of(record, row, col)
-    devices[index] = dataclasses.replace(devices[index], x=devices[index].x + dx)
-    return dataclasses.replace(drawn, devices=devices)
-
-
-def properties(findings):
-    return {finding.property for finding in findings}
-
-
-def messages(findings, name):
-    return [finding.message for finding in findings if finding.property == name]
 
 
 def first_active(record, role):

@@ -7,17 +7,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from cliprim import build, magic, matching
 from cliprim.matching import Device, Drawn, Label, MatchError, judge
 from cliprim.primitives import mirror
 
+from helpers import bottom_middle, messages, properties, ring_band
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CELLS = [mirror.CORE.cell, mirror.BIAS.cell, mirror.LOAD.cell, mirror.NBIAS.cell]
-DBU = 0.001
 
 # Kit pfet cell is L + 0.94 um wide, and the row's unit pitch is that width; nfet units keep that pitch
 PITCH_UM = {mirror.CORE.cell: 4.94, mirror.BIAS.cell: 4.94, mirror.LOAD.cell: 4.94, mirror.NBIAS.cell: 4.94}
@@ -61,19 +61,6 @@ def load():
 @pytest.fixture
 def nbias():
     return record_of(mirror.NBIAS)
-
-
-def to_dbu(values):
-    return [round(value / DBU) for value in values]
-
-
-def ring_band(ring):
-    return db.Region(db.Box(*to_dbu(ring["outer_um"]))) - db.Region(db.Box(*to_dbu(ring["inner_um"])))
-
-
-def bottom_middle(ring):
-    inner, outer = ring["inner_um"], ring["outer_um"]
-    return (outer[0] + outer[2]) / 2, (outer[1] + inner[1]) / 2
 
 
 def unit_device(record, index, **nets):
@@ -130,14 +117,6 @@ def shifted(record, drawn, role, dx, dy=0.0):
 
 def places_of(record, role):
     return [index for index, name in enumerate(record["order"]) if name == role]
-
-
-def properties(findings):
-    return {finding.property for finding in findings}
-
-
-def messages(findings, name):
-    return [finding.message for finding in findings if finding.property == name]
 
 
 # Unit order

@@ -8,7 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from cliprim import build, magic, matching, mismatch
@@ -16,11 +15,12 @@ from cliprim.matching import Device, Drawn, Label, MatchError, judge
 from cliprim.matching import mos as mos_judge
 from cliprim.primitives import mos
 
+from helpers import DBU, messages, properties, ring_band
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SPECS = [mos.TRIM_SWITCH, mos.PULLDOWN, mos.INJECTOR]
 CELLS = [spec.cell for spec in SPECS]
-DBU = 0.001
 TOLERANCE = mos_judge.SIZE_TOLERANCE_UM
 
 
@@ -62,14 +62,6 @@ def switch():
 @pytest.fixture
 def stack():
     return record_of(mos.PULLDOWN)
-
-
-def to_dbu(values):
-    return [round(value / DBU) for value in values]
-
-
-def ring_band(ring):
-    return db.Region(db.Box(*to_dbu(ring["outer_um"]))) - db.Region(db.Box(*to_dbu(ring["inner_um"])))
 
 
 def finger(record, index, west, east, **nets):
@@ -118,14 +110,6 @@ def resized(drawn, index, **size):
 def rewired(drawn, index, **nets):
     device = drawn.devices[index]
     return replaced(drawn, index, dataclasses.replace(device, nets=dict(device.nets, **nets)))
-
-
-def properties(findings):
-    return {finding.property for finding in findings}
-
-
-def messages(findings, name):
-    return [finding.message for finding in findings if finding.property == name]
 
 
 # Specs and records

@@ -8,15 +8,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from cliprim import build, magic, matching
 from cliprim.matching import Device, Drawn, Label, MatchError, judge
 from cliprim.primitives import res_string
 
+from helpers import messages, properties, ring_band
+
 CASES = Path(__file__).resolve().parent / "cases"
-DBU = 0.001
 MODEL = "sky130_fd_pr__res_xhigh_po_1p41"
 TWO = "res_string_A2B4_L5p30"
 THREE = "res_string_A4B2C1_L3p00"
@@ -198,14 +198,6 @@ def three():
     return make({"A": 4, "B": 2, "C": 1}, 3.00, [("A", 2), ("B", 1)])
 
 
-def to_dbu(values):
-    return [round(value / DBU) for value in values]
-
-
-def ring_band(ring):
-    return db.Region(db.Box(*to_dbu(ring["outer_um"]))) - db.Region(db.Box(*to_dbu(ring["inner_um"])))
-
-
 def clean_drawn(plan, record, nodes, rename=None):
     """One device per unit, wired from the nodes of each chain; rename moves a net name to another node."""
     body = record["unit"]["body_um"]
@@ -227,14 +219,6 @@ def clean_drawn(plan, record, nodes, rename=None):
     labels += [Label(tap["net"], "met2", tap["boundary_um"], outer[3] + 1.0) for tap in record["taps"]]
     regions = {layer: ring_band(ring) for layer in ring["layers"] + ["licon", "mcon"]}
     return Drawn(devices, regions, labels)
-
-
-def properties(findings):
-    return {finding.property for finding in findings}
-
-
-def messages(findings, name):
-    return [finding.message for finding in findings if finding.property == name]
 
 
 def shifted(drawn, net, dx):

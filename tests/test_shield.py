@@ -15,8 +15,9 @@ from cliprim.matching import Drawn, Label, MatchError, judge
 from cliprim.matching import shield as shield_judge
 from cliprim.primitives import shield
 
+from helpers import DBU, messages, properties, to_dbu
+
 CASES = Path(__file__).resolve().parent / "cases"
-DBU = 0.001
 STEP = magic.GRID_UM
 CELLS = list(shield.CELLS)
 SIDE = shield.LINE_WIDTH / 2 + shield.GAP + shield.SHIELD_WIDTH / 2
@@ -29,10 +30,6 @@ def record_of(cell):
 @pytest.fixture(params=CELLS)
 def record(request):
     return record_of(request.param)
-
-
-def to_dbu(values):
-    return [round(value / DBU) for value in values]
 
 
 def region(boxes):
@@ -81,14 +78,6 @@ def grown(drawn, layer, box):
     regions = dict(drawn.regions)
     regions[layer] = (regions[layer] + db.Region(db.Box(*to_dbu(box)))).merged()
     return dataclasses.replace(drawn, regions=regions)
-
-
-def properties(findings):
-    return {finding.property for finding in findings}
-
-
-def messages(findings, name):
-    return [finding.message for finding in findings if finding.property == name]
 
 
 def side_y(record, name):
