@@ -50,6 +50,21 @@ def check_units(record: dict, devices: dict) -> list[dict]:
     return units
 
 
+def check_unit_size(record: dict) -> None:
+    """The record's unit must have a positive W and L."""
+    size = need(record, "unit", dict)
+    for key in ("w_um", "l_um"):
+        if need(size, key, float, "record unit") <= 0:
+            raise MatchError(f"record unit: '{key}' must be positive")
+
+
+def check_tolerance_in_pitch(record: dict, limit: float) -> None:
+    """A tolerance of half a pitch or more would let a unit stand for its neighbour; the pitch is [x, y]."""
+    pitch = point(record["grid"]["pitch_um"], "record grid pitch_um")
+    if limit >= min(pitch) / 2:
+        raise MatchError("record: centroid_tolerance_um must be less than half the pitch")
+
+
 def check_dummies(record: dict, count: int) -> None:
     """The record's dummies must be as many as its unit list holds, on a named net."""
     dummies = need(record, "dummies", dict)

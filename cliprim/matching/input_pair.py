@@ -14,10 +14,7 @@ from cliprim.matching.rings import CONTACTS
 def check_record(record: dict) -> None:
     need(record, "model", str)
     limit = tolerance(record)
-    size = need(record, "unit", dict)
-    for key in ("w_um", "l_um"):
-        if need(size, key, float, "record unit") <= 0:
-            raise MatchError(f"record unit: '{key}' must be positive")
+    grid.check_unit_size(record)
 
     devices = need(record, "devices", dict)
     if len(devices) != 2:
@@ -54,9 +51,7 @@ def check_record(record: dict) -> None:
         layers = need(strip, "layers", list, where)
         if "tap" not in layers or any(layer not in SHAPES for layer in layers):
             raise MatchError(f"{where}: layers {layers} must hold tap and only layers the check reads")
-    pitch = point(record["grid"]["pitch_um"], "record grid pitch_um")
-    if limit >= min(pitch) / 2:
-        raise MatchError("record: centroid_tolerance_um must be less than half the pitch")
+    grid.check_tolerance_in_pitch(record, limit)
 
 
 def judge(record: dict, drawn: Drawn) -> list[Finding]:

@@ -11,10 +11,7 @@ from cliprim.matching.record import (DUMMY, Finding, MatchError, compare_centroi
 def check_record(record: dict) -> None:
     need(record, "model", str)
     limit = tolerance(record)
-    size = need(record, "unit", dict)
-    for key in ("w_um", "l_um"):
-        if need(size, key, float, "record unit") <= 0:
-            raise MatchError(f"record unit: '{key}' must be positive")
+    grid.check_unit_size(record)
     dummies = need(record, "dummies", dict)
     dummy_net = need(dummies, "net", str, "record dummies")
 
@@ -35,14 +32,12 @@ def check_record(record: dict) -> None:
         raise MatchError("record capacitors share a top plate net, so the check cannot tell them apart")
 
     units = grid.check_units(record, capacitors)
-    pitch = point(record["grid"]["pitch_um"], "record grid pitch_um")
 
     shared = need(record, "common_centroid", list)
     if not shared or any(role not in capacitors for role in shared) or len(set(shared)) != len(shared):
         raise MatchError("record common_centroid must name capacitors of the record, each once")
     grid.check_dummies(record, sum(unit["device"] == DUMMY for unit in units))
-    if limit >= min(pitch) / 2:
-        raise MatchError("record: centroid_tolerance_um must be less than half the pitch")
+    grid.check_tolerance_in_pitch(record, limit)
 
 
 def judge(record: dict, drawn: Drawn) -> list[Finding]:
