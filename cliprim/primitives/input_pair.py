@@ -7,7 +7,7 @@ from pathlib import Path
 
 from cliprim import cellfiles
 from cliprim.magic import Box, Layout, snap
-from cliprim.primitives import guard_ring
+from cliprim.primitives import tap_ring
 
 MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 L_MIN = 0.35
@@ -135,18 +135,18 @@ def _dummy_ties(layout: Layout, unit: Unit, x0: float, y0: float, side: str) -> 
 
 def _tap_strip(layout: Layout, inner: Box, y: float, net: str) -> dict:
     """Draws an n-tap strip (tap, li1, metal1) across the ring's inside at height y, butted to the ring at both ends."""
-    half = guard_ring.TAP_WIDTH / 2
+    half = tap_ring.TAP_WIDTH / 2
     strip = Box(inner.x0, snap(y - half), inner.x1, snap(y + half))
-    diffusion, contact = guard_ring.TAPS["ntap"]
-    cut = guard_ring.CONTACT_WIDTH / 2
+    diffusion, contact = tap_ring.TAPS["ntap"]
+    cut = tap_ring.CONTACT_WIDTH / 2
     layout.comment(f"n-tap strip on {net}")
     layout.paint(diffusion, strip)
-    layout.paint(contact, Box(strip.x0 + guard_ring.CONTACT_CORNER, y - cut, strip.x1 - guard_ring.CONTACT_CORNER, y + cut))
-    layout.paint("li", Box(strip.x0 - guard_ring.LI_INSET, strip.y0 + guard_ring.LI_INSET,
-                           strip.x1 + guard_ring.LI_INSET, strip.y1 - guard_ring.LI_INSET))
-    layout.paint("mcon", Box(strip.x0 + guard_ring.MCON_CORNER, y - cut, strip.x1 - guard_ring.MCON_CORNER, y + cut))
+    layout.paint(contact, Box(strip.x0 + tap_ring.CONTACT_CORNER, y - cut, strip.x1 - tap_ring.CONTACT_CORNER, y + cut))
+    layout.paint("li", Box(strip.x0 - tap_ring.LI_INSET, strip.y0 + tap_ring.LI_INSET,
+                           strip.x1 + tap_ring.LI_INSET, strip.y1 - tap_ring.LI_INSET))
+    layout.paint("mcon", Box(strip.x0 + tap_ring.MCON_CORNER, y - cut, strip.x1 - tap_ring.MCON_CORNER, y + cut))
     layout.paint("m1", strip)
-    return {"kind": "ntap", "layers": list(guard_ring.LAYERS), "net": net, "box_um": strip.as_list()}
+    return {"kind": "ntap", "layers": list(tap_ring.LAYERS), "net": net, "box_um": strip.as_list()}
 
 
 def draw(layout: Layout, w: float, l: float, plan: list[list[str]]) -> dict:
@@ -160,7 +160,7 @@ def draw(layout: Layout, w: float, l: float, plan: list[list[str]]) -> dict:
 
     # Draw ring and well first, so that the units are painted over the well
     inner = span.grown(RING_GAP)
-    ring = guard_ring.draw_ntap(layout, inner, WELL, port=PORTS.index(WELL) + 1)
+    ring = tap_ring.draw_ntap(layout, inner, WELL, port=PORTS.index(WELL) + 1)
     outer = Box(*ring["outer_um"])
 
     # Run a tap strip through the gap between the active rows, which the ring alone leaves more than 15 um

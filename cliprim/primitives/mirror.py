@@ -7,15 +7,15 @@ from pathlib import Path
 
 from cliprim import cellfiles
 from cliprim.magic import Box, Layout, snap
-from cliprim.primitives import guard_ring
+from cliprim.primitives import tap_ring
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 DUMMY = "D"
 
 # Well rail and tap ring of each model
-WELLS = {PFET: {"rail": "VDD", "ring": guard_ring.draw_ntap},
-         NFET: {"rail": "VSS", "ring": guard_ring.draw_ptap}}
+WELLS = {PFET: {"rail": "VDD", "ring": tap_ring.draw_ntap},
+         NFET: {"rail": "VSS", "ring": tap_ring.draw_ptap}}
 
 
 @dataclasses.dataclass(frozen=True)

@@ -8,7 +8,7 @@ from typing import Callable
 
 from cliprim import cellfiles
 from cliprim.magic import Box, Layout, snap
-from cliprim.primitives import guard_ring
+from cliprim.primitives import tap_ring
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -30,8 +30,8 @@ class Flavour:
 # Offsets read from the generator's layout at W of 1 to 8 um, L of 0.5 to 8 um and 1 to 3 fingers. The
 # pfet cell carries its own n-well, 0.18 um beyond the diffusion, so its offsets are larger
 FLAVOURS = {
-    NFET: Flavour(gate_x=0.29, diff_y=0.44, edge_x=0.0, extra_y=0.88, gate_strip_gap=0.16, ring=guard_ring.draw_ptap),
-    PFET: Flavour(gate_x=0.47, diff_y=0.50, edge_x=0.18, extra_y=1.00, gate_strip_gap=0.205, ring=guard_ring.draw_ntap),
+    NFET: Flavour(gate_x=0.29, diff_y=0.44, edge_x=0.0, extra_y=0.88, gate_strip_gap=0.16, ring=tap_ring.draw_ptap),
+    PFET: Flavour(gate_x=0.47, diff_y=0.50, edge_x=0.18, extra_y=1.00, gate_strip_gap=0.205, ring=tap_ring.draw_ntap),
 }
 
 # Contacted diffusion between two fingers, and its metal1 strip

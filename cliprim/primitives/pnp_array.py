@@ -7,7 +7,7 @@ from pathlib import Path
 
 from cliprim import cellfiles
 from cliprim.magic import Box, Layout, snap
-from cliprim.primitives import guard_ring
+from cliprim.primitives import tap_ring
 
 
 @dataclasses.dataclass(frozen=True)
@@ -96,7 +96,7 @@ def draw(layout: Layout, size: str, plan: list[list[str]]) -> dict:
 
     # Guard ring, with a strap to the unit collectors on each side
     inner = Box(0, 0, span, span).grown(RING_GAP)
-    ring = guard_ring.draw_ptap(layout, inner, "VSS", port=3)
+    ring = tap_ring.draw_ptap(layout, inner, "VSS", port=3)
     middle = span / 2
     reach = (unit.collector_li[0] + unit.collector_li[1]) / 2
     for strap in (Box(middle - 0.5, inner.y0 - 0.1, middle + 0.5, reach),

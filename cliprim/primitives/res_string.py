@@ -7,7 +7,7 @@ from pathlib import Path
 
 from cliprim import cellfiles
 from cliprim.magic import Box, Layout, snap
-from cliprim.primitives import guard_ring
+from cliprim.primitives import tap_ring
 
 MODEL = "sky130_fd_pr__res_xhigh_po_1p41"
 DUMMY = "D"
@@ -176,7 +176,7 @@ def draw(layout: Layout, plan: list[str], length: float, taps: list[tuple[str, i
     outer_y = {"top": exit_y("top"), "bottom": exit_y("bottom")}
     span = Box(0.0, outer_y["bottom"] - TRACK / 2, column[len(plan) - 1] + WIDTH / 2, outer_y["top"] + TRACK / 2)
     inner = span.grown(RING_GAP)
-    ring_outer = inner.grown(guard_ring.TAP_WIDTH)
+    ring_outer = inner.grown(tap_ring.TAP_WIDTH)
     layout.comment("end and tap stubs")
     ports: list[tuple[str, str, str]] = []
     exit_of: dict[str, tuple[float, float]] = {}
@@ -210,7 +210,7 @@ def draw(layout: Layout, plan: list[str], length: float, taps: list[tuple[str, i
         inward = -0.35 if tip > 0 else 0.05
         layout.label(net, "m2", Box(x - 0.08, tip + inward, x + 0.08, tip + inward + 0.30), port=number)
         ports.append((net, "inout", "met2"))
-    ring = guard_ring.draw_ptap(layout, inner, DUMMY_NET, port=len(names) + 1)
+    ring = tap_ring.draw_ptap(layout, inner, DUMMY_NET, port=len(names) + 1)
     ports.append((DUMMY_NET, "inout", "met1"))
 
     centre_y = snap(HEAD + body / 2)
