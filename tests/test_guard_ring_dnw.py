@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,12 +11,13 @@ import pytest
 
 from cliprim import magic, matching
 from cliprim.magic import Box
-from cliprim.matching import Drawn, Label, MatchError, judge
+from cliprim.matching import Drawn, Label, MatchError, judge, rings
 from cliprim.primitives import guard_ring
 
 from helpers import bottom_middle, properties, to_dbu
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 NET = "VNW"
 ENCLOSED = Box(0.0, 0.0, 10.0, 8.0)
 
@@ -144,6 +146,30 @@ def test_dnwell_only_under_the_box_fails(record):
     assert found == [f"no dnwell in the {NET} ring's band; the ring is missing"]
 
 
+# Deep n-well that no ring of the record holds
+
+@pytest.mark.parametrize("steps, fails", [(0, False), (1, True)])
+def test_dnwell_past_the_outer_box(record, steps, fails):
+    x0, y0, x1, y1 = to_dbu(record["rings"][0]["outer_um"])
+    drawn = with_region(clean_drawn(record), "dnwell", db.Region(db.Box(x0, y0, x1 + 5 * steps, y1)))
+    found = messages(judge(record, drawn))
+    print(f"dnwell {steps} steps past the outer box: {found}")
+    assert found == ([f"the dnwell at [{x1 * 0.001:g}, {y0 * 0.001:g}, {x1 * 0.001 + 0.005:g}, {y1 * 0.001:g}] "
+                      f"lies in no deep n-well ring of the record"] if fails else [])
+
+
+def test_dnwell_under_a_ptap_ring_alone_fails(record):
+    well = guard_ring.draw_ptap(magic.Layout("x"), ENCLOSED, "VPW")
+    regions = {layer: band(well) for layer in well["layers"] + ["licon", "mcon"]}
+    regions["dnwell"] = deep_well(record["rings"][0])
+    drawn = Drawn([], regions, [Label("VPW", "met1", *bottom_middle(well))])
+    alone = dict(record, rings=[well])
+    found = messages(judge(alone, drawn))
+    assert found == ["the dnwell at [-1.03, -1.03, 11.03, 9.03] lies in no deep n-well ring of the record"]
+    regions.pop("dnwell")
+    assert judge(alone, dataclasses.replace(drawn, regions=regions)) == []
+
+
 # A p-tap ring inside the deep n-well ring, listed in either order
 
 @pytest.mark.parametrize("order", ["ptap first", "dnw first"])
@@ -205,22 +231,44 @@ def without_layer(layer):
     return garble
 
 
-GARBLES = [drop("kind"), drop("closed"), drop("inner_um"), drop("net"), setting("kind", "ptap"),
-           setting("kind", ["dnw"]), setting("closed", False), setting("closed", "yes"),
-           setting("inner_um", [0, 0, "10", 8]), setting("outer_um", [0.0, 0.0, 10.0, 8.0]),
+def unmarked(ring):
+    del ring["kind"]
+    ring["layers"].remove("dnwell")
+
+
+def relabelled(ring):
+    ring["kind"] = "ntap"
+    ring["layers"].remove("dnwell")
+
+
+GARBLES = [*[drop(field) for field in rings.FIELDS], unmarked, relabelled, setting("kind", "ptap"),
+           setting("kind", ["dnw"]), setting("kind", "pwell"), setting("net", ""), setting("closed", False),
+           setting("closed", "yes"), setting("inner_um", [0, 0, "10", 8]), setting("outer_um", [0.0, 0.0, 10.0, 8.0]),
+           setting("width_um", 1.425), setting("width_um", 1.435), setting("width_um", "1.43"),
            without_layer("dnwell"), without_layer("nwell"), without_layer("met1"),
-           setting("layers", ["dnwel", "nwell", "tap", "li1", "met1"])]
+           setting("layers", ["dnwel", "nwell", "tap", "li1", "met1"]),
+           setting("layers", ["dnwell", "nwell", "tap", "li1", "met1", "met1"]),
+           setting("layers", [["dnwell"], "nwell", "tap", "li1", "met1"])]
 
 
 @pytest.mark.parametrize("garble", GARBLES, ids=lambda garble: garble.__name__)
 def test_garbled_ring_is_refused(record, garble):
     drawn = clean_drawn(record)
     garble(record["rings"][0])
-    with pytest.raises(MatchError):
+    with pytest.raises(MatchError) as refused:
+        judge(record, drawn)
+    print(f"{garble.__name__}: {refused.value}")
+
+
+@pytest.mark.parametrize("field", rings.FIELDS)
+def test_missing_field_is_named(record, field):
+    drawn = clean_drawn(record)
+    del record["rings"][0][field]
+    with pytest.raises(MatchError, match=f"^record ring 0 has no {field}$"):
         judge(record, drawn)
 
 
-@pytest.mark.parametrize("garble", [drop("kind"), without_layer("dnwell")], ids=lambda garble: garble.__name__)
+@pytest.mark.parametrize("garble", [drop("kind"), without_layer("dnwell"), unmarked], ids=lambda garble: garble.__name__)
 def test_garbled_record_is_exit_2(tmp_path, capsys, record, garble):
     garble(record["rings"][0])
     cell = "guard_ring_dnw_L5p30"
@@ -279,14 +327,57 @@ def test_built_cells_pass_the_matching_check(built):
         assert matching.check(out / cell) == []
 
 
-def test_built_cell_without_the_dnw_ring_fails(built):
+@pytest.fixture(scope="module")
+def drawn_l5p30(built):
+    out, cells = built
+    assert cells[0] == "guard_ring_dnw_L5p30"
+    print(f"extracting {cells[0]}")
+    return matching.read_layout(out / f"{cells[0]}.mag", out / "run" / "bare" / cells[0])
+
+
+def test_built_cell_without_the_dnw_ring_fails(built, drawn_l5p30):
     out, cells = built
     record = json.loads((out / f"{cells[0]}.match.json").read_text())
-    drawn = matching.read_layout(out / f"{cells[0]}.mag", out / "run" / "bare" / cells[0])
+    drawn = drawn_l5p30
     regions = {layer: region for layer, region in drawn.regions.items() if layer not in ("dnwell", "nwell")}
     found = messages(judge(record, dataclasses.replace(drawn, regions=regions)))
     assert any("no dnwell" in message for message in found)
     assert any("no nwell" in message for message in found)
+
+
+# The deep n-well ring's record without its kind and its dnwell layer
+
+UNMARKED = CASES / "ring_dnw_unmarked.match.json"
+
+
+def test_unmarked_case_is_the_built_record_less_two_fields(built):
+    out, _ = built
+    record = json.loads((out / "guard_ring_dnw_L5p30.match.json").read_text())
+    unmarked(record["rings"][1])
+    assert json.loads(UNMARKED.read_text()) == record
+
+
+def test_unmarked_case_is_exit_2(built, tmp_path, capsys):
+    out, _ = built
+    cell = "guard_ring_dnw_L5p30"
+    shutil.copy(UNMARKED, tmp_path / f"{cell}.match.json")
+    shutil.copy(out / f"{cell}.mag", tmp_path)
+    assert matching.main([str(tmp_path / cell)]) == 2
+    assert f"MATCH ERROR {cell}: record ring 1 has no kind" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change", ["relabelled as a tap ring", "left out"])
+def test_built_dnwell_outside_the_record_fails(built, drawn_l5p30, change):
+    out, cells = built
+    record = json.loads((out / f"{cells[0]}.match.json").read_text())
+    assert judge(record, drawn_l5p30) == []
+    if change == "left out":
+        record["rings"].pop(1)
+    else:
+        record["rings"][1].update(kind="ntap", layers=list(rings.TAP_LAYERS))
+    found = messages(judge(record, drawn_l5p30))
+    print(f"deep n-well ring {change}: {found}")
+    assert found == ["the dnwell at [-2.69, -2.69, 4.1, 12.15] lies in no deep n-well ring of the record"]
 
 
 # Fault patches apply without fuzz

@@ -1,5 +1,6 @@
 """Matching check on missing and garbled inputs."""
 
+import copy
 import importlib
 import json
 import pkgutil
@@ -9,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from cliprim import build, magic, matching, primitives
+from cliprim.matching import rings
 from cliprim.primitives import pnp_array
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -111,6 +113,36 @@ def test_garbled_record_is_an_error(tmp_path, capsys, garble):
     code, out = run_check(tmp_path, capsys)
     assert code == 2
     assert f"MATCH ERROR {CELL}" in out
+
+
+# Ring fields that every ring record carries
+
+def test_first_cells_write_every_kind_of_ring(records):
+    kinds = {ring["kind"] for record in records.values() for ring in record["rings"]}
+    assert kinds == set(rings.KIND_LAYERS)
+
+
+@pytest.mark.parametrize("cell", FIRST_CELLS.values())
+def test_built_record_passes_the_record_check(records, cell):
+    matching.check_record(records[cell])
+
+
+@pytest.mark.parametrize("field", rings.FIELDS)
+def test_ring_without_a_field_is_an_error(tmp_path, capsys, records, field):
+    checked = 0
+    for cell, record in records.items():
+        for index in range(len(record["rings"])):
+            print(f"{cell} ring {index} without {field}")
+            garbled = copy.deepcopy(record)
+            del garbled["rings"][index][field]
+            folder = tmp_path / f"{cell}_{index}"
+            folder.mkdir()
+            (folder / f"{cell}.match.json").write_text(json.dumps(garbled))
+            code, out = check_folder(folder, cell, capsys)
+            assert code == 2, out
+            assert f"MATCH ERROR {cell}: record ring {index} has no {field}" in out
+            checked += 1
+    assert checked, "no built record has a ring"
 
 
 def test_record_that_is_a_list_is_an_error(tmp_path, capsys):

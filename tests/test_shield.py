@@ -64,7 +64,8 @@ def clean_drawn(record, leave_out=()):
               Label("OUT", "met2", path[-1][0] - 0.2 * final[0], path[-1][1] - 0.2 * final[1])]
     plate_spot = shield.offset(path, shield.LINE_WIDTH / 2 + shield.GAP / 2)[0]
     labels.append(Label("VSS", "met1", plate_spot[0] + 0.2 * first[0], plate_spot[1] + 0.2 * first[1]))
-    regions = {"met1": region(pieces.get("plate", []) + vias), "met2": region(met2 + vias), "via1": region(vias)}
+    regions = {"met1": region(pieces.get("plate", []) + vias), "met2": region(met2 + vias), "via1": region(vias),
+               "met2res": region([magic.Box(*record["resistor"]["box_um"])])}
     return Drawn([], regions, labels)
 
 
@@ -274,6 +275,75 @@ def test_line_shorted_to_the_plate_fails_terminals(record):
     assert any("the line is joined" in message for message in messages(findings, "terminals"))
 
 
+# Resistor marker
+
+def marker(record):
+    return record["resistor"]["box_um"]
+
+
+def with_marker(drawn, boxes):
+    return dataclasses.replace(drawn, regions={**drawn.regions, "met2res": region([magic.Box(*box) for box in boxes])})
+
+
+def shifted(box, dx=0.0, dy=0.0):
+    return [box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy]
+
+
+def resistor_messages(record, drawn):
+    findings = judge(record, drawn)
+    print(f"findings: {findings}")
+    assert properties(findings) <= {"resistor"}
+    return messages(findings, "resistor")
+
+
+def test_marker_deleted_fails_resistor(record):
+    found = resistor_messages(record, with_marker(clean_drawn(record), []))
+    assert found == ["no resistor marker lies on the line, so IN and OUT are one net"]
+
+
+def test_marker_moved_off_the_line_fails_resistor(record):
+    found = resistor_messages(record, with_marker(clean_drawn(record), [shifted(marker(record), dy=2.0)]))
+    assert found == ["a resistor marker at [1.000, 1.850, 2.000, 2.150] lies off the IN line's met2",
+                     "no resistor marker lies on the line, so IN and OUT are one net"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("steps, fails", [(1, False), (2, False), (3, True)])
+def test_marker_moved_along_the_line(record, sign, steps, fails):
+    assert record["length_tolerance_um"] == 2 * STEP
+    dx = sign * steps * STEP
+    found = resistor_messages(record, with_marker(clean_drawn(record), [shifted(marker(record), dx=dx)]))
+    assert found == ([f"the resistor marker covers [{1 + dx:.3f}, -0.150, {2 + dx:.3f}, 0.150], the record says "
+                      f"[1.000, -0.150, 2.000, 0.150]; tolerance 0.01 um"] if fails else [])
+
+
+@pytest.mark.parametrize("side", ["bottom", "top"])
+def test_marker_one_step_narrower_than_the_line_fails_resistor(record, side):
+    box = list(marker(record))
+    box[1 if side == "bottom" else 3] += STEP if side == "bottom" else -STEP
+    found = resistor_messages(record, with_marker(clean_drawn(record), [box]))
+    assert found == ["the resistor marker does not cut the line into one piece at IN and one at OUT"]
+
+
+def test_second_marker_on_the_line_fails_resistor(record):
+    found = resistor_messages(record, with_marker(clean_drawn(record), [marker(record), shifted(marker(record), dx=3.0)]))
+    assert found == ["2 resistor markers lie on the line, the record has one",
+                     "the resistor marker does not cut the line into one piece at IN and one at OUT"]
+
+
+def test_marker_on_a_side_line_fails_resistor(record):
+    extra = shifted(marker(record), dx=3.0, dy=SIDE)
+    found = resistor_messages(record, with_marker(clean_drawn(record), [marker(record), extra]))
+    assert found == [f"a resistor marker at [4.000, {SIDE - 0.15:.3f}, 5.000, {SIDE + 0.15:.3f}] lies off the IN line's met2"]
+
+
+def test_marker_at_the_start_leaves_no_in_piece(record):
+    box = [0.0, -0.15, 1.0, 0.15]
+    record["resistor"]["box_um"] = box
+    found = resistor_messages(record, with_marker(clean_drawn(record), [box]))
+    assert found == ["the resistor marker does not cut the line into one piece at IN and one at OUT"]
+
+
 # Garbled records
 
 def diagonal(record):
@@ -332,8 +402,50 @@ def text_width(record):
     record["signal"]["width_um"] = "0.3"
 
 
+def no_resistor(record):
+    del record["resistor"]
+
+
+def no_marker_box(record):
+    del record["resistor"]["box_um"]
+
+
+def marker_box_as_text(record):
+    record["resistor"]["box_um"] = "1 -0.15 2 0.15"
+
+
+def marker_off_the_path(record):
+    record["resistor"]["box_um"] = [1.0, 1.85, 2.0, 2.15]
+
+
+def marker_past_the_segment(record):
+    record["resistor"]["box_um"] = [-0.5, -0.15, 0.5, 0.15]
+
+
+def marker_length_differs(record):
+    record["resistor"]["l_um"] = 1.005
+
+
+def narrow_marker(record):
+    record["resistor"]["w_um"] = 0.295
+
+
+def zero_marker_length(record):
+    record["resistor"]["l_um"] = 0
+
+
+def poly_resistor(record):
+    record["resistor"]["model"] = "sky130_fd_pr__res_xhigh_po_1p41"
+
+
+def no_resistor_model(record):
+    del record["resistor"]["model"]
+
+
 GARBLES = [diagonal, straight_point, single_point, path_as_text, length_off_the_path, zero_tolerance, one_signal_net,
-           same_signal_nets, no_plate_net, shield_on_the_signal, signal_on_met1, zero_gap, no_shield, text_width]
+           same_signal_nets, no_plate_net, shield_on_the_signal, signal_on_met1, zero_gap, no_shield, text_width,
+           no_resistor, no_marker_box, marker_box_as_text, marker_off_the_path, marker_past_the_segment,
+           marker_length_differs, narrow_marker, zero_marker_length, poly_resistor, no_resistor_model]
 
 
 @pytest.mark.parametrize("garble", GARBLES)
@@ -362,7 +474,7 @@ def test_garbled_record_file_is_an_error(tmp_path, capsys):
     assert code == 2 and f"MATCH ERROR {CELL}" in out
 
 
-@pytest.mark.parametrize("garble", [diagonal, length_off_the_path, no_plate_net])
+@pytest.mark.parametrize("garble", [diagonal, length_off_the_path, no_plate_net, no_resistor, marker_off_the_path])
 def test_garbled_record_on_the_command_line_is_an_error(tmp_path, capsys, garble):
     record = record_of(CELL)
     garble(record)
@@ -397,6 +509,37 @@ def test_built_cell_passes_matching(built, capsys, cell):
     print(f"matching {cell}")
     assert matching.main([str(built / cell)]) == 0
     assert f"MATCH PASS {cell}" in capsys.readouterr().out
+
+
+# Resistor marker of a built cell, edited in its Magic layout
+
+def edit_marker(text, change):
+    """Turns the marker rect into plain metal2, then puts a marker 2 um off the line if asked."""
+    assert "magscale 1 2" in text.splitlines()
+    lines = text.splitlines()
+    start = lines.index("<< rmetal2 >>")
+    rect = lines[start + 1]
+    assert rect.startswith("rect ") and lines[start + 2].startswith("<< ")
+    lines[start] = "<< metal2 >>"
+    if change == "moved off the line":
+        x0, y0, x1, y1 = map(int, rect.split()[1:])
+        shift = round(2.0 / STEP)
+        lines[start + 2:start + 2] = ["<< rmetal2 >>", f"rect {x0} {y0 + shift} {x1} {y1 + shift}"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("change", ["deleted", "moved off the line"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_built_cell_with_its_marker_edited_fails(built, tmp_path, capsys, cell, change):
+    shutil.copy(built / f"{cell}.match.json", tmp_path)
+    (tmp_path / f"{cell}.mag").write_text(edit_marker((built / f"{cell}.mag").read_text(), change))
+    print(f"matching {cell} with its resistor marker {change}")
+    assert matching.main([str(tmp_path / cell)]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert f"MATCH FAIL {cell}: resistor" in out.splitlines()
+    assert "no resistor marker lies on the line, so IN and OUT are one net" in out
+    assert ("lies off the IN line's met2" in out) == (change == "moved off the line")
 
 
 @pytest.mark.parametrize("cell, length", [("shield_line_L40", 40.0), ("shield_line_L50_B2", 20.0 + 10.0 + 20.0)])

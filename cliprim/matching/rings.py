@@ -9,22 +9,52 @@ from cliprim.matching.contacts import CONTACTS
 from cliprim.matching.layout import SHAPES, Drawn, touches
 from cliprim.matching.record import Finding, MatchError, box, need
 
+# Layers of each kind of ring. A deep n-well ring is the well plate, its n-well ring and the n-tap ring on it
+TAP_LAYERS = ("tap", "li1", "met1")
+KIND_LAYERS = {"ptap": TAP_LAYERS, "ntap": TAP_LAYERS, "dnw": ("dnwell", "nwell", *TAP_LAYERS)}
+FIELDS = ("kind", "layers", "net", "closed", "inner_um", "outer_um", "width_um", "contact_gap_um")
+
+# Record boxes are written to the 0.005 um grid, so a width that differs by more than rounding is garbled
+WIDTH_TOLERANCE_UM = 1e-6
+
 
 def check_record(record: dict) -> None:
     for index, ring in enumerate(need(record, "rings", list)):
-        where = f"record ring {index}"
-        layers = need(ring, "layers", list, where)
-        unknown = [layer for layer in layers if layer not in SHAPES]
-        if not layers or unknown:
-            raise MatchError(f"{where}: unknown ring layers {unknown or layers}")
-        need(ring, "net", str, where)
-        inner = box(need(ring, "inner_um", list, where), f"{where} inner_um")
-        outer = box(need(ring, "outer_um", list, where), f"{where} outer_um")
-        if not (outer.contains(inner.p1) and outer.contains(inner.p2)) or outer == inner:
-            raise MatchError(f"{where}: outer_um does not enclose inner_um")
-        contacts.check_record(ring, where)
-        if "dnwell" in layers or ring.get("kind") == "dnw":
-            check_dnw(ring, where)
+        check_ring(ring, f"record ring {index}")
+
+
+def check_ring(ring: dict, where: str) -> None:
+    """A ring must carry all of FIELDS and lie on the layers of its kind."""
+    if not isinstance(ring, dict):
+        raise MatchError(f"{where} is not a table")
+    missing = [field for field in FIELDS if field not in ring]
+    if missing:
+        raise MatchError(f"{where} has no {', '.join(missing)}")
+    kind = need(ring, "kind", str, where)
+    if kind not in KIND_LAYERS:
+        raise MatchError(f"{where}: unknown ring kind '{kind}', not one of {sorted(KIND_LAYERS)}")
+    layers = need(ring, "layers", list, where)
+    unknown = [layer for layer in layers if not isinstance(layer, str) or layer not in SHAPES]
+    if not layers or unknown:
+        raise MatchError(f"{where}: unknown ring layers {unknown or layers}")
+    if sorted(layers) != sorted(KIND_LAYERS[kind]):
+        raise MatchError(f"{where}: a {kind} ring has the layers {list(KIND_LAYERS[kind])}, not {layers}")
+    if not need(ring, "net", str, where):
+        raise MatchError(f"{where}: net is empty")
+    if need(ring, "closed", bool, where) is not True:
+        raise MatchError(f"{where}: a ring must be closed")
+
+    # Hold the band between the boxes to the ring's width on all four sides
+    inner = box(need(ring, "inner_um", list, where), f"{where} inner_um")
+    outer = box(need(ring, "outer_um", list, where), f"{where} outer_um")
+    if not (outer.contains(inner.p1) and outer.contains(inner.p2)) or outer == inner:
+        raise MatchError(f"{where}: outer_um does not enclose inner_um")
+    width = need(ring, "width_um", float, where)
+    bands = (inner.left - outer.left, inner.bottom - outer.bottom, outer.right - inner.right, outer.top - inner.top)
+    if not all(abs(band - width) <= WIDTH_TOLERANCE_UM for band in bands):
+        raise MatchError(f"{where}: width_um {width:g} differs from the band between outer_um and inner_um "
+                         f"{[round(band, 6) for band in bands]}")
+    contacts.check_record(ring, where)
 
 
 def judge(record: dict, drawn: Drawn, dbu: float = 0.001) -> list[Finding]:
@@ -56,22 +86,7 @@ def judge(record: dict, drawn: Drawn, dbu: float = 0.001) -> list[Finding]:
         if "dnwell" in ring["layers"]:
             findings += dnwell_cover(ring, inner, drawn, dbu)
         findings += contacts.judge(ring, drawn, dbu)
-    return findings
-
-
-# Layers of a deep n-well ring: the well plate and its n-well ring, then the n-tap ring
-DNW_LAYERS = ("dnwell", "nwell", "tap", "li1", "met1")
-
-
-def check_dnw(ring: dict, where: str) -> None:
-    """A ring with deep n-well must say so and name every layer of one."""
-    if need(ring, "kind", str, where) != "dnw":
-        raise MatchError(f"{where}: a ring with dnwell is of kind 'dnw', not '{ring['kind']}'")
-    missing = [layer for layer in DNW_LAYERS if layer not in ring["layers"]]
-    if missing:
-        raise MatchError(f"{where}: a deep n-well ring lacks the layers {missing}")
-    if need(ring, "closed", bool, where) is not True:
-        raise MatchError(f"{where}: a deep n-well ring must be closed")
+    return findings + stray_dnwell(record, drawn, dbu)
 
 
 def dnwell_cover(ring: dict, inner: db.Box, drawn: Drawn, dbu: float) -> list[Finding]:
@@ -83,3 +98,18 @@ def dnwell_cover(ring: dict, inner: db.Box, drawn: Drawn, dbu: float) -> list[Fi
     where = [round(value * dbu, 3) for value in (hole.left, hole.bottom, hole.right, hole.top)]
     return [Finding("ring", f"the dnwell of the {ring['net']} ring leaves {where} of the enclosed box "
                             f"{ring['inner_um']} bare")]
+
+
+def stray_dnwell(record: dict, drawn: Drawn, dbu: float) -> list[Finding]:
+    """Deep n-well outside the record's deep n-well rings is held by no ring check, so it fails."""
+    to_dbu = db.CplxTrans(dbu).inverted()
+    rings = db.Region()
+    for ring in record["rings"]:
+        if ring["kind"] == "dnw":
+            rings.insert(to_dbu * box(ring["outer_um"], "record ring outer_um"))
+    stray = drawn.regions.get("dnwell", db.Region()) - rings
+    if stray.is_empty():
+        return []
+    extent = stray.bbox()
+    where = [round(value * dbu, 3) for value in (extent.left, extent.bottom, extent.right, extent.top)]
+    return [Finding("ring", f"the dnwell at {where} lies in no deep n-well ring of the record")]

@@ -7,8 +7,8 @@ import math
 import klayout.db as db
 
 from cliprim.magic import GRID_UM
-from cliprim.matching.layout import Drawn, touches
-from cliprim.matching.record import Finding, MatchError, need, point
+from cliprim.matching.layout import Drawn, kind, touches
+from cliprim.matching.record import Finding, MatchError, box, need, point
 
 DBU = 0.001
 SIDES = {"left": 1, "right": -1}
@@ -51,6 +51,40 @@ def check_record(record: dict) -> None:
         raise MatchError("record signal and shield widths and the gap must be positive")
     if need(shield, "plate_width_um", float, "record shield") < width:
         raise MatchError("record plate is narrower than the line")
+    check_resistor(record, points, width)
+
+
+def check_resistor(record: dict, points: list[tuple[float, float]], width: float) -> None:
+    """The resistor marker must lie across one segment of the path, as wide as the line."""
+    resistor = need(record, "resistor", dict)
+    model = need(resistor, "model", str, "record resistor")
+    if kind(model) != "metal2 resistor":
+        raise MatchError(f"record resistor model '{model}' is not a metal2 resistor")
+    across = need(resistor, "w_um", float, "record resistor")
+    along = need(resistor, "l_um", float, "record resistor")
+    if along <= 0:
+        raise MatchError("record resistor l_um must be positive")
+
+    # A marker narrower than the line leaves metal2 around it, which shorts the resistor
+    if not math.isclose(across, width, abs_tol=1e-6):
+        raise MatchError(f"record resistor w_um {across:g} differs from the line's width {width:g}")
+    marker = box(need(resistor, "box_um", list, "record resistor"), "record resistor box_um")
+    if not any(lies_across(marker, start, end, across, along) for start, end in zip(points, points[1:])):
+        raise MatchError(f"record resistor box_um {resistor['box_um']} is not {along:g} um of the path by its width")
+
+
+def lies_across(marker: db.DBox, start: tuple[float, float], end: tuple[float, float], across: float, along: float) -> bool:
+    """Whether marker is centred on the segment, across um wide and along um long, and within its length."""
+    if start[1] == end[1]:
+        length, width, centre, low, high = marker.width(), marker.height(), marker.center().y, marker.left, marker.right
+        first, second = sorted((start[0], end[0]))
+        middle = start[1]
+    else:
+        length, width, centre, low, high = marker.height(), marker.width(), marker.center().x, marker.bottom, marker.top
+        first, second = sorted((start[1], end[1]))
+        middle = start[0]
+    return (math.isclose(length, along, abs_tol=1e-6) and math.isclose(width, across, abs_tol=1e-6)
+            and math.isclose(centre, middle, abs_tol=1e-6) and first - 1e-6 <= low and high <= second + 1e-6)
 
 
 def direction(start: tuple[float, float], end: tuple[float, float]) -> tuple[int, int]:
@@ -192,4 +226,48 @@ def judge(record: dict, drawn: Drawn) -> list[Finding]:
         if not shapes["met2"].interacting(line).is_empty():
             findings.append(Finding("terminals", f"the line is joined to the {part} net {record['shield_nets'][part]}"))
             break
+    return findings + resistor_marker(record, drawn, line)
+
+
+def corners(shape: db.Box) -> str:
+    return f"[{shape.left * DBU:.3f}, {shape.bottom * DBU:.3f}, {shape.right * DBU:.3f}, {shape.top * DBU:.3f}]"
+
+
+def resistor_marker(record: dict, drawn: Drawn, line: db.Region) -> list[Finding]:
+    """The marker must lie on the line where the record puts it and cut the line into its two nets."""
+    first, last = record["signal"]["nets"]
+    markers = drawn.regions.get("met2res", db.Region()).merged()
+    wanted = db.CplxTrans(DBU).inverted() * box(record["resistor"]["box_um"], "record resistor box_um")
+    limit = record["length_tolerance_um"]
+    findings = []
+
+    # Flag markers that leave the line, since each of them is a resistor of its own
+    for shape in markers.each():
+        if not (db.Region(shape) - line).is_empty():
+            findings.append(Finding("resistor", f"a resistor marker at {corners(shape.bbox())} "
+                                                f"lies off the {first} line's met2"))
+    on_line = markers & line
+    if on_line.is_empty():
+        findings.append(Finding("resistor", f"no resistor marker lies on the line, so {first} and {last} are one net"))
+        return findings
+
+    # Hold the marker to the record's box
+    if on_line.count() != 1:
+        findings.append(Finding("resistor", f"{on_line.count()} resistor markers lie on the line, the record has one"))
+    else:
+        drawn_box = on_line.bbox()
+        edges = zip((drawn_box.left, drawn_box.bottom, drawn_box.right, drawn_box.top),
+                    (wanted.left, wanted.bottom, wanted.right, wanted.top))
+        if any(abs(got - want) * DBU > limit + 1e-9 for got, want in edges):
+            findings.append(Finding("resistor", f"the resistor marker covers {corners(drawn_box)}, the record says "
+                                                f"{corners(wanted)}; tolerance {limit:g} um"))
+
+    # Cut the line at the marker into a piece at each end
+    pieces = [db.Region(shape) for shape in (line - markers).merged().each()]
+    reached = [sorted({label.text for label in drawn.labels
+                       if label.text in (first, last) and label.layer == "met2" and touches(piece, label, DBU)})
+               for piece in pieces]
+    if sorted(reached) != sorted([[first], [last]]):
+        findings.append(Finding("resistor", f"the resistor marker does not cut the line into one piece at {first} "
+                                            f"and one at {last}"))
     return findings
