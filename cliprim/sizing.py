@@ -40,6 +40,9 @@ CHECK_TEMPERATURES = (-40, 27, 125)
 CHECK_SPAN = (0.8e-6, 2.4e-6)
 CHECK_STEP = 0.01e-6
 
+# Folder under libs.tech of each model set; sign-off uses the combined one
+MODEL_SETS = {"combined": "combined", "older": "ngspice"}
+
 # Same settings as the sign-off runs
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 FAILURES = ("error", "singular matrix", "timestep too small", "no convergence", "aborted", "fatal")
@@ -109,20 +112,29 @@ def open_units(code: int) -> int:
 
 # Write the model header of a corner
 
-def library_path(library: str | os.PathLike | None = None) -> Path:
+def model_folder(models: str) -> str:
+    if models not in MODEL_SETS:
+        raise SizingError(f"model set {models!r} is not one of {', '.join(MODEL_SETS)}")
+    return MODEL_SETS[models]
+
+
+def library_path(library: str | os.PathLike | None = None, models: str = "combined") -> Path:
+    folder = model_folder(models)
     if library is None:
         root = os.environ.get("PDK_ROOT")
         if not root:
             raise SizingError("PDK_ROOT is not set and no model library was given")
-        library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        library = Path(root) / "sky130A" / "libs.tech" / folder / "sky130.lib.spice"
     path = Path(library)
     if not path.is_file():
         raise SizingError(f"model library {path} does not exist")
     return path
 
 
-def corner_header(library: Path, corner: Corner) -> list[str]:
+def corner_header(library: Path, corner: Corner, models: str = "combined") -> list[str]:
     """Model lines of a MOS corner with a res and cap corner, composed as the sign-off runs do."""
+    if model_folder(models) == MODEL_SETS["older"]:
+        return older_header(library, corner)
     if corner.res == "typical":
         return [f".lib {library} {corner.process}"]
     folder = library.parent
@@ -140,6 +152,20 @@ def corner_header(library: Path, corner: Corner) -> list[str]:
     lines = [f".param {name}={value}" for name, value in
              (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
               ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    return lines + [f".include {folder / name}" for name in files]
+
+
+def older_header(library: Path, corner: Corner) -> list[str]:
+    """Model lines of the older library, composed from the files that its sections include."""
+    folder = library.parent
+    files = [f"corners/{corner.process}.spice",
+             f"r+c/res_{corner.res}__cap_{corner.res}.spice",
+             f"r+c/res_{corner.res}__cap_{corner.res}__lin.spice",
+             f"corners/{corner.process}/specialized_cells.spice"]
+    missing = [name for name in files if not (folder / name).is_file()]
+    if missing:
+        raise SizingError(f"model library {folder} has no " + ", ".join(missing))
+    lines = [".param mc_mm_switch=0", ".param mc_pr_switch=0"]
     return lines + [f".include {folder / name}" for name in files]
 
 
@@ -283,10 +309,10 @@ def solve_resistors(q1: VbeFit, q3: VbeFit, share: float, current: float = IBRAN
 
 # Fit deck: Q1 at its PTAT current, Q2 beside it, Q3 at its own current
 
-def fit_deck(library: Path, units: Units, corner: str = "tt") -> list[str]:
+def fit_deck(library: Path, units: Units, corner: str = "tt", models: str = "combined") -> list[str]:
     lines = ["* Q1, Q2 and Q3 at the currents of the reference core",
              f"* Written by {GENERATOR}"]
-    lines += corner_header(library, CORNERS[corner])
+    lines += corner_header(library, CORNERS[corner], models)
     lines += [".temp 27", "",
               "* PTAT current VT ln 8 through R1 into Q1 and into the eight units of Q2",
               f"Bptat ptat 0 V = {K_OVER_Q}*(temper+273.15)*ln({RATIO})",
@@ -310,8 +336,9 @@ def fit_deck(library: Path, units: Units, corner: str = "tt") -> list[str]:
 FIT_COLUMNS = ["vbe1", "vbe2", "vbe3", "i1", "i3", "ibranch"]
 
 
-def run_fit(library: Path, units: Units, corner: str = "tt") -> dict:
-    texts = run_deck(f"fit_{corner}", fit_deck(library, units, corner), ["fit.txt"])
+def run_fit(library: Path, units: Units, corner: str = "tt", models: str = "combined") -> dict:
+    name = f"fit_{corner}" if models == "combined" else f"fit_{models}_{corner}"
+    texts = run_deck(name, fit_deck(library, units, corner, models), ["fit.txt"])
     data = read_columns(texts["fit.txt"], FIT_COLUMNS)
     celsius = data["scale"]
     if len(celsius) != 34 or abs(celsius[0] + 40) > 1e-6 or abs(celsius[-1] - 125) > 1e-6:
@@ -385,10 +412,10 @@ def write_core(units: Units, path: Path = CORE_DECK) -> None:
     path.write_text("\n".join(core_lines(units)) + "\n")
 
 
-def crossing_deck(library: Path, units: Units, code: int, corner: str = "tt") -> list[str]:
+def crossing_deck(library: Path, units: Units, code: int, corner: str = "tt", models: str = "combined") -> list[str]:
     """The core with its loop open, fed equal ideal currents into A, B and Q3."""
     lines = ["* Reference core with its loop open, fed equal ideal currents", f"* Written by {GENERATOR}"]
-    lines += corner_header(library, CORNERS[corner])
+    lines += corner_header(library, CORNERS[corner], models)
     lines += [".temp 27", f"Xq1 0 0 a {PNP}"]
     lines += [f"Xq2_{index} 0 0 e2 {PNP}" for index in range(1, RATIO + 1)]
     lines += unit_string("r1", "b", "e2", units.r1)
@@ -421,12 +448,13 @@ def crossing_current(text: str) -> float:
     raise SizingError(f"A - B does not cross zero between {currents[0]:.3g} and {currents[-1]:.3g} A")
 
 
-def check_currents(library: Path, units: Units, fit: dict) -> list[dict]:
+def check_currents(library: Path, units: Units, fit: dict, models: str = "combined") -> list[dict]:
     """Branch current from the open-loop core against the fit, at the ends and the middle of the codes."""
     rows = []
     for code in CHECK_CODES:
         names = [f"cross_t{celsius}.txt".replace("-", "m") for celsius in CHECK_TEMPERATURES]
-        texts = run_deck(f"check_code{code}", crossing_deck(library, units, code), names)
+        name = f"check_code{code}" if models == "combined" else f"check_{models}_code{code}"
+        texts = run_deck(name, crossing_deck(library, units, code, models=models), names)
         for celsius, name in zip(CHECK_TEMPERATURES, names):
             core = crossing_current(texts[name])
             model = fit_current(fit, units, code, celsius)[0]
@@ -453,7 +481,8 @@ def interpolate(points: list[float], values: list[float], x: float) -> float:
 def model_current(fit: dict, r1: float, r2: float, r4: float, celsius: float, tc_scale=None) -> float:
     """Branch current from the fitted VBE model, resistors in units (not rounded).
 
-    tc_scale(celsius) multiplies every resistor, for the model's own TC that ngspice leaves out.
+    tc_scale(celsius) multiplies every resistor, for the body TC that the combined models state
+    and ngspice drops.
     """
     kelvin = celsius + 273.15
     vt = K_OVER_Q * kelvin
@@ -554,13 +583,115 @@ def refine(fit: dict, solution: Solution, unit_ohm: float, tc_scale=None) -> tup
     return Units(r1=r1, r2_fixed=r2_fixed, r3=r3, r4=r4), details
 
 
-# Resistor TC of the model, which ngspice 45 leaves out of the body
+# Unit resistance worked from the coefficients of each model set
 
-BODY_OHM = 2000.0 * (UNIT_LENGTH - 0.0592) / (1.41 - 0.056)
-HEAD_OHM = 188.2 / (1.41 - 0.056 + 1.41)
-BODY_TC1 = -1.47e-3 - 5e-7 * 2000.0
-BODY_TC2 = 2.7e-6
-BODY_TNOM = 25.0
+UNIT_WIDTH = 1.41
+
+# Combined models, continuous/models_resistors.spice: the body is an expression of its own
+# voltage with its TC in a .model, which ngspice 45 drops, and the heads are plain resistors
+# whose .model TC it applies
+COMBINED_SHEET_OHM = {"typical": 2000.0, "high": 2300.0, "low": 1700.0}
+COMBINED_HEAD_FACTOR = {"typical": 1.0, "high": 1.125, "low": 0.875}
+COMBINED_LENGTH_LOSS = 0.0592
+COMBINED_WIDTH_LOSS = 0.056
+COMBINED_HEAD_OHM_UM = 188.2
+COMBINED_HEAD_WIDTH = 1.41
+COMBINED_BODY_TC1 = (-1.47e-3, -5e-7)
+COMBINED_BODY_TC2 = 2.7e-6
+COMBINED_HEAD_TC1 = -4.3e-4
+COMBINED_HEAD_TC2 = -1.3e-5
+COMBINED_TNOM = 25.0
+
+# Older models, libs.ref res_xhigh_po__base: one head without TC, and the body TC on the
+# instance line, which ngspice applies from the circuit's tnom
+OLDER_SHEET_OHM = 2000.0
+OLDER_VARIATION = {"typical": 0.0, "high": 5.0, "low": -5.0}
+OLDER_END_SPREAD = (17.23, 2.318)
+OLDER_LENGTH_SPREAD = 11.76
+OLDER_CONTACT = (-46.62, 331.73, 20.576)
+OLDER_BODY_TC1 = -1.47e-3
+OLDER_BODY_TC2 = 2.7e-6
+OLDER_TNOM = 27.0
+RATIO_TOLERANCE = 0.02
+
+
+def combined_unit_ohm(celsius: float, res: str = "typical", length: float = UNIT_LENGTH,
+                      width: float = UNIT_WIDTH, body_tc: bool = False) -> float:
+    """Body and two heads; body_tc applies the body TC that the model states and ngspice drops."""
+    rs = COMBINED_SHEET_OHM[res]
+    step = celsius - COMBINED_TNOM
+    body = rs * (length - COMBINED_LENGTH_LOSS) / (width - COMBINED_WIDTH_LOSS)
+    if body_tc:
+        body *= 1 + (COMBINED_BODY_TC1[0] + COMBINED_BODY_TC1[1] * rs) * step + COMBINED_BODY_TC2 * step ** 2
+    head = COMBINED_HEAD_OHM_UM / (width - COMBINED_WIDTH_LOSS + COMBINED_HEAD_WIDTH) * COMBINED_HEAD_FACTOR[res]
+    head *= 1 + COMBINED_HEAD_TC1 * step + COMBINED_HEAD_TC2 * step ** 2
+    return body + 2 * head
+
+
+def older_unit_ohm(celsius: float, res: str = "typical", length: float = UNIT_LENGTH,
+                   width: float = UNIT_WIDTH) -> float:
+    """Body with its TC and one head, the res corner scaling the variation terms."""
+    variation = OLDER_VARIATION[res]
+    end_spread = OLDER_END_SPREAD[0] / width + OLDER_END_SPREAD[1]
+    length_spread = OLDER_LENGTH_SPREAD / width
+    contact = OLDER_CONTACT[0] / width ** 2 + OLDER_CONTACT[1] / width + OLDER_CONTACT[2]
+    head_variation = variation * math.sqrt(2) * end_spread
+    total_variation = variation * math.sqrt(2 * end_spread ** 2 + (length_spread * length) ** 2)
+    step = celsius - OLDER_TNOM
+    body = (length * OLDER_SHEET_OHM + total_variation - head_variation) / width
+    body *= 1 + OLDER_BODY_TC1 * step + OLDER_BODY_TC2 * step ** 2
+    return body + contact + head_variation
+
+
+def hand_unit_ohm(models: str, celsius: float, res: str = "typical") -> float:
+    """One core unit as ngspice 45 gives it with a model set, at 1 uA where the voltage terms vanish."""
+    if res not in COMBINED_SHEET_OHM:
+        raise SizingError(f"res corner {res!r} is not typical, high or low")
+    if model_folder(models) == MODEL_SETS["older"]:
+        return older_unit_ohm(celsius, res)
+    return combined_unit_ohm(celsius, res)
+
+
+def ratio_within(simulated: float, hand: float, tolerance: float = RATIO_TOLERANCE) -> bool:
+    """A simulated figure within tolerance of its hand figure, as a share of the hand figure."""
+    for name, value in (("simulated", simulated), ("hand", hand), ("tolerance", tolerance)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{name} figure {value!r} is not a positive number")
+    return abs(simulated / hand - 1) <= tolerance
+
+
+def unit_deck(library: Path, corner: Corner, models: str) -> list[str]:
+    lines = ["* One res_xhigh_po_1p41 unit at 1 uA over temperature", f"* Written by {GENERATOR}"]
+    lines += corner_header(library, corner, models)
+    lines += [f"X1 a 0 0 {UNIT} l={UNIT_LENGTH}", "I1 0 a 1u", "",
+              ".control", "set wr_singlescale", "set wr_vecnames", "dc temp -40 125 5",
+              "wrdata unit.txt v(a)", "destroy all", "dc temp 27 27 1", "wrdata unit27.txt v(a)", ".endc", ".end"]
+    return lines
+
+
+def unit_resistance(models: str, res: str = "typical", process: str = "tt",
+                    library: str | os.PathLike | None = None, work: Path | None = None) -> dict[int, float]:
+    """The unit in ohms at every 5 K from -40 to 125 C and at 27 C, one ngspice run."""
+    library = library_path(library, models)
+    corner = Corner(process, res, 27, 1.8)
+    texts = run_deck(f"unit_{models}_{process}_{res}", unit_deck(library, corner, models),
+                     ["unit.txt", "unit27.txt"], work=WORK if work is None else work)
+    ohms = {}
+    for name, count in (("unit.txt", 34), ("unit27.txt", 1)):
+        data = read_columns(texts[name], ["va"])
+        if len(data["scale"]) != count:
+            raise SizingError(f"{name} holds {len(data['scale'])} points, not {count}")
+        ohms |= {round(celsius): volts / 1e-6 for celsius, volts in zip(data["scale"], data["va"])}
+    return dict(sorted(ohms.items()))
+
+
+# Body TC that the combined models state, applied to the fitted model
+
+BODY_OHM = COMBINED_SHEET_OHM["typical"] * (UNIT_LENGTH - COMBINED_LENGTH_LOSS) / (UNIT_WIDTH - COMBINED_WIDTH_LOSS)
+HEAD_OHM = COMBINED_HEAD_OHM_UM / (UNIT_WIDTH - COMBINED_WIDTH_LOSS + COMBINED_HEAD_WIDTH)
+BODY_TC1 = COMBINED_BODY_TC1[0] + COMBINED_BODY_TC1[1] * COMBINED_SHEET_OHM["typical"]
+BODY_TC2 = COMBINED_BODY_TC2
+BODY_TNOM = COMBINED_TNOM
 
 
 def model_tc_scale(celsius: float) -> float:
@@ -602,7 +733,7 @@ def number_list(values, digits: int = 6) -> str:
 
 
 def parameter_text(units: Units, code: int, fits: dict, expected: dict, check: list[dict],
-                   vref: dict, comparison: dict, unit_ohm: float, details: dict) -> str:
+                   vref: dict, comparison: dict, unit_ohm: float, details: dict, older: dict) -> str:
     q1, q3 = fits["tt"]["q1"], fits["tt"]["q3"]
     worst = max(check, key=lambda row: abs(row["error"]))
     lines = [f"# Written by {GENERATOR} (cliprim.sizing); run it again rather than edit this file",
@@ -657,7 +788,7 @@ def parameter_text(units: Units, code: int, fits: dict, expected: dict, check: l
               f"temperatures = {list(CHECK_TEMPERATURES)}",
               f"max_error = {abs(worst['error']):.3g}",
               "",
-              "# The model's resistor TC, which ngspice leaves out, worked with the fitted model (not simulated)",
+              "# Body TC that the combined models state and ngspice drops, applied to the fitted model (not simulated)",
               "[model_tc]",
               f"drift_at_nominal_ppm_per_k = {comparison['drift_at_nominal']:.4g}",
               f"best_code = {comparison['best_code']}",
@@ -672,7 +803,41 @@ def parameter_text(units: Units, code: int, fits: dict, expected: dict, check: l
                   f"temperatures = {list(TEMPERATURES)}"]
         lines += [f"code_{code} = {number_list([expected[name][code][t] * 1e6 for t in TEMPERATURES])}"
                   for code in CODES]
+
+    # Older models at the same units
+    tt = older["fits"]["tt"]
+    worst_older = max(older["check"], key=lambda row: abs(row["error"]))
+    lines += ["", "# The kit's older ngspice models at the same units, fitted again at every corner",
+              "[older]",
+              f"unit_ohm_tt = {number_list([interpolate(tt['celsius'], tt['unit_ohm'], t) for t in CHECK_TEMPERATURES])}",
+              f"unit_temperatures = {list(CHECK_TEMPERATURES)}",
+              f"vg0_v = {tt['q1'].vg0:.6g}",
+              f"eta = {tt['q1'].eta:.6g}",
+              f"q3_eta = {tt['q3'].eta:.6g}",
+              f"dvbe_share = {tt['share']:.6g}",
+              f"check_max_error = {abs(worst_older['error']):.3g}"]
+    for name in CORNERS:
+        lines += ["", f"# Branch current in uA with the older models, one row a code", f"[expected_ua_older.{name}]",
+                  f"temperatures = {list(TEMPERATURES)}"]
+        lines += [f"code_{code} = {number_list([older['expected'][name][code][t] * 1e6 for t in TEMPERATURES])}"
+                  for code in CODES]
     return "\n".join(lines) + "\n"
+
+
+def set_ratios(expected: dict, expected_older: dict) -> dict[str, dict[int, dict[float, float]]]:
+    """Branch current of the older models over the combined ones, by corner, code and temperature."""
+    return {name: {code: {t: expected_older[name][code][t] / expected[name][code][t] for t in TEMPERATURES}
+                   for code in CODES} for name in expected}
+
+
+def print_set_ratios(expected: dict, expected_older: dict, code: int) -> None:
+    ratios = set_ratios(expected, expected_older)
+    print(f"branch current, older over combined models, code {code} at -40, 27, 125 C, and over every code:",
+          flush=True)
+    for name, table in ratios.items():
+        spread = [value for row in table.values() for value in row.values()]
+        print(f"  {name:8} " + ", ".join(f"{table[code][t]:.4f}" for t in CHECK_TEMPERATURES)
+              + f"; {min(spread):.4f} to {max(spread):.4f}", flush=True)
 
 
 def spice_parameter_text(units: Units, code: int) -> str:
@@ -681,15 +846,44 @@ def spice_parameter_text(units: Units, code: int) -> str:
             f"r4_units={units.r4} trim_nominal={code} unit_l={UNIT_LENGTH}\n")
 
 
+def unit_report(library: str | None = None, older_library: str | None = None) -> int:
+    """The unit with each model set at each res corner, against its hand figure."""
+    libraries = {"combined": library_path(library, "combined"), "older": library_path(older_library, "older")}
+    failed = 0
+    for models in MODEL_SETS:
+        for res in ("typical", "high", "low"):
+            ohms = unit_resistance(models, res, library=libraries[models])
+            hand = {t: hand_unit_ohm(models, t, res) for t in CHECK_TEMPERATURES}
+            simulated_ratio = ohms[-40] / ohms[125]
+            hand_ratio = hand[-40] / hand[125]
+            held = ratio_within(simulated_ratio, hand_ratio)
+            failed += not held
+            print(f"{models:8} {res:7} R at -40, 27, 125 C: " + ", ".join(f"{ohms[t]:.1f}" for t in CHECK_TEMPERATURES)
+                  + " ohm, hand " + ", ".join(f"{hand[t]:.1f}" for t in CHECK_TEMPERATURES)
+                  + f"; R(-40 C)/R(125 C) {simulated_ratio:.5f}, hand {hand_ratio:.5f}, "
+                  + ("within" if held else "outside") + f" {RATIO_TOLERANCE:.0%}", flush=True)
+    return 1 if failed else 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m cliprim.sizing",
                                      description="Sizes the reference core and writes its parameter file.")
     parser.add_argument("--library", help="the PDK's combined sky130.lib.spice (default under PDK_ROOT)")
+    parser.add_argument("--older-library", help="the PDK's older ngspice sky130.lib.spice (default under PDK_ROOT)")
     parser.add_argument("--out", default=str(PARAMETER_FILE.parent), help="folder of bgr.toml and bgr.param")
+    parser.add_argument("--units", action="store_true",
+                        help="only run one resistor unit with each model set and res corner, and write nothing")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
+    if arguments.units:
+        try:
+            return unit_report(arguments.library, arguments.older_library)
+        except SizingError as error:
+            print(f"SIZING ERROR {error}", flush=True)
+            return 2
     try:
         library = library_path(arguments.library)
+        older_library = library_path(arguments.older_library, "older")
 
         # Fit and solve at tt
         print("fit at tt", flush=True)
@@ -719,7 +913,21 @@ def main(argv=None) -> int:
         comparison = tc_comparison(fit, units, code, solution)
         vref = model_vref(fit, units, code)
         unit_ohm = interpolate(fit["celsius"], fit["unit_ohm"], 27)
-        text = parameter_text(units, code, fits, expected, check, vref, comparison, unit_ohm, details)
+
+        # Fit every corner again with the older models, the units and code kept
+        older = {"fits": {}}
+        for name in CORNERS:
+            print(f"fit at {name}, older models", flush=True)
+            older["fits"][name] = run_fit(older_library, units, name, "older")
+        older["expected"] = {name: {c: {t: fit_current(older["fits"][name], units, c, t)[0] for t in TEMPERATURES}
+                                    for c in CODES} for name in CORNERS}
+        print("check against the open-loop core at tt, older models", flush=True)
+        older["check"] = check_currents(older_library, units, older["fits"]["tt"], "older")
+        worst = max(abs(row["error"]) for row in older["check"])
+        if worst > CHECK_TOLERANCE:
+            raise SizingError(f"older models: fit and core differ by {worst:.2%}, over {CHECK_TOLERANCE:.0%}")
+        print_set_ratios(expected, older["expected"], code)
+        text = parameter_text(units, code, fits, expected, check, vref, comparison, unit_ohm, details, older)
     except SizingError as error:
         print(f"SIZING ERROR {error}", flush=True)
         return 2

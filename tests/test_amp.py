@@ -139,7 +139,7 @@ def test_closed_bgr_at_tt_lands_in_its_window():
     texts = deck.run("test_bgr_tt27", lines, ["closed.txt"], ROOT / "build" / "test" / "amp")
     values = {name: column[0] for name, column in
               deck.read_columns(texts["closed.txt"], ["ibranch", "vref", "va", "vb", "vg"]).items()}
-    verdict = window.in_window("tt", 27, code, values["ibranch"])
+    verdict = window.in_window("tt", 27, code, values["ibranch"], values["va"] - values["vb"])
     print(f"branch {values['ibranch'] * 1e6:.4f} uA against {verdict.expected * 1e6:.4f} uA, "
           f"VREF {values['vref'] * 1e3:.3f} mV, A - B {(values['va'] - values['vb']) * 1e6:.2f} uV, "
           f"G {values['vg']:.4f} V")
@@ -150,30 +150,32 @@ def test_closed_bgr_at_tt_lands_in_its_window():
 
 # Starting point of the DC benches
 
-def closed_current(deck, name: str, lines: list[str]) -> float:
+def closed_point(deck, name: str, lines: list[str]) -> tuple[float, float]:
+    """Branch current and A - B of a closed run."""
     texts = deck.run(name, lines, ["closed.txt"], ROOT / "build" / "test" / "amp")
-    return deck.read_columns(texts["closed.txt"], ["ibranch", "vref"])["ibranch"][0]
+    columns = deck.read_columns(texts["closed.txt"], ["ibranch", "vref", "va", "vb"])
+    return columns["ibranch"][0], columns["va"][0] - columns["vb"][0]
 
 
 def test_estimate_starts_ss_cold_at_125_c_in_its_window():
     # The first estimate, with one pair voltage for every process, settled here at 14 pA
     deck = load_deck()
     lines = deck.bgr_deck("bgr at ss_cold, 125 C, 1.62 V", "ss_cold", 125,
-                          ["dc temp 125 125 1", "wrdata closed.txt i(viout) v(vref)"], vdd=1.62)
-    current = closed_current(deck, "test_bgr_ss125", lines)
-    print(f"branch {current * 1e6:.4f} uA")
-    deck.hold_window("ss_cold", 125, deck.nominal_code(), current)
+                          ["dc temp 125 125 1", "wrdata closed.txt i(viout) v(vref) v(xbgr.a) v(xbgr.b)"], vdd=1.62)
+    current, a_minus_b = closed_point(deck, "test_bgr_ss125", lines)
+    print(f"branch {current * 1e6:.4f} uA, A - B {a_minus_b * 1e6:.2f} uV")
+    deck.hold_window("ss_cold", 125, deck.nominal_code(), current, a_minus_b)
 
 
 def test_false_state_fails_the_window():
     # Start from the zero-current state seen at ss_cold, -40 C, with both diodes off
     deck = load_deck()
     lines = deck.bgr_deck("bgr at ss_cold, -40 C, from a false state", "ss_cold", -40,
-                          ["dc temp -40 -40 1", "wrdata closed.txt i(viout) v(vref)"])
+                          ["dc temp -40 -40 1", "wrdata closed.txt i(viout) v(vref) v(xbgr.a) v(xbgr.b)"])
     false_state = (".nodeset v(xbgr.a)=0.537 v(xbgr.b)=0.537 v(xbgr.g)=0.50 v(vref)=0.19 v(xbgr.xamp.s)=1.116 "
                    "v(xbgr.xamp.da)=0.505 v(xbgr.xamp.db)=0.505 v(xbgr.xamp.x)=0.50")
     lines = [false_state if line.startswith(".nodeset") else line for line in lines]
-    current = closed_current(deck, "test_bgr_false", lines)
-    print(f"branch {current * 1e6:.4f} uA")
+    current, a_minus_b = closed_point(deck, "test_bgr_false", lines)
+    print(f"branch {current * 1e6:.4f} uA, A - B {a_minus_b * 1e6:.2f} uV")
     with pytest.raises(deck.DeckError, match="false state"):
-        deck.hold_window("ss_cold", -40, deck.nominal_code(), current)
+        deck.hold_window("ss_cold", -40, deck.nominal_code(), current, a_minus_b)

@@ -126,8 +126,8 @@ def test_closed_core_at_tt_lands_in_its_window():
     runner = load_runner()
     code = runner.nominal_code()
     texts, command = runner.run("test_tt27", runner.closed_deck(code), ["closed.txt"])
-    values = runner.read_sweep(texts["closed.txt"], ["vg", "ibranch", "vref"])[0][1]
-    verdict = window.in_window("tt", 27, code, values["ibranch"])
+    values = runner.read_sweep(texts["closed.txt"], ["vg", "ibranch", "vref", "va", "vb"])[0][1]
+    verdict = window.in_window("tt", 27, code, values["ibranch"], values["va"] - values["vb"])
     print(f"{command}: G {values['vg']:.4f} V, branch {values['ibranch'] * 1e6:.4f} uA against "
           f"{verdict.expected * 1e6:.4f} uA, ratio {verdict.ratio:.4f}")
     assert verdict.passed
@@ -145,7 +145,7 @@ def test_closed_core_at_tt_lands_in_its_window():
 def test_study_holds_every_point_to_the_window(share, passes):
     runner = load_runner()
     expected = window.expected_current("fs_hot", 125, 31)
-    points = {1.62: {31: {125: {"ibranch": share * expected}}}}
+    points = {1.62: {31: {125: {"ibranch": share * expected, "va": 0.48, "vb": 0.48}}}}
     print(f"share {share}: expected {expected * 1e6:.4f} uA")
     if passes:
         assert runner.hold_window("fs_hot", points) == 1

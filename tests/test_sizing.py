@@ -144,9 +144,10 @@ def test_generated_file(parameters):
     units = parameters["units"]
     assert units["r2_nominal"] == units["r2_fixed"] + sizing.open_units(code)
     for name in sizing.CORNERS:
-        table = parameters["expected_ua"][name]
-        assert table["temperatures"] == sizing.TEMPERATURES
-        assert all(len(table[f"code_{c}"]) == len(sizing.TEMPERATURES) for c in sizing.CODES)
+        for tables in ("expected_ua", "expected_ua_older"):
+            table = parameters[tables][name]
+            assert table["temperatures"] == sizing.TEMPERATURES
+            assert all(len(table[f"code_{c}"]) == len(sizing.TEMPERATURES) for c in sizing.CODES)
     spice = sizing.SPICE_PARAMETER_FILE.read_text()
     assert "cliprim.sizing" in spice.splitlines()[0]
     assert f"r1_units={units['r1']} " in spice and f"trim_nominal={code} " in spice
@@ -172,6 +173,37 @@ def test_garbled_model_path_fails(tmp_path):
     sizing.WORK = tmp_path / "work"
     assert sizing.main(["--library", str(CASES / "nokit.lib.spice"), "--out", str(tmp_path / "out")]) == 2
     assert not (tmp_path / "out").exists()
+
+
+def test_missing_older_model_path_fails(tmp_path):
+    print("an older model library that does not exist must fail before any run")
+    arguments = ["--older-library", str(CASES / "nokit" / "sky130.lib.spice"), "--out", str(tmp_path)]
+    assert sizing.main(arguments) == 2
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("models", ["nokit", "", "Combined"])
+def test_unknown_model_set_fails(models):
+    with pytest.raises(SizingError, match="model set"):
+        sizing.library_path(kit_library(), models)
+
+
+def test_older_corner_header():
+    library = sizing.library_path(models="older")
+    lines = sizing.corner_header(library, sizing.CORNERS["ss_cold"], "older")
+    print("\n".join(lines))
+    folder = library.parent
+    assert lines == [".param mc_mm_switch=0", ".param mc_pr_switch=0",
+                     f".include {folder / 'corners/ss.spice'}",
+                     f".include {folder / 'r+c/res_high__cap_high.spice'}",
+                     f".include {folder / 'r+c/res_high__cap_high__lin.spice'}",
+                     f".include {folder / 'corners/ss/specialized_cells.spice'}"]
+
+    # The tt section of the older library holds the same files
+    section = library.read_text().split(".lib tt", 1)[1].split(".endl tt", 1)[0]
+    typical = sizing.corner_header(library, sizing.CORNERS["tt"], "older")
+    included = [line.split()[1].strip('"') for line in section.splitlines() if line.startswith(".include")]
+    assert [line.split()[1] for line in typical[2:]] == [str(folder / name) for name in included]
 
 
 def test_corner_with_missing_file_fails(tmp_path):

@@ -13,6 +13,7 @@ from cliprim import window
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 RESULT = ROOT / "benches" / "study" / "trim_bgr.json"
+OLDER_RESULT = ROOT / "benches" / "study" / "trim_bgr_older.json"
 
 
 def load_study():
@@ -179,19 +180,75 @@ def test_each_supply_starts_at_its_own_gate():
     assert gates[1.98] - gates[1.62] == pytest.approx(0.36, abs=1e-4)
 
 
-def test_probe_columns_map_to_their_names():
-    # One code at one supply, A 10 uV below B, written in the order of PROBES
-    lines = {}
+def probe_texts(idd_ua: float = 11.5) -> dict[str, str]:
+    """One code at one supply, A 10 uV below B, written in the order of PROBES."""
+    texts = {}
     for part, temperatures in (("up", range(25, 126, 5)), ("down", range(25, -41, -5)), ("27", range(25, 28))):
-        rows = [" temp-sweep v(vref) i(viout) v(xbgr.a) v(xbgr.b) v(xbgr.g)"]
-        rows += [f" {t} 0.556 {window.expected_current('tt', 27, 15):.6e} 0.66999 0.67 0.75" for t in temperatures]
-        lines[f"v1.62_c15_{part}.txt"] = "\n".join(rows) + "\n"
-    assert study.PROBES.split() == ["v(vref)", "i(viout)", "v(xbgr.a)", "v(xbgr.b)", "v(xbgr.g)"]
-    points = study.ideal.corner_points("tt", lines, codes=[15], supplies=[1.62])
+        rows = [" temp-sweep v(vref) i(viout) v(xbgr.a) v(xbgr.b) v(xbgr.g) i(vdd)"]
+        rows += [f" {t} 0.556 {window.expected_current('tt', 27, 15):.6e} 0.66999 0.67 0.75 "
+                 f"{-(idd_ua + 0.01 * t) * 1e-6:.6e}" for t in temperatures]
+        texts[f"v1.62_c15_{part}.txt"] = "\n".join(rows) + "\n"
+    return texts
+
+
+def test_probe_columns_map_to_their_names():
+    assert study.PROBES.split() == ["v(vref)", "i(viout)", "v(xbgr.a)", "v(xbgr.b)", "v(xbgr.g)", "i(vdd)"]
+    points = study.ideal.corner_points("tt", probe_texts(), codes=[15], supplies=[1.62], vectors=study.BGR_VECTORS)
     row = points[1.62][15][27]
     print(row)
     assert row["va"] - row["vb"] == pytest.approx(-10e-6)
     assert row["vg"] == 0.75 and row["vref"] == 0.556
+    assert row["ivdd"] == pytest.approx(-11.77e-6)
+
+
+def test_probes_without_the_supply_column_fail():
+    texts = {name: text.replace(" i(vdd)", "") for name, text in probe_texts().items()}
+    with pytest.raises(study.StudyError) as error:
+        study.ideal.corner_points("tt", texts, codes=[15], supplies=[1.62], vectors=study.BGR_VECTORS)
+    print(error.value)
+
+
+def test_supply_current_is_the_current_drawn(tmp_path):
+    # ngspice gives the current into the source's positive node, so the drawn current is -i(vdd)
+    points = {vdd: study.ideal.corner_points("tt", {name.replace("1.62", f"{vdd:.2f}"): text
+                                                   for name, text in probe_texts(11.5 + vdd).items()},
+                                             codes=[15], supplies=[vdd], vectors=study.BGR_VECTORS)[vdd]
+              for vdd in study.SUPPLIES}
+    result = study.ideal.corner_result("tt", points, "no run", tmp_path)
+    low = result["supplies"]["1.62"]
+    print(result)
+    assert result["code"] == 15 and result["models"] == "combined"
+    assert low["idd_27_ua"] == pytest.approx(11.5 + 1.62 + 0.27)
+    assert low["idd_min_ua"] == pytest.approx(11.5 + 1.62 - 0.40)
+    assert low["idd_max_ua"] == pytest.approx(11.5 + 1.62 + 1.25)
+    assert result["worse_drift_ppm"] == max(row["drift_ppm"] for row in result["supplies"].values())
+
+
+def test_older_decks_read_the_older_models():
+    older = "\n".join(study.supply_deck("ss_cold", 1.62, codes=[15], models="older"))
+    combined = "\n".join(study.supply_deck("ss_cold", 1.62, codes=[15]))
+    assert "libs.tech/ngspice/r+c/res_high__cap_high.spice" in older and "libs.tech/combined" not in older
+    assert "libs.tech/combined/rescap/res_high__cap_high.spice" in combined and "libs.tech/ngspice" not in combined
+    assert study.run_name("ss_cold", "older") == "trim_older_ss_cold" and study.run_name("ss_cold") == "trim_ss_cold"
+
+
+def set_figures(first: tuple, second: tuple) -> dict:
+    """One corner at two supplies, each tuple drift, VREF at 27 C, VREF min and max, in that order."""
+    supplies = {}
+    for vdd, (drift_ppm, vref, low, high) in zip(("1.62", "1.98"), (first, second)):
+        supplies[vdd] = {"drift_ppm": drift_ppm, "vref_27_mv": vref, "vref_min_mv": low, "vref_max_mv": high,
+                         "ibranch_27_ua": 1.5, "idd_27_ua": 11.0}
+    return {"run": "trim_tt", "code": 15, "supplies": supplies}
+
+
+def test_model_set_rows_in_both_orders():
+    first, second = (3.0, 556.0, 555.5, 556.4), (5.0, 556.3, 555.2, 556.2)
+    for order in ((first, second), (second, first)):
+        row = study.model_set_rows({"older": {"tt": set_figures(*order)}})[0]
+        print(row)
+        assert row["worse_drift_ppm"] == 5.0
+        assert (row["vref_min_mv"], row["vref_max_mv"]) == (555.2, 556.4)
+        assert row["models"] == "older" and row["run"] == "trim_tt"
 
 
 # Recorded result
@@ -227,3 +284,26 @@ def test_recorded_result_is_of_the_current_design():
     print("\n".join(f"  {before}  |  {now}" for before, now in zip(recorded["amp"], current["amp"])))
     assert recorded["amp"] == current["amp"]
     assert recorded["sha1"] == current["sha1"]
+
+
+def test_recorded_model_sets_come_from_one_design():
+    combined, older = json.loads(RESULT.read_text()), json.loads(OLDER_RESULT.read_text())
+    print(f"combined {combined['design']['sha1']}, older {older['design']['sha1']}")
+    assert (combined["models"], older["models"]) == ("combined", "older")
+    assert older["generator"] == study.COMMAND and older["design"] == combined["design"]
+
+    # Every point of the older set inside the window of its own tables
+    assert set(older["corners"]) == set(study.STUDY_CORNERS)
+    for corner, figures in older["corners"].items():
+        print(f"{corner}: code {figures['code']}, worse drift {figures['worse_drift_ppm']} ppm/K")
+        assert figures["run"] == f"trim_older_{corner}" and figures["models"] == "older"
+        assert figures["points_in_window"] == 32 * 2 * 35
+        assert "error_model" not in figures
+
+    # Both sets side by side, each with its supply current
+    rows = older["model_sets"]
+    assert sorted((row["corner"], row["models"]) for row in rows) == sorted(
+        (corner, models) for corner in study.STUDY_CORNERS for models in study.MODEL_SETS)
+    for row in rows:
+        assert all(value > 0 for value in row["idd_27_ua"].values())
+        assert row["worse_drift_ppm"] <= 30.0

@@ -28,7 +28,7 @@ def test_window_edges(parameters, corner, temperature, code):
     expected = window.expected_current(corner, temperature, code, parameters)
     print(f"{corner} {temperature} C code {code}: {expected * 1e6:.4f} uA")
     for share, passed in ((1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)):
-        verdict = window.in_window(corner, temperature, code, share * expected, parameters)
+        verdict = window.in_window(corner, temperature, code, share * expected, 0.0, parameters)
         assert verdict.passed is passed, f"{share} of the sizing value"
         assert verdict.ratio == pytest.approx(share)
 
@@ -38,8 +38,8 @@ def test_codes_differ_by_more_than_the_window(parameters):
     low = window.expected_current("tt", -40, 0, parameters)
     high = window.expected_current("tt", -40, 31, parameters)
     print(f"tt -40 C: code 0 {low * 1e6:.4f} uA, code 31 {high * 1e6:.4f} uA")
-    assert not window.in_window("tt", -40, 0, high, parameters).passed
-    assert not window.in_window("tt", -40, 31, low, parameters).passed
+    assert not window.in_window("tt", -40, 0, high, 0.0, parameters).passed
+    assert not window.in_window("tt", -40, 31, low, 0.0, parameters).passed
 
 
 def test_expected_current_against_hand_figure(parameters):
@@ -63,9 +63,57 @@ def test_expected_current_against_hand_figure(parameters):
 @pytest.mark.parametrize("code", [0, 31])
 def test_offset_floor(parameters, code):
     expected = window.expected_current("ss_cold", -40, code, parameters)
-    assert window.in_offset_window("ss_cold", -40, code, 0.7001 * expected, parameters).passed
-    assert not window.in_offset_window("ss_cold", -40, code, 0.6999 * expected, parameters).passed
-    assert window.in_offset_window("ss_cold", -40, code, 1.5 * expected, parameters).passed
+    assert window.in_offset_window("ss_cold", -40, code, 0.7001 * expected, 0.0, parameters).passed
+    assert not window.in_offset_window("ss_cold", -40, code, 0.6999 * expected, 0.0, parameters).passed
+    assert window.in_offset_window("ss_cold", -40, code, 1.5 * expected, 0.0, parameters).passed
+
+
+# A and B out of balance at the intended current
+
+@pytest.mark.parametrize("judge", [window.in_window, window.in_offset_window])
+def test_balance_edges(parameters, judge):
+    expected = window.expected_current("tt", 27, 15, parameters)
+    for a_minus_b, passed in ((0.00999, True), (0.01001, False), (-0.00999, True), (-0.01001, False)):
+        verdict = judge("tt", 27, 15, expected, a_minus_b, parameters)
+        print(f"{judge.__name__}, A - B {a_minus_b * 1e3:+.2f} mV: {verdict.reason}")
+        assert verdict.passed is passed, f"A - B of {a_minus_b} V"
+        assert verdict.a_minus_b == a_minus_b
+
+
+def test_unregulated_point_at_the_intended_current_fails(parameters):
+    # An amplifier stuck at a rail can leave the branch current near its sizing value by chance
+    for corner, temperature in (("tt", 27), ("ss_cold", -40), ("ff_hot", 125)):
+        expected = window.expected_current(corner, temperature, 15, parameters)
+        verdict = window.in_window(corner, temperature, 15, expected, 0.035, parameters)
+        print(f"{corner} {temperature} C: {verdict.reason}")
+        assert not verdict.passed and verdict.ratio == pytest.approx(1.0)
+        assert "does not regulate" in verdict.reason
+
+
+def test_current_is_judged_before_balance(parameters):
+    expected = window.expected_current("tt", 27, 15, parameters)
+    verdict = window.in_window("tt", 27, 15, 0.5 * expected, 0.05, parameters)
+    assert not verdict.passed and "branch current" in verdict.reason
+
+
+# Model sets
+
+def test_model_set_picks_its_own_table():
+    tables = {"expected_ua": {"tt": {"temperatures": [27], "code_15": [1.50]}},
+              "expected_ua_older": {"tt": {"temperatures": [27], "code_15": [1.80]}}}
+    assert window.expected_current("tt", 27, 15, tables) == pytest.approx(1.50e-6)
+    assert window.expected_current("tt", 27, 15, tables, "older") == pytest.approx(1.80e-6)
+    assert window.in_window("tt", 27, 15, 1.80e-6, 0.0, tables, "older").passed
+    assert not window.in_window("tt", 27, 15, 1.80e-6, 0.0, tables).passed
+    assert not window.in_window("tt", 27, 15, 1.50e-6, 0.0, tables, "older").passed
+
+
+def test_unknown_or_missing_model_set_fails():
+    tables = {"expected_ua": {"tt": {"temperatures": [27], "code_15": [1.50]}}}
+    with pytest.raises(WindowError, match="unknown model set"):
+        window.expected_current("tt", 27, 15, tables, "nokit")
+    with pytest.raises(WindowError, match="no expected_ua_older tables"):
+        window.expected_current("tt", 27, 15, tables, "older")
 
 
 # Missing and garbled inputs
@@ -90,7 +138,9 @@ def test_missing_entry_fails(parameters, corner, temperature, code):
 def test_garbled_current_fails(parameters):
     for value in (float("nan"), "1.5e-6", None):
         with pytest.raises(WindowError):
-            window.in_window("tt", 27, 15, value, parameters)
+            window.in_window("tt", 27, 15, value, 0.0, parameters)
+        with pytest.raises(WindowError):
+            window.in_window("tt", 27, 15, 1.5e-6, value, parameters)
 
 
 def test_garbled_entry_fails(parameters):
@@ -100,12 +150,19 @@ def test_garbled_entry_fails(parameters):
 
 
 def test_command_exit_codes():
-    arguments = ["--corner", "tt", "--temp", "27", "--code", "15"]
+    arguments = ["--corner", "tt", "--temp", "27", "--code", "15", "--a-minus-b", "1e-4"]
     expected = window.expected_current("tt", 27, 15)
     assert window.main(arguments + ["--current", f"{expected:.6e}"]) == 0
     assert window.main(arguments + ["--current", f"{0.5 * expected:.6e}"]) == 1
     assert window.main(arguments + ["--current", f"{0.75 * expected:.6e}", "--offset"]) == 0
+    assert window.main(arguments + ["--current", f"{expected:.6e}", "--a-minus-b", "0.03"]) == 1
     assert window.main(arguments + ["--current", "1e-6", "--parameters", str(CASES / "window_garbled.toml")]) == 2
+    assert window.main(arguments + ["--current", f"{expected:.6e}", "--models", "nokit"]) == 2
+
+    # A - B must be given
+    with pytest.raises(SystemExit) as stopped:
+        window.main(["--corner", "tt", "--temp", "27", "--code", "15", "--current", f"{expected:.6e}"])
+    assert stopped.value.code == 2
 
 
 # A false state forced by .nodeset
@@ -129,8 +186,8 @@ def test_nodeset_false_state_is_refused(tmp_path, parameters):
     assert result.returncode == 0 and set(values) == {"ibranch", "va", "vb"}, result.stdout + result.stderr
 
     current = values["ibranch"]
-    verdict = window.in_window("tt", 27, code, current, parameters)
+    verdict = window.in_window("tt", 27, code, current, values["va"] - values["vb"], parameters)
     print(f"false state: {current:.3g} A, {verdict.ratio:.3g} of the sizing value")
     assert abs(values["va"] - values["vb"]) < 1e-6 and values["va"] < 0.3
     assert not verdict.passed
-    assert not window.in_offset_window("tt", 27, code, current, parameters).passed
+    assert not window.in_offset_window("tt", 27, code, current, values["va"] - values["vb"], parameters).passed

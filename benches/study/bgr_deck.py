@@ -62,9 +62,9 @@ def includes(block: str = "bgr") -> list[str]:
     return [f".include {path}" for path in paths]
 
 
-def header(corner: str) -> list[str]:
+def header(corner: str, models: str = "combined") -> list[str]:
     try:
-        return ideal.header(corner)
+        return ideal.header(corner, models)
     except (ideal.StudyError, sizing.SizingError) as error:
         raise DeckError(str(error)) from None
 
@@ -121,11 +121,11 @@ def nominal_code() -> int:
 
 
 def bgr_deck(title: str, corner: str, celsius: float, control: list[str], vdd: float | None = None,
-             code: int | None = None, extra: list[str] | None = None) -> list[str]:
+             code: int | None = None, extra: list[str] | None = None, models: str = "combined") -> list[str]:
     """A deck of bgr in its testbench at one corner and temperature, started at the intended point."""
     vdd = corner_of(corner).vdd if vdd is None else vdd
     code = nominal_code() if code is None else code
-    lines = [f"* {title}"] + header(corner) + includes("bgr") + HARNESS + list(extra or [])
+    lines = [f"* {title}"] + header(corner, models) + includes("bgr") + HARNESS + list(extra or [])
     lines += [f".temp {celsius}", ".options reltol=1e-6", nodeset(corner, celsius, vdd),
               ".control", "set wr_singlescale", "set wr_vecnames", *supply_alters(code, vdd), *control,
               ".endc", ".end"]
@@ -147,12 +147,16 @@ def read_columns(text: str, names: list[str]) -> dict[str, list[float]]:
         raise DeckError(str(error)) from None
 
 
-def hold_window(corner: str, celsius: float, code: int, ibranch: float) -> None:
+def hold_window(corner: str, celsius: float, code: int, ibranch: float, a_minus_b: float,
+                models: str = "combined") -> None:
     """A point outside the sizing window is a false state, and the bench fails."""
-    verdict = window.in_window(corner, celsius, code, ibranch)
+    try:
+        verdict = window.in_window(corner, celsius, code, ibranch, a_minus_b, models=models)
+    except window.WindowError as error:
+        raise DeckError(f"{corner} {celsius:g} C code {code}: {error}") from None
     if not verdict.passed:
         raise DeckError(f"{corner} {celsius:g} C code {code}: false state, branch current {ibranch * 1e6:.4g} uA "
-                        f"against {verdict.expected * 1e6:.4g} uA")
+                        f"against {verdict.expected * 1e6:.4g} uA, {verdict.reason}")
 
 
 # Testbench of the amplifier alone: INP at the common mode, and INN driven by a servo that holds

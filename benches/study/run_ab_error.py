@@ -88,9 +88,9 @@ def sweep(corner: str, celsius: float, code: int) -> dict:
     start = start_line(corner, celsius, amp_start(f"{name}_start", corner, celsius))
     texts = deck.run(name, sweep_deck(corner, celsius, code, start), ["sweep.txt"], WORK)
     columns = deck.read_columns(texts["sweep.txt"], VECTORS)
-    for vdd, current in zip(columns["scale"], columns["ibranch"]):
+    for vdd, current, difference in zip(columns["scale"], columns["ibranch"], columns["ab"]):
         try:
-            deck.hold_window(corner, celsius, code, current)
+            deck.hold_window(corner, celsius, code, current, difference)
         except deck.DeckError as error:
             raise deck.DeckError(f"{name} at {vdd:.3f} V: {error}") from None
     return {"name": name, "start": f"{name}_start", "corner": corner, "celsius": celsius, "columns": columns}
@@ -175,9 +175,9 @@ def core_deck(corner: str, celsius: float, code: int, offset: float = 0.0) -> li
 def core_sweep(name: str, corner: str, celsius: float, code: int, offset: float) -> dict[str, list[float]]:
     texts = deck.run(name, core_deck(corner, celsius, code, offset), ["core.txt"], WORK)
     columns = deck.read_columns(texts["core.txt"], ["vref", "ibranch", "difference"])
-    for vdd, current in zip(columns["scale"], columns["ibranch"]):
+    for vdd, current, difference in zip(columns["scale"], columns["ibranch"], columns["difference"]):
         try:
-            deck.hold_window(corner, celsius, code, current)
+            deck.hold_window(corner, celsius, code, current, -difference)
         except deck.DeckError as error:
             raise deck.DeckError(f"{name} at {vdd:.3f} V: {error}") from None
     return columns

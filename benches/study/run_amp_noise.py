@@ -125,7 +125,7 @@ def point_case(corner: str, celsius: float, code: int) -> dict[str, float]:
     texts = deck.run(name, deck.bgr_deck(f"bgr at {corner}, {celsius:g} C, written by {COMMAND}", corner, celsius,
                                          control, code=code), ["op.txt"], WORK)
     columns = deck.read_columns(texts["op.txt"], ["ibranch", "b", "a", "g"])
-    deck.hold_window(corner, celsius, code, columns["ibranch"][0])
+    deck.hold_window(corner, celsius, code, columns["ibranch"][0], columns["a"][0] - columns["b"][0])
     return {"run": name, "ibranch": columns["ibranch"][0], "b": columns["b"][0], "a": columns["a"][0],
             "g": columns["g"][0]}
 

@@ -109,7 +109,7 @@ def closed_loop() -> dict:
     name = "bgr_tt27"
     lines = deck.bgr_deck(f"bgr at {CORNER}, {CELSIUS:g} C, code {code}", CORNER, CELSIUS, BGR_CONTROL)
     point = run(name, lines, "bgr.txt", BGR_VECTORS)
-    deck.hold_window(CORNER, CELSIUS, code, point["ibranch"])
+    deck.hold_window(CORNER, CELSIUS, code, point["ibranch"], point["va"] - point["vb"])
     print(f"bgr: A {point['va']:.6f} V, G {point['vg']:.6f} V, branch {1e6 * point['ibranch']:.4f} uA, "
           f"A - B {1e6 * (point['va'] - point['vb']):+.2f} uV", flush=True)
     return {"run": name, "command": command_of(name), "code": code, **{key: point[key] for key in BGR_VECTORS}}

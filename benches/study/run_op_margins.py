@@ -198,8 +198,9 @@ def run_point(corner: str, celsius: int, devices: list[Group], names: dict[str, 
     values = columns(texts["devices.txt"], vectors)
 
     ibranch = nodes["i(viout)"]
-    deck.hold_window(corner, celsius, code, ibranch)
-    ratio = window.in_window(corner, celsius, code, ibranch).ratio
+    a_minus_b = nodes[f"v({deck.NODES['a']})"] - nodes[f"v({deck.NODES['b']})"]
+    deck.hold_window(corner, celsius, code, ibranch, a_minus_b)
+    ratio = window.in_window(corner, celsius, code, ibranch, a_minus_b).ratio
 
     # Reduce each device to its unit of least margin
     figures, spreads = {}, {}

@@ -25,6 +25,7 @@ import run_trim_ideal as ideal  # noqa: E402
 
 WORK = ROOT / "build" / "study" / "trim_bgr"
 RESULT = STUDY / "trim_bgr.json"
+OLDER_RESULT = STUDY / "trim_bgr_older.json"
 IDEAL_RESULT = ideal.RESULT
 COMMAND = "python3 benches/study/run_trim_bgr.py"
 
@@ -34,7 +35,9 @@ STUDY_CORNERS = ideal.STUDY_CORNERS
 TEMPERATURES = ideal.TEMPERATURES
 PARTS = ideal.PARTS
 VECTORS = ideal.VECTORS
-PROBES = "v(vref) i(viout) v(xbgr.a) v(xbgr.b) v(xbgr.g)"
+PROBES = "v(vref) i(viout) v(xbgr.a) v(xbgr.b) v(xbgr.g) i(vdd)"
+BGR_VECTORS = VECTORS + ["ivdd"]
+MODEL_SETS = ("combined", "older")
 WORKERS = 3
 
 COMPARE_CORNER = "tt"
@@ -50,7 +53,11 @@ def supply_circuit(vdd: float) -> str:
     return f"bgr_v{vdd:.2f}.cir"
 
 
-def supply_deck(corner: str, vdd: float, codes=CODES) -> list[str]:
+def run_name(corner: str, models: str = "combined") -> str:
+    return f"trim_{corner}" if models == "combined" else f"trim_{models}_{corner}"
+
+
+def supply_deck(corner: str, vdd: float, codes=CODES, models: str = "combined") -> list[str]:
     """bgr at one supply, started at that supply's intended point, every code swept over temperature."""
     control = []
     for code in codes:
@@ -59,29 +66,31 @@ def supply_deck(corner: str, vdd: float, codes=CODES) -> list[str]:
         control += ["dc temp 25 125 5", f"wrdata {stem}_up.txt {PROBES}", "destroy all",
                     "dc temp 25 -40 -5", f"wrdata {stem}_down.txt {PROBES}", "destroy all",
                     "dc temp 25 27 1", f"wrdata {stem}_27.txt {PROBES}", "destroy all"]
-    lines = deck.bgr_deck(f"bgr at {corner}, {vdd:.2f} V, every trim code", corner, 25, control, vdd=vdd)
+    lines = deck.bgr_deck(f"bgr at {corner}, {vdd:.2f} V, every trim code, {models} models", corner, 25, control,
+                          vdd=vdd, models=models)
     return lines[:1] + [f"* Written by {COMMAND}"] + lines[1:]
 
 
-def sweep_deck(corner: str, supplies=SUPPLIES) -> list[str]:
+def sweep_deck(corner: str, supplies=SUPPLIES, models: str = "combined") -> list[str]:
     """One ngspice run that loads the circuit of each supply in turn.
 
     A .nodeset holds for the whole circuit, and the mirror gate sits 0.36 V apart at the two
     supplies, so each supply gets its own circuit with its own .nodeset.
     """
-    lines = [f"* bgr at {corner}, every trim code at both supplies", f"* Written by {COMMAND}", ".control"]
+    lines = [f"* bgr at {corner}, every trim code at both supplies, {models} models", f"* Written by {COMMAND}",
+             ".control"]
     lines += [f"source {supply_circuit(vdd)}" for vdd in supplies]
     return lines + [".endc", ".end"]
 
 
-def run_sweep(corner: str, codes=CODES, supplies=SUPPLIES) -> tuple[dict[str, str], str]:
-    name = f"trim_{corner}"
+def run_sweep(corner: str, codes=CODES, supplies=SUPPLIES, models: str = "combined") -> tuple[dict[str, str], str]:
+    name = run_name(corner, models)
     folder = WORK / name
     folder.mkdir(parents=True, exist_ok=True)
     for vdd in supplies:
-        (folder / supply_circuit(vdd)).write_text("\n".join(supply_deck(corner, vdd, codes)) + "\n")
+        (folder / supply_circuit(vdd)).write_text("\n".join(supply_deck(corner, vdd, codes, models)) + "\n")
     outputs = [f"v{vdd:.2f}_c{code}_{part}.txt" for vdd in supplies for code in codes for part in PARTS]
-    return run(name, sweep_deck(corner, supplies), outputs)
+    return run(name, sweep_deck(corner, supplies, models), outputs)
 
 
 def run(name: str, lines: list[str], outputs: list[str]) -> tuple[dict[str, str], str]:
@@ -92,12 +101,13 @@ def run(name: str, lines: list[str], outputs: list[str]) -> tuple[dict[str, str]
         raise StudyError(str(error)) from None
 
 
-def study_corner(corner: str) -> dict:
+def study_corner(corner: str, models: str = "combined") -> dict:
+    """One corner with one model set; only the combined set is compared with the ideal core."""
     started = time.monotonic()
-    texts, command = run_sweep(corner)
-    points = ideal.corner_points(corner, texts)
+    texts, command = run_sweep(corner, models=models)
+    points = ideal.corner_points(corner, texts, vectors=BGR_VECTORS)
     try:
-        result = ideal.corner_result(corner, points, command, WORK)
+        result = ideal.corner_result(corner, points, command, WORK, models, run_name(corner, models))
     except ideal.StudyError as error:
         raise StudyError(str(error)) from None
     code = result["code"]
@@ -108,13 +118,15 @@ def study_corner(corner: str) -> dict:
             "a_minus_b_27_uv": round(1e6 * (rows[27]["va"] - rows[27]["vb"]), 2),
             "a_minus_b_hot_uv": round(1e6 * (rows[125]["va"] - rows[125]["vb"]), 2),
         }
-    result["error_model"] = error_model(corner, points)
-    result["wall_s"] = round(time.monotonic() - started, 1)
-    print(f"{corner}: code {code}, " + ", ".join(
+    summary = f"{corner}, {models} models: code {code}, " + ", ".join(
         f"{vdd} V {figures['drift_ppm']:.2f} ppm/K" for vdd, figures in result["supplies"].items())
-        + f", {result['wall_s']} s; VREF less the ideal core within " + ", ".join(
+    if models == "combined":
+        result["error_model"] = error_model(corner, points)
+        summary += "; VREF less the ideal core within " + ", ".join(
             f"{model['worst_residual_uv']:.1f} uV" for model in result["error_model"]["supplies"].values())
-        + " of the error gain times the change of B - A", flush=True)
+        summary += " of the error gain times the change of B - A"
+    result["wall_s"] = round(time.monotonic() - started, 1)
+    print(f"{summary}, {result['wall_s']} s", flush=True)
     return result
 
 
@@ -185,9 +197,9 @@ def closed_deck(code: int) -> list[str]:
     return lines[:1] + [f"* Written by {COMMAND}"] + lines[1:]
 
 
-def read_point(text: str) -> dict[str, float]:
-    """The one row of an op or single-point sweep, by the names of VECTORS."""
-    rows = ideal.read_sweep(text, VECTORS)
+def read_point(text: str, vectors=BGR_VECTORS) -> dict[str, float]:
+    """The one row of an op or single-point sweep, by the names of the probes."""
+    rows = ideal.read_sweep(text, vectors)
     if len(rows) != 1:
         raise StudyError(f"expected one operating point, found {len(rows)}")
     return rows[0][1]
@@ -276,7 +288,7 @@ def compare() -> dict:
     code = deck.nominal_code()
     texts, closed_command = run("compare_bgr", closed_deck(code), ["closed.txt"])
     closed = read_point(texts["closed.txt"])
-    deck.hold_window(COMPARE_CORNER, COMPARE_CELSIUS, code, closed["ibranch"])
+    deck.hold_window(COMPARE_CORNER, COMPARE_CELSIUS, code, closed["ibranch"], closed["va"] - closed["vb"])
 
     texts, gain_command = run("error_gain", error_gain_deck(code), ["offset.txt"])
     moved = ideal.read_sweep(texts["offset.txt"], VECTORS)
@@ -284,7 +296,7 @@ def compare() -> dict:
         raise StudyError(f"error_gain: offsets {[offset for offset, _ in moved]} are not 0, {OFFSET_V} and "
                          f"{2 * OFFSET_V} V")
     for _, point in moved:
-        deck.hold_window(COMPARE_CORNER, COMPARE_CELSIUS, code, point["ibranch"])
+        deck.hold_window(COMPARE_CORNER, COMPARE_CELSIUS, code, point["ibranch"], point["va"] - point["vb"])
     gain = slope([(point["vb"] - point["va"], point["vref"]) for _, point in moved])
     centre = moved[0][1]
 
@@ -396,49 +408,101 @@ def print_table(rows: list[dict]) -> None:
               f"{row['ideal_vref_27_mv']:>8.3f} {row['vref_difference_mv']:>+8.3f}", flush=True)
 
 
+def model_set_rows(sets: dict[str, dict]) -> list[dict]:
+    """Figures of each model set at its chosen code, per corner, over both supplies."""
+    rows = []
+    for models, corners in sets.items():
+        for corner, figures in corners.items():
+            supplies = figures["supplies"]
+            rows.append({
+                "corner": corner, "models": models, "run": figures["run"], "code": figures["code"],
+                "worse_drift_ppm": max(row["drift_ppm"] for row in supplies.values()),
+                "vref_27_mv": {vdd: row["vref_27_mv"] for vdd, row in supplies.items()},
+                "vref_min_mv": min(row["vref_min_mv"] for row in supplies.values()),
+                "vref_max_mv": max(row["vref_max_mv"] for row in supplies.values()),
+                "ibranch_27_ua": {vdd: row["ibranch_27_ua"] for vdd, row in supplies.items()},
+                "idd_27_ua": {vdd: row["idd_27_ua"] for vdd, row in supplies.items()},
+            })
+    return rows
+
+
+def print_model_sets(rows: list[dict]) -> None:
+    print(f"{'corner':8} {'models':8} {'code':>4} {'drift':>6} {'VREF 27 C, mV':>17} {'VREF min, max':>17} "
+          f"{'Ibranch 27 C, uA':>17} {'Idd 27 C, uA':>15}")
+    for row in rows:
+        low, high = (f"{vdd:g}" for vdd in SUPPLIES)
+        print(f"{row['corner']:8} {row['models']:8} {row['code']:>4} {row['worse_drift_ppm']:>6.2f} "
+              f"{row['vref_27_mv'][low]:>8.3f} {row['vref_27_mv'][high]:>8.3f} "
+              f"{row['vref_min_mv']:>8.3f} {row['vref_max_mv']:>8.3f} "
+              f"{row['ibranch_27_ua'][low]:>8.4f} {row['ibranch_27_ua'][high]:>8.4f} "
+              f"{row['idd_27_ua'][low]:>7.3f} {row['idd_27_ua'][high]:>7.3f}", flush=True)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND, description="Sweeps every trim code of bgr with its own amplifier.")
     parser.add_argument("corners", nargs="*", help=f"corners to run (default: {' '.join(STUDY_CORNERS)})")
+    parser.add_argument("--models", choices=["both", *MODEL_SETS], default="both",
+                        help="model sets to run; only the combined set is compared with the ideal core")
     parser.add_argument("--no-record", action="store_true", help="leave the recorded results alone")
     options = parser.parse_args(argv)
     corners = options.corners or list(STUDY_CORNERS)
     unknown = [corner for corner in corners if corner not in STUDY_CORNERS]
     if unknown:
         parser.error(f"unknown corners: {' '.join(unknown)}")
+    sets = list(MODEL_SETS) if options.models == "both" else [options.models]
 
     started = time.monotonic()
     try:
-        reference = ideal_figures(IDEAL_RESULT, corners)
+        reference = ideal_figures(IDEAL_RESULT, corners) if "combined" in sets else None
         for path in [ideal.NETLIST, ideal.BENCH]:
             if not path.is_file():
                 raise StudyError(f"{path.relative_to(ROOT)} is missing; run make first")
-        result = {"generator": COMMAND, "design": design_record(), "comparison": compare(), "corners": {}}
+        design = design_record()
+        results = {}
+        for models in sets:
+            results[models] = {"generator": COMMAND, "models": models, "design": design}
+            if models == "combined":
+                results[models]["comparison"] = compare()
+            results[models]["corners"] = {}
+
+        # Every corner of every set, three runs at a time
+        jobs = [(corner, models) for models in sets for corner in corners]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            for corner, figures in zip(corners, pool.map(study_corner, corners)):
-                result["corners"][corner] = figures
+            for (corner, models), figures in zip(jobs, pool.map(lambda job: study_corner(*job), jobs)):
+                results[models]["corners"][corner] = figures
     except (StudyError, deck.DeckError, sizing.SizingError, window.WindowError, drift.DriftError,
             core_cells.SizingFileError) as error:
         print(f"STUDY ERROR {error}", flush=True)
         return 2
-    result["wall_s"] = round(time.monotonic() - started, 1)
+    wall = round(time.monotonic() - started, 1)
+    for result in results.values():
+        result["wall_s"] = wall
 
     # Compare with the ideal amplifier
-    rows = comparison_rows(result["corners"], reference)
-    result["against_ideal"] = rows
-    print_table(rows)
-    worst = max(row["drift_ppm"] for row in rows)
+    if "combined" in results:
+        rows = comparison_rows(results["combined"]["corners"], reference)
+        results["combined"]["against_ideal"] = rows
+        print_table(rows)
+
+    # Both model sets side by side
+    table = model_set_rows({models: result["corners"] for models, result in results.items()})
+    print_model_sets(table)
+    if len(results) == len(MODEL_SETS):
+        results["older"]["model_sets"] = table
+    worst = max(row["worse_drift_ppm"] for row in table)
     print(f"drift budget {ideal.DRIFT_BUDGET_PPM[0]:g} to {ideal.DRIFT_BUDGET_PPM[1]:g} ppm/K, limit "
-          f"{drift.LIMIT_PPM:g} ppm/K, worst {worst:.2f} ppm/K, {result['wall_s']} s", flush=True)
-    print("Note that ngspice 45 leaves out the temperature coefficient of the res_xhigh_po_1p41 body (DR22), "
-          "so these drifts see a flat resistor", flush=True)
+          f"{drift.LIMIT_PPM:g} ppm/K, worst {worst:.2f} ppm/K, {wall} s", flush=True)
+    print("Note that ngspice 45 drops the body TC of res_xhigh_po_1p41 with the combined models and applies it "
+          "with the older ones (DR22)", flush=True)
     try:
-        if design_record() != result["design"]:
+        if design_record() != design:
             raise StudyError("the netlist or a cell view of bgr changed during the study")
     except (StudyError, deck.DeckError) as error:
         print(f"STUDY ERROR {error}", flush=True)
         return 2
     if not options.no_record:
-        RESULT.write_text(json.dumps(result, indent=1) + "\n")
+        for models, result in results.items():
+            (RESULT if models == "combined" else OLDER_RESULT).write_text(json.dumps(result, indent=1) + "\n")
     return 0 if drift.within_limit(worst) else 1
 
 

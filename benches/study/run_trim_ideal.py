@@ -59,8 +59,8 @@ def corner_of(name: str, parameters: Path | None = None) -> sizing.Corner:
         raise StudyError(f"sizing parameter file {path} has no usable corner {name}: {error}") from None
 
 
-def header(corner: str) -> list[str]:
-    return sizing.corner_header(sizing.library_path(), corner_of(corner))
+def header(corner: str, models: str = "combined") -> list[str]:
+    return sizing.corner_header(sizing.library_path(models=models), corner_of(corner), models)
 
 
 def circuit() -> list[str]:
@@ -140,14 +140,14 @@ def read_sweep(text: str, names: list[str]) -> list[tuple[float, dict[str, float
             for index, celsius in enumerate(columns["scale"])]
 
 
-def corner_points(corner: str, texts: dict[str, str], codes=CODES, supplies=SUPPLIES) -> dict:
+def corner_points(corner: str, texts: dict[str, str], codes=CODES, supplies=SUPPLIES, vectors=VECTORS) -> dict:
     """Operating points by supply, code and temperature."""
     points: dict[float, dict[int, dict[int, dict[str, float]]]] = {}
     for vdd in supplies:
         for code in codes:
             rows = {}
             for part in PARTS:
-                for celsius, values in read_sweep(texts[f"v{vdd:.2f}_c{code}_{part}.txt"], VECTORS):
+                for celsius, values in read_sweep(texts[f"v{vdd:.2f}_c{code}_{part}.txt"], vectors):
                     rounded = round(celsius)
                     if part == "27" and rounded != 27:
                         continue
@@ -161,17 +161,19 @@ def corner_points(corner: str, texts: dict[str, str], codes=CODES, supplies=SUPP
     return points
 
 
-def hold_window(corner: str, points: dict, parameters: dict | None = None) -> int:
+def hold_window(corner: str, points: dict, parameters: dict | None = None, models: str = "combined") -> int:
     """Every operating point inside the sizing window; a point outside it is a false state."""
     parameters = window.load() if parameters is None else parameters
     held = 0
     for vdd, codes in points.items():
         for code, rows in codes.items():
             for celsius, values in rows.items():
-                verdict = window.in_window(corner, celsius, code, values["ibranch"], parameters)
+                verdict = window.in_window(corner, celsius, code, values["ibranch"], values["va"] - values["vb"],
+                                           parameters, models)
                 if not verdict.passed:
                     raise StudyError(f"{corner} vdd {vdd:g} code {code} {celsius} C: false state, branch current "
-                                     f"{values['ibranch'] * 1e6:.4g} uA against {verdict.expected * 1e6:.4g} uA")
+                                     f"{values['ibranch'] * 1e6:.4g} uA against {verdict.expected * 1e6:.4g} uA, "
+                                     f"{verdict.reason}")
                 held += 1
     return held
 
@@ -195,25 +197,35 @@ def table_text(points: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def corner_result(corner: str, points: dict, command: str, work: Path) -> dict:
+def corner_result(corner: str, points: dict, command: str, work: Path, models: str = "combined",
+                  run: str | None = None) -> dict:
     """Window check, the code chosen over both supplies, and VREF and drift at that code."""
-    held = hold_window(corner, points)
-    table = work / f"trim_{corner}.table"
+    run = run or f"trim_{corner}"
+    held = hold_window(corner, points, models=models)
+    table = work / f"{run}.table"
     table.write_text(table_text(points))
     try:
         code, drifts = drift.choose_code(drift.read_table(table.read_text()))
     except drift.DriftError as error:
         raise StudyError(f"{corner}: {error}") from None
-    result = {"run": f"trim_{corner}", "command": command, "points_in_window": held, "code": code, "supplies": {}}
+    result = {"run": run, "command": command, "models": models, "points_in_window": held, "code": code,
+              "worse_drift_ppm": round(max(drifts.values()), 3), "supplies": {}}
     for vdd in SUPPLIES:
         rows = points[vdd][code]
-        result["supplies"][f"{vdd:g}"] = {
+        figures = {
             "drift_ppm": round(drifts[vdd], 3),
             "vref_27_mv": round(1e3 * rows[27]["vref"], 3),
             "vref_min_mv": round(1e3 * min(rows[t]["vref"] for t in TEMPERATURES), 3),
             "vref_max_mv": round(1e3 * max(rows[t]["vref"] for t in TEMPERATURES), 3),
             "ibranch_27_ua": round(1e6 * rows[27]["ibranch"], 4),
         }
+
+        # Supply current, where the deck probes the supply source
+        if "ivdd" in rows[27]:
+            figures["idd_27_ua"] = round(-1e6 * rows[27]["ivdd"], 4)
+            figures["idd_min_ua"] = round(-1e6 * max(rows[t]["ivdd"] for t in TEMPERATURES), 4)
+            figures["idd_max_ua"] = round(-1e6 * min(rows[t]["ivdd"] for t in TEMPERATURES), 4)
+        result["supplies"][f"{vdd:g}"] = figures
     return result
 
 
@@ -221,7 +233,7 @@ def study_corner(corner: str) -> dict:
     outputs = [f"v{vdd:.2f}_c{code}_{part}.txt" for vdd in SUPPLIES for code in CODES for part in PARTS]
     texts, command = run(f"trim_{corner}", sweep_deck(corner), outputs)
     result = corner_result(corner, corner_points(corner, texts), command, WORK)
-    print(f"{corner}: code {code}, " + ", ".join(
+    print(f"{corner}: code {result['code']}, " + ", ".join(
         f"{vdd} V {figures['drift_ppm']:.2f} ppm/K" for vdd, figures in result["supplies"].items()), flush=True)
     return result
 
@@ -230,7 +242,7 @@ def sense() -> dict:
     """Open-loop slope of B - A against the mirror gate at tt, 27 C, at the nominal code."""
     code = nominal_code()
     closed, _ = run("sense_closed", closed_deck(code), ["closed.txt"])
-    gate = read_sweep(closed["closed.txt"], ["vg", "ibranch", "vref"])[0][1]["vg"]
+    gate = read_sweep(closed["closed.txt"], ["vg", "ibranch", "vref", "va", "vb"])[0][1]["vg"]
     texts, command = run("sense_open", sense_deck(code, gate), ["sense.txt"])
     rows = read_sweep(texts["sense.txt"], ["difference"])
     slope = (rows[-1][1]["difference"] - rows[0][1]["difference"]) / (rows[-1][0] - rows[0][0])
@@ -245,7 +257,7 @@ def closed_deck(code: int, celsius: float = 27, corner: str = "tt", vdd: float =
     lines += header(corner) + circuit()
     lines += [f".temp {celsius}", ".options reltol=1e-6", nodeset(),
               ".control", "set wr_singlescale", "set wr_vecnames", f"alter vdd dc = {vdd}", *code_alters(code, vdd),
-              f"dc temp {celsius} {celsius} 1", "wrdata closed.txt v(g) i(viout) v(vref)", ".endc", ".end"]
+              f"dc temp {celsius} {celsius} 1", "wrdata closed.txt v(g) i(viout) v(vref) v(a) v(b)", ".endc", ".end"]
     return lines
 
 
