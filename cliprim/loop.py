@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PM_LIMIT_DEG = 45.0
+T0_FLOOR_DB = 40.0
 PROBE_VECTORS = ["vdrive", "vload", "iprobe"]
 BREAK_VECTORS = ["vdrive", "vload"]
 
@@ -31,8 +32,10 @@ class Figures:
     phase_deg: list[float]
     dc_gain_db: float
     dc_frequency_hz: float
+    t0_sign: int
     crossings_hz: list[float]
     ugf_hz: float | None
+    phase_crossing_deg: float | None
     phase_margin_deg: float | None
     gain_margin_db: float | None
     gain_margin_hz: float | None
@@ -47,7 +50,10 @@ class Figures:
             return None if value is None else round(value, digits)
 
         return {"dc_gain_db": round(self.dc_gain_db, 3), "dc_frequency_hz": self.dc_frequency_hz,
-                "ugf_khz": khz(self.ugf_hz), "phase_margin_deg": fixed(self.phase_margin_deg, 2),
+                "t0_sign": self.t0_sign, "phase_lowest_deg": fixed(self.phase_deg[0], 2),
+                "phase_top_deg": fixed(self.phase_deg[-1], 2), "ugf_khz": khz(self.ugf_hz),
+                "phase_crossing_deg": fixed(self.phase_crossing_deg, 2),
+                "phase_margin_deg": fixed(self.phase_margin_deg, 2),
                 "gain_margin_db": fixed(self.gain_margin_db, 2), "gain_margin_khz": khz(self.gain_margin_hz),
                 "crossings_khz": [khz(value) for value in self.crossings_hz],
                 "verdict": self.verdict, "reason": self.reason}
@@ -128,16 +134,34 @@ def broken(response: Response) -> list[complex]:
 
 # Find the phase and the margins
 
-def unwrap(gain: list[complex]) -> list[float]:
-    """Phase in degrees, each step taken on the branch nearest the previous point.
-
-    The first point keeps its principal value, so a loop with negative feedback starts near 0.
-    """
-    phase = [math.degrees(cmath.phase(gain[0]))]
-    for value in gain[1:]:
+def unwrap(values: list[complex]) -> list[float]:
+    """Phase in degrees from the first point on, each step on the branch nearest the previous point."""
+    phase = [math.degrees(cmath.phase(values[0]))]
+    for value in values[1:]:
         step = math.degrees(cmath.phase(value)) - phase[-1]
         phase.append(phase[-1] + step - 360 * round(step / 360))
     return phase
+
+
+def loop_phase(gain: list[complex], sign: int) -> list[float]:
+    """Phase of T in degrees, unwrapped from the highest frequency down, on the branch that puts the
+    lowest frequency nearest 0 deg for positive T(0) and nearest -180 deg for negative T(0).
+
+    Fix the multiple of 360 deg at the bottom of the sweep, never at the top. At the top it counts
+    the right-half-plane zeros, which the sweep cannot show: bgr lags about 530 deg by 1 GHz, where
+    abs(T) levels out near -41 dB, so a branch in (-360, 0] there reads it 360 deg high. At the bottom
+    it follows from the sign of T(0) and the open-loop poles in the right half plane, taken as none
+    for a positive T(0) and one for a negative T(0), the case in which such a loop can be stable.
+    A latch, which has none, then reads near -270 deg at its crossing and fails.
+    """
+    phase = [math.degrees(cmath.phase(gain[-1]))]
+    for value in reversed(gain[:-1]):
+        step = math.degrees(cmath.phase(value)) - phase[-1]
+        phase.append(phase[-1] + step - 360 * round(step / 360))
+    phase.reverse()
+    expected = -180.0 if sign < 0 else 0.0
+    turns = round((phase[0] - expected) / 360)
+    return [value - 360 * turns for value in phase]
 
 
 def log_cross(f1: float, f2: float, y1: float, y2: float, level: float) -> float:
@@ -154,44 +178,60 @@ def log_at(frequency: list[float], values: list[float], target: float) -> float:
     raise LoopError(f"{target:g} Hz lies outside the sweep")
 
 
-def margins(frequency: list[float], gain: list[complex], limit: float = PM_LIMIT_DEG) -> Figures:
+def margins(frequency: list[float], gain: list[complex], limit: float = PM_LIMIT_DEG,
+            floor_db: float = T0_FLOOR_DB) -> Figures:
     if len(frequency) != len(gain) or len(frequency) < 2:
         raise LoopError("loop gain needs one value at each of at least two frequencies")
     if any(value == 0 for value in gain):
         raise LoopError("loop gain is zero at some frequency")
     level = [decibels(abs(value)) for value in gain]
-    phase = unwrap(gain)
+    sign = (gain[0].real > 0) - (gain[0].real < 0)
+    phase = loop_phase(gain, sign)
+    faults = []
 
     # Find the unity-gain crossings, either way
     crossings = [log_cross(frequency[i], frequency[i + 1], level[i], level[i + 1], 0.0)
                  for i in range(len(frequency) - 1) if (level[i] >= 0) != (level[i + 1] >= 0)]
-    ugf = margin = None
-    if abs(phase[0]) >= 90:
-        # An open loop with a right-half-plane pole can start here and still close stably, which
-        # Bode margins cannot show, so no margin is given
-        verdict, reason = "fail", (f"phase {phase[0]:.1f} deg at {frequency[0]:g} Hz, the loop is not negative there "
-                                   f"and no Bode margin is given")
-    elif not crossings:
-        verdict, reason = "fail", f"gain never crosses 1 between {frequency[0]:g} and {frequency[-1]:g} Hz"
+    ugf = at_crossing = margin = None
+    if not crossings:
+        faults.append(f"gain never crosses 1 between {frequency[0]:g} and {frequency[-1]:g} Hz")
     elif len(crossings) > 1:
         listed = ", ".join(f"{value:.4g} Hz" for value in crossings)
-        verdict, reason = "fail", f"gain crosses 1 {len(crossings)} times, at {listed}"
+        faults.append(f"gain crosses 1 {len(crossings)} times, at {listed}")
     else:
         ugf = crossings[0]
-        margin = 180 + log_at(frequency, phase, ugf)
-        passed = margin >= limit
-        verdict = "pass" if passed else "fail"
-        reason = f"phase margin {margin:.2f} deg {'at least' if passed else 'under'} {limit:g} deg"
+        at_crossing = log_at(frequency, phase, ugf)
+        margin = 180 + at_crossing
+        if not -180 < at_crossing < 0:
+            faults.append(f"phase {at_crossing:.2f} deg at the crossing lies outside -180 to 0 deg")
+        elif margin < limit:
+            faults.append(f"phase margin {margin:.2f} deg under {limit:g} deg")
 
-    # Read the gain margin at the first fall through -180 deg
+    if sign == 0:
+        faults.append(f"T is imaginary at {frequency[0]:g} Hz, so the sign of T(0) is undecided")
+    if level[0] < floor_db:
+        faults.append(f"abs(T(0)) {level[0]:.2f} dB under {floor_db:g} dB")
+
+    # Read the gain margin where the phase first falls through -180 deg above the crossing. It tells
+    # how far the loop gain can rise, for either sign. A loop with negative T(0) also fails when its
+    # gain falls until abs(T(0)) reaches 1, and the floor on abs(T(0)) keeps that side.
     gain_margin = gain_margin_hz = None
-    for i in range(len(frequency) - 1 if abs(phase[0]) < 90 else 0):
-        if phase[i] > -180 >= phase[i + 1]:
-            gain_margin_hz = log_cross(frequency[i], frequency[i + 1], phase[i], phase[i + 1], -180.0)
-            gain_margin = -log_at(frequency, level, gain_margin_hz)
-            break
-    return Figures(frequency, gain, phase, level[0], frequency[0], crossings, ugf, margin, gain_margin,
-                   gain_margin_hz, verdict, reason)
+    if ugf is not None:
+        for i in range(len(frequency) - 1):
+            if frequency[i + 1] > ugf and phase[i] > -180 >= phase[i + 1]:
+                found = log_cross(frequency[i], frequency[i + 1], phase[i], phase[i + 1], -180.0)
+                if found > ugf:
+                    gain_margin_hz = found
+                    gain_margin = -log_at(frequency, level, found)
+                    break
+
+    if faults:
+        verdict, reason = "fail", ", ".join(faults)
+    else:
+        verdict, reason = "pass", (f"phase margin {margin:.2f} deg at least {limit:g} deg, "
+                                   f"abs(T(0)) {level[0]:.2f} dB at least {floor_db:g} dB")
+    return Figures(frequency, gain, phase, level[0], frequency[0], sign, crossings, ugf, at_crossing, margin,
+                   gain_margin, gain_margin_hz, verdict, reason)
 
 
 def measure(voltage: Response, current: Response, limit: float = PM_LIMIT_DEG) -> Figures:
@@ -211,14 +251,26 @@ def interpolate_complex(response: Response, name: str, target: float) -> complex
 
 
 def summary(figures: Figures) -> str:
-    text = f"DC gain {figures.dc_gain_db:.2f} dB at {figures.dc_frequency_hz:g} Hz"
+    text = (f"T(0) {'positive' if figures.t0_sign > 0 else 'negative' if figures.t0_sign < 0 else 'undecided'}, "
+            f"abs(T(0)) {figures.dc_gain_db:.2f} dB at {figures.dc_frequency_hz:g} Hz")
     if figures.ugf_hz is not None:
         text += f", unity gain at {figures.ugf_hz / 1e3:.4g} kHz, phase margin {figures.phase_margin_deg:.2f} deg"
     if figures.gain_margin_db is not None:
         text += f", gain margin {figures.gain_margin_db:.2f} dB at {figures.gain_margin_hz / 1e3:.4g} kHz"
-    else:
-        text += ", phase stays above -180 deg in the sweep"
+    elif figures.ugf_hz is not None and -180 < figures.phase_crossing_deg < 0:
+        text += ", phase stays above -180 deg above the crossing"
     return f"{text}, {figures.verdict}: {figures.reason}"
+
+
+def least_margin(records: list[dict]) -> dict:
+    """The record with the least phase margin. A record without a margin counts as least."""
+    if not records:
+        raise LoopError("no loop records to compare")
+    for record in records:
+        if "phase_margin_deg" not in record or "run" not in record:
+            raise LoopError(f"loop record without a run or a phase margin: {record!r}")
+    return min(records, key=lambda record: (record["phase_margin_deg"] is not None,
+                                            record["phase_margin_deg"] or 0.0, record["run"]))
 
 
 def load(path: str | Path, names: list[str]) -> Response:
@@ -257,6 +309,7 @@ def main(argv=None) -> int:
 
     # Print one figure a line, name = number, none where the loop gives none
     print(f"dc_gain_db = {figures.dc_gain_db:.4g}")
+    print(f"t0_sign = {figures.t0_sign:+d}")
     for name, value, scale in (("ugf_hz", figures.ugf_hz, 1), ("pm_deg", figures.phase_margin_deg, 1),
                                ("gm_db", figures.gain_margin_db, 1), ("gm_hz", figures.gain_margin_hz, 1)):
         print(f"{name} = {'none' if value is None else f'{value * scale:.6g}'}")

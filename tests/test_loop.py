@@ -63,12 +63,40 @@ def exact_margin(target, low=1.0, high=1e9):
 
 
 def second_pole_for(margin, a0=1e4, p1=10.0):
-    """The second pole that gives a two-pole loop exactly this phase margin."""
+    """The second pole that gives a two-pole loop exactly this phase margin, for either sign of a0.
+
+    A negative a0 takes its first pole in the right half plane, as a stable loop of that sign must.
+    """
     low, high = 1e3, 1e9
     for _ in range(200):
         middle = math.sqrt(low * high)
-        low, high = (middle, high) if exact_margin(two_pole(a0, p1, middle))[1] < margin else (low, middle)
+        low, high = (middle, high) if exact_margin(signed_pole(a0, p1, middle))[1] < margin else (low, middle)
     return low
+
+
+def signed_pole(a0, p1, p2=None):
+    """A stable loop of either sign, its first pole in the right half plane when a0 is negative."""
+    side = -1 if a0 < 0 else 1
+
+    def gain(f):
+        value = a0 / (1 + side * 1j * f / p1)
+        return value / (1 + 1j * f / p2) if p2 else value
+    return gain
+
+
+def miller(target, zero=1.2e6, poles=(3e6,)):
+    """A loop with a right-half-plane Miller zero and further poles above its crossing."""
+    def gain(f):
+        value = target(f) * (1 - 1j * f / zero)
+        for pole in poles:
+            value /= 1 + 1j * f / pole
+        return value
+    return gain
+
+
+def phase_bump(target, centre, height):
+    """The loop with its phase lifted by height degrees at centre, falling off over a decade each way."""
+    return lambda f: target(f) * cmath.exp(1j * math.radians(height) * math.exp(-math.log10(f / centre) ** 2 / 2))
 
 
 # Probe formula against an analytic loop
@@ -113,17 +141,139 @@ def test_gain_margin_of_three_poles():
 
 # Phase margin limit
 
+@pytest.mark.parametrize("a0", [1e4, -1e4])
 @pytest.mark.parametrize("margin, verdict, code", [(44.9, "fail", 1), (45.1, "pass", 0)])
-def test_margin_just_under_and_just_over_the_limit(tmp_path, margin, verdict, code):
-    target = two_pole(1e4, 10.0, second_pole_for(margin))
+def test_margin_just_under_and_just_over_the_limit(tmp_path, margin, verdict, code, a0):
+    target = signed_pole(a0, 10.0, second_pole_for(margin, a0))
     voltage, current = probe_runs(target, sweep(0.1, 1e10, 100))
     figures = loop.measure(voltage, current)
-    print(f"aimed at {margin} deg, measured {figures.phase_margin_deg:.4f} deg: {figures.verdict}")
+    print(f"T(0) {a0:+g}, aimed at {margin} deg, measured {figures.phase_margin_deg:.4f} deg: {figures.verdict}")
     assert figures.phase_margin_deg == pytest.approx(margin, abs=0.02)
-    assert figures.verdict == verdict
+    assert figures.verdict == verdict and figures.t0_sign == (1 if a0 > 0 else -1)
     (tmp_path / "voltage.txt").write_text(text_of(voltage))
     (tmp_path / "current.txt").write_text(text_of(current))
     assert loop.main([str(tmp_path / "voltage.txt"), str(tmp_path / "current.txt")]) == code
+
+
+# Either sign of T(0)
+
+def test_stable_loops_of_either_sign_give_the_same_margin():
+    frequency = sweep()
+    positive = loop.margins(frequency, [signed_pole(1e4, 10.0)(f) for f in frequency])
+    negative = loop.margins(frequency, [signed_pole(-1e4, 10.0)(f) for f in frequency])
+    crossing = 10.0 * math.sqrt(1e8 - 1)
+    print(f"T(0) = +1e4: {loop.summary(positive)}")
+    print(f"T(0) = -1e4, right-half-plane pole: {loop.summary(negative)}")
+    assert positive.t0_sign == 1 and negative.t0_sign == -1
+    assert positive.ugf_hz == pytest.approx(crossing, rel=1e-3) and negative.ugf_hz == pytest.approx(crossing, rel=1e-3)
+    assert positive.phase_margin_deg == pytest.approx(180 - math.degrees(math.atan(crossing / 10)), abs=0.02)
+    assert negative.phase_margin_deg == pytest.approx(math.degrees(math.atan(crossing / 10)), abs=0.02)
+    assert negative.phase_margin_deg == pytest.approx(positive.phase_margin_deg, abs=0.02)
+    assert positive.verdict == negative.verdict == "pass"
+    assert positive.phase_deg[0] == pytest.approx(0, abs=1) and negative.phase_deg[0] == pytest.approx(-180, abs=1)
+
+
+@pytest.mark.parametrize("a0", [1e4, -1e4])
+@pytest.mark.parametrize("zeros, poles, top", [((1.2e6,), (3e6,), -270), ((1.2e6,), (3e6, 1e7, 3e7), -450),
+                                               ((1.2e6, 5e6, 2e7), (3e6, 1e7, 3e7), -630)])
+def test_lag_above_the_crossing_reads_correctly(a0, zeros, poles, top):
+    # Right-half-plane zeros and poles above the crossing, past 360 deg of lag at the top as in bgr
+    frequency = sweep()
+    target = signed_pole(a0, 10.0)
+    for zero in zeros[1:]:
+        target = miller(target, zero, ())
+    target = miller(target, zeros[0], poles)
+    ugf, margin = exact_margin(target)
+    figures = loop.margins(frequency, [target(f) for f in frequency])
+    print(f"T(0) {a0:+g}, zeros {zeros}, poles {poles}: top phase {figures.phase_deg[-1]:.2f} deg, margin "
+          f"{figures.phase_margin_deg:.4f} against {margin:.4f} deg, gain margin {figures.gain_margin_db:.2f} dB")
+    assert figures.phase_deg[-1] == pytest.approx(top, abs=15)
+    assert figures.ugf_hz == pytest.approx(ugf, rel=1e-3)
+    assert figures.phase_margin_deg == pytest.approx(margin, abs=0.02) and figures.verdict == "pass"
+    assert figures.gain_margin_hz > figures.ugf_hz and figures.gain_margin_db > 0
+
+
+def test_latch_with_negative_dc_gain_fails():
+    frequency = sweep()
+    figures = loop.margins(frequency, [-1e4 / (1 + 1j * f / 10) for f in frequency])
+    print(loop.summary(figures))
+    assert figures.t0_sign == -1 and figures.verdict == "fail"
+    assert figures.phase_crossing_deg == pytest.approx(-270, abs=0.1) and "outside -180 to 0" in figures.reason
+
+
+def test_latch_with_two_more_poles_fails():
+    # Two poles below the crossing would bring a latch's crossing to -65 deg on a branch fixed at the top
+    frequency = sweep()
+    figures = loop.margins(frequency, [-1e4 / ((1 + 1j * f) * (1 + 1j * f / 100) ** 2) for f in frequency])
+    print(loop.summary(figures))
+    assert figures.phase_crossing_deg == pytest.approx(-65.19 - 360, abs=0.5)
+    assert figures.verdict == "fail" and "outside -180 to 0" in figures.reason
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_dc_gain_of_minus_a_half_fails(side):
+    frequency = sweep()
+    figures = loop.margins(frequency, [-0.5 / (1 + side * 1j * f / 10) for f in frequency])
+    print(loop.summary(figures))
+    assert figures.t0_sign == -1 and figures.verdict == "fail"
+    assert "never crosses" in figures.reason and "under 40 dB" in figures.reason
+
+
+@pytest.mark.parametrize("a0", [1.0, -1.0])
+@pytest.mark.parametrize("level_db, verdict", [(40.05, "pass"), (39.95, "fail")])
+def test_dc_gain_just_over_and_just_under_the_floor(a0, level_db, verdict):
+    frequency = sweep()
+    target = signed_pole(a0 * 10 ** (level_db / 20), 10.0)
+    figures = loop.margins(frequency, [target(f) for f in frequency])
+    print(f"abs(T(0)) aimed at {level_db} dB, sign {a0:+g}: {figures.verdict}, {figures.reason}")
+    assert figures.dc_gain_db == pytest.approx(level_db, abs=1e-3)
+    assert figures.verdict == verdict and ("under 40 dB" in figures.reason) == (verdict == "fail")
+
+
+@pytest.mark.parametrize("a0", [1e4, -1e4])
+@pytest.mark.parametrize("aim, verdict", [(-179.9, "pass"), (-180.1, "fail"), (-0.1, "pass"), (0.1, "fail")])
+def test_crossing_phase_at_the_edges(a0, aim, verdict):
+    # Lift the phase at the crossing alone, and judge at a limit of 0 deg so the edge decides
+    frequency = sweep(per_decade=100)
+    base = signed_pole(a0, 10.0)
+    crossing = 10.0 * math.sqrt(1e8 - 1)
+    target = phase_bump(base, crossing, aim - math.degrees(cmath.phase(base(crossing))))
+    figures = loop.margins(frequency, [target(f) for f in frequency], limit=0.0)
+    print(f"T(0) {a0:+g}, crossing phase aimed at {aim} deg, read {figures.phase_crossing_deg:.4f} deg: "
+          f"{figures.verdict}, {figures.reason}")
+    assert figures.phase_crossing_deg == pytest.approx(aim, abs=0.02)
+    assert figures.verdict == verdict
+    assert ("outside -180 to 0" in figures.reason) == (verdict == "fail")
+
+
+@pytest.mark.parametrize("a0, sign, code", [(1e4, "+1", 0), (-1e4, "-1", 0), (-1e4, "-1", 1)])
+def test_command_line_prints_the_sign_of_t0(tmp_path, capsys, a0, sign, code):
+    target = signed_pole(a0, 10.0, 1e7) if code == 0 else (lambda f: a0 / ((1 + 1j * f / 10) * (1 + 1j * f / 1e7)))
+    voltage, current = probe_runs(target, sweep(0.1, 1e9))
+    (tmp_path / "voltage.txt").write_text(text_of(voltage))
+    (tmp_path / "current.txt").write_text(text_of(current))
+    assert loop.main([str(tmp_path / "voltage.txt"), str(tmp_path / "current.txt")]) == code
+    printed = capsys.readouterr().out
+    print(printed)
+    assert f"t0_sign = {sign}" in printed and ("LOOP PASS" if code == 0 else "LOOP FAIL") in printed
+
+
+# Least margin over cases
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_in_either_order(order):
+    records = [{"run": "loop_probe_mm06", "phase_margin_deg": 84.61},
+               {"run": "loop_probe_mm02", "phase_margin_deg": 84.48}]
+    assert loop.least_margin(records[::order])["run"] == "loop_probe_mm02"
+    failed = records + [{"run": "loop_probe_mm07", "phase_margin_deg": None}]
+    assert loop.least_margin(failed[::order])["run"] == "loop_probe_mm07"
+
+
+def test_least_margin_of_nothing_fails():
+    with pytest.raises(LoopError, match="no loop records"):
+        loop.least_margin([])
+    with pytest.raises(LoopError, match="without a run or a phase margin"):
+        loop.least_margin([{"run": "loop_probe_tt_27"}])
 
 
 # Loops that give no single margin
@@ -144,10 +294,22 @@ def test_gain_that_crosses_one_three_times():
     assert figures.verdict == "fail" and len(figures.crossings_hz) == 3 and figures.phase_margin_deg is None
 
 
-def test_positive_feedback_at_the_lowest_frequency():
+@pytest.mark.parametrize("a0", [1e4, -1e4])
+def test_gain_that_crosses_one_twice(a0):
+    # Two zeros at 1 MHz take the gain back over 1 near 10 MHz
+    frequency = sweep()
+    target = signed_pole(a0, 10.0)
+    figures = loop.margins(frequency, [target(f) * (1 + 1j * f / 1e6) ** 2 / (1 + 1j * f / 1e8) for f in frequency])
+    print(figures.reason)
+    assert figures.verdict == "fail" and len(figures.crossings_hz) == 2 and figures.phase_margin_deg is None
+    assert "crosses 1 2 times" in figures.reason
+
+
+def test_latch_at_the_lowest_frequency():
+    # The latch fails on its phase at the crossing, not on its phase at the lowest frequency
     frequency = sweep(1.0, 1e6)
     figures = loop.margins(frequency, [-1e3 / (1 + 1j * f / 1e2) for f in frequency])
-    assert figures.verdict == "fail" and "not negative" in figures.reason
+    assert figures.verdict == "fail" and "outside -180 to 0" in figures.reason
 
 
 def test_opened_loop_formula():
@@ -174,7 +336,8 @@ def test_missing_run_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name, message", [("loop_garbled.txt", "garbled"), ("loop_short_row.txt", "columns"),
-                                           ("loop_wrong_header.txt", "header"), ("loop_falling.txt", "does not rise")])
+                                           ("loop_wrong_header.txt", "header"), ("loop_falling.txt", "does not rise"),
+                                           ("loop_not_finite.txt", "not finite")])
 def test_bad_run_fails(name, message):
     print(f"{name} must fail")
     with pytest.raises(LoopError, match=message):
@@ -192,6 +355,87 @@ def test_runs_on_other_frequencies_fail():
 def test_empty_run_fails():
     with pytest.raises(LoopError, match="empty"):
         loop.read_run("")
+
+
+# Closed-loop comparison of the study
+
+def test_sensitivity_at_the_crossing():
+    study = load_study()
+    assert study.sensitivity_at_crossing(90) == pytest.approx(0.5 + 0.5j)
+    assert abs(study.sensitivity_at_crossing(60)) == pytest.approx(1.0)
+    assert study.sensitivity_at_crossing(-85) == pytest.approx(study.sensitivity_at_crossing(85).conjugate())
+
+
+def test_delay_model_at_90_degrees_is_one_pole():
+    study = load_study()
+    crossing = 114e3
+    times = [study.INJECT_START_S + study.INJECT_RISE_S + index * 1e-8 for index in range(1, 1000)]
+    model = study.delay_model(crossing, 90.0, times)
+    omega = 2 * math.pi * crossing
+    expected = [study.INJECT_V * math.exp(-omega * (time - study.INJECT_START_S - study.INJECT_RISE_S / 2))
+                for time in times]
+    worst = max(abs(a - b) for a, b in zip(model, expected)) / study.INJECT_V
+    print(f"delay model at 90 deg against exp(-wc t): worst gap {worst:.2e} of the step")
+    assert worst < 2e-3
+
+
+def synthetic_step(study, crossing, margin, shift=0.0, offset=-1.3e-3):
+    times = [index * 5e-9 for index in range(2201)]
+    model = study.delay_model(crossing, margin, times)
+    values = [offset + value + (shift * study.INJECT_V if time >= study.INJECT_START_S else 0.0)
+              for time, value in zip(times, model)]
+    return times, values
+
+
+@pytest.mark.parametrize("shift, passed", [(0.099, True), (0.101, False), (-0.101, False)])
+def test_step_gap_just_inside_and_just_past_the_tolerance(shift, passed):
+    study = load_study()
+    gap = study.step_error(*synthetic_step(study, 114e3, 85.0, shift), 114e3, 85.0)
+    print(f"step shifted by {shift} of its size: gap {gap:.4f}")
+    assert gap == pytest.approx(abs(shift), abs=1e-6)
+    assert (gap <= study.STEP_TOLERANCE) == passed
+
+
+@pytest.mark.parametrize("margin", [42.5, -85.0])
+def test_step_of_a_wrong_margin_is_caught(margin):
+    study = load_study()
+    gap = study.step_error(*synthetic_step(study, 114e3, margin), 114e3, 85.0)
+    print(f"a loop of {margin} deg read as 85 deg: step gap {gap:.3f}")
+    assert gap > study.STEP_TOLERANCE
+    gap = abs(study.sensitivity_at_crossing(margin) - study.sensitivity_at_crossing(85.0))
+    assert gap > study.SENSITIVITY_TOLERANCE
+
+
+@pytest.mark.parametrize("s_shift, step_shift, verdict", [(0.099, 0.0, "pass"), (0.101, 0.0, "fail"),
+                                                           (0.0, 0.099, "pass"), (0.0, 0.101, "fail")])
+def test_comparison_at_each_tolerance(s_shift, step_shift, verdict):
+    study = load_study()
+    measured = study.sensitivity_at_crossing(84.72) + s_shift * cmath.exp(0.3j)
+    judged = study.judge_comparison(measured, *synthetic_step(study, 120.9e3, 84.72, step_shift), 120.9e3, 84.72)
+    print(f"S moved by {s_shift}, step by {step_shift}: {judged['against']['probe']}, {judged['verdict']}")
+    assert judged["verdict"] == verdict
+
+
+@pytest.mark.parametrize("margin", [42.36, -84.72])
+def test_comparison_of_a_loop_with_another_margin_fails(margin):
+    study = load_study()
+    measured = study.sensitivity_at_crossing(margin)
+    judged = study.judge_comparison(measured, *synthetic_step(study, 120.9e3, margin), 120.9e3, 84.72)
+    print(f"a loop of {margin} deg read as 84.72 deg: {judged['against']['probe']}")
+    assert judged["verdict"] == "fail"
+
+
+def test_step_comparison_refuses_bad_runs():
+    study = load_study()
+    times, values = synthetic_step(study, 114e3, 85.0)
+    with pytest.raises(study.deck.DeckError, match="before the step"):
+        study.step_error(times[300:], values[300:], 114e3, 85.0)
+    with pytest.raises(study.deck.DeckError, match="ends at"):
+        study.step_error(times[:1500], values[:1500], 114e3, 85.0)
+    with pytest.raises(study.deck.DeckError, match="at least two"):
+        study.step_error(times, values[:-1], 114e3, 85.0)
+    with pytest.raises(study.deck.DeckError, match="up to 90 deg"):
+        study.step_error(times, values, 114e3, 95.0)
 
 
 # One probe run of bgr at tt
