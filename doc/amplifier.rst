@@ -117,8 +117,9 @@ Started at that state, the final design settles at 0.39 uA with VREF at
 0.17 V, and ``tests/test_amp.py`` holds that the window refuses it. Every DC testbench
 of ``bgr`` therefore starts from a ``.nodeset`` at the intended point of its
 corner and temperature (``benches/study/bgr_deck.py``) and fails when the
-branch current leaves the 10% window of the sizing script. Every figure
-below passed that window.
+branch current leaves the 10% window of the sizing script for its model set,
+or when A - B exceeds 10 mV (Sizing, section Operating-point window). Every
+figure below passed that window.
 
 The testbenches of the amplifier alone hold INP at the input common mode and
 drive INN from a servo that holds OUT at the target G through a low-pass of
@@ -134,7 +135,7 @@ the amplifier, its cells or the sizing parameter file.
 Saturation margins
 ------------------
 
-``python3 benches/study/run_op_margins.py`` (29 s, record
+``python3 benches/study/run_op_margins.py`` (20 s, record
 ``op_margins.json``) runs the operating point of ``bgr`` at code 15 at
 ss_cold and fs_hot (1.62 V) and at ff_hot and sf_cold (1.98 V), each at -40,
 27 and 125 C. The twelve runs ``op_CORNER_TEMP`` held their branch currents
@@ -223,7 +224,7 @@ least 151.8 mV. The project's limit is the one on BSIM4's ``vdsat``.
 Input offset
 ------------
 
-``python3 benches/study/run_amp_offset.py`` (195 s, record
+``python3 benches/study/run_amp_offset.py`` (128 s, record
 ``amp_offset.json``) first runs ``bgr`` at tt, 27 C, 1.8 V and code 15 (run
 ``bgr_tt27``). Its A (0.66992 V) becomes the common mode on INP and its G
 (0.75139 V) the target of the servo. The amplifier deck is then run with the
@@ -307,7 +308,7 @@ Input error over the supply
 The amplifier is specified by its input error rather than its gain (DR6,
 DR10). Over 1.62 to 1.98 V the error between A and B may move by at most 40 uV
 at each corner and temperature. The study
-``python3 benches/study/run_ab_error.py`` (261 s, record ``ab_error.json``)
+``python3 benches/study/run_ab_error.py`` (203 s, record ``ab_error.json``)
 runs ``bgr`` at code 15 at all five corners and at -40, 27 and 125 C, fifteen
 runs ``line_CORNER_TEMP``. Each is one ``dc vdd 1.62 1.98 0.01`` sweep with
 the set TRIM bits on VDD. It starts from the shared ``.nodeset`` with the
@@ -406,64 +407,264 @@ of 21.93, 16.60 and 13.69 uV, and the worst run gives 13.67 x 21.93 uV /
 Loop gain
 ---------
 
-``python3 benches/study/run_loop.py`` (225 s, record ``loop.json``)
-assembles ``bgr`` from ``bgr_core`` and ``amp`` with a Tian probe in the
-wire from the amplifier output to G (Striving for Small-Signal Stability).
-Each deck makes two AC runs from 0.01 Hz to 1 GHz, one with 1 V in the
-series source ``Vprobe`` and one with 1 A in the shunt source ``Iprobe``,
-and the operating point before and after them must lie in the window.
-``cliprim.loop`` forms T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -V(out)/V(g)
-and Ti = (1 - i)/i, where i is the current in ``Vprobe``. Negative feedback
-gives a positive real T at low frequency, and the phase is unwrapped from
-the lowest frequency onward.
+``python3 benches/study/run_loop.py`` (115 s with three ngspice workers,
+record ``loop.json``) assembles ``bgr`` from ``bgr_core`` and ``amp`` with a
+Tian probe in the wire from the amplifier output to G (Striving for
+Small-Signal Stability). Each deck makes two AC runs from 0.01 Hz to 1 GHz,
+one with 1 V in the series source ``Vprobe`` and one with 1 A in the shunt
+source ``Iprobe``, and the operating point before and after them must lie
+in the window. ``cliprim.loop`` forms T = (Tv Ti - 1)/(Tv + Ti + 2), with
+Tv = -V(out)/V(g) and Ti = (1 - i)/i, where i is the current in ``Vprobe``.
 
-.. list-table:: Loop gain of ``bgr`` at code 15 and the corner's supply, runs ``loop_probe_CORNER_TEMP``
+Stability rule
+~~~~~~~~~~~~~~
+
+Because the tail hangs on G, T(0) can have either sign under mismatch, so
+``cliprim.loop`` judges T for both. The phase of T is unwrapped along the
+sweep, and its multiple of 360 deg is fixed at the lowest frequency, where T
+reads 0 deg when T(0) is positive and -180 deg when T(0) is negative. The
+phase margin is 180 deg plus the phase where abs(T) crosses 1. A loop passes
+when abs(T) crosses 1 exactly once, the phase there lies between -180 and
+0 deg, the margin is at least 45 deg and abs(T(0)) is at least 40 dB. Every
+other outcome fails with exit 1, and a run that is missing or cannot be read
+exits 2. The command prints ``t0_sign`` next to the other figures.
+
+A loop with negative T(0) is stable only when its open loop has one pole in
+the right half plane. Its phase then rises from -180 deg and crosses near
+-90 deg, as a stable loop with positive T(0) does. A latch has no such pole.
+Its phase falls from -180 deg and crosses near -270 deg, so it fails.
+
+The multiple of 360 deg is fixed at the bottom of the sweep and not at the
+top, because the phase at the top counts the right-half-plane zeros of T,
+which the sweep cannot show. In every run below, T lags 531 to 533 deg at
+1 GHz, where abs(T) levels out near -41 dB (``phase_top_deg`` in the
+record). With the branch in (-360, 0] at 1 GHz, ``loop_probe_tt_27`` would
+read 360 deg high and cross at +265.04 deg.
+
+The gain margin is read where the phase first falls through -180 deg above
+the crossing. It tells you how far the loop gain can rise, for either sign.
+A loop with negative T(0) also fails if its gain falls until abs(T(0))
+reaches 1, and the 40 dB floor covers that side.
+
+Corners
+~~~~~~~
+
+Each corner runs at its own supply and at code 15. The step runs
+(``loop_step_CORNER_TEMP``) put 10 nA for 2 us into the amplifier output of
+the closed loop and follow G for 28 us after the pulse, with the operating
+point before and at the end held to the window.
+
+.. list-table:: Loop gain and step of ``bgr`` at the corners, runs ``loop_probe_CORNER_TEMP`` and ``loop_step_CORNER_TEMP``
    :header-rows: 1
 
    * - Case
-     - DC loop gain
-     - Unity gain
+     - T(0)
+     - abs(T(0))
+     - Crossing
      - Phase margin
+     - Gain margin
+     - G excursion
+     - G at the end
    * - tt, 27 C
+     - positive
      - 80.55 dB
-     - 114.2 kHz
+     - 114.18 kHz
      - 85.04 deg
+     - 14.00 dB at 762 kHz
+     - 0.435 mV
+     - within 1 nV
    * - ss_cold, -40 C
+     - positive
      - 76.85 dB
-     - 117.4 kHz
+     - 117.37 kHz
      - 84.73 deg
+     - 13.52 dB at 763 kHz
+     - 0.390 mV
+     - within 1 nV
    * - ff_hot, 125 C
+     - positive
      - 82.59 dB
-     - 108.7 kHz
+     - 108.66 kHz
      - 85.35 deg
+     - 14.30 dB at 734 kHz
+     - 0.491 mV
+     - within 1 nV
    * - sf_cold, -40 C
+     - positive
      - 81.61 dB
-     - 120.5 kHz
+     - 120.55 kHz
      - 85.27 deg
+     - 13.54 dB at 793 kHz
+     - 0.372 mV
+     - 48 nV
    * - fs_hot, 125 C
+     - positive
      - 79.69 dB
-     - 105.3 kHz
+     - 105.33 kHz
      - 85.12 deg
+     - 14.41 dB at 718 kHz
+     - 0.514 mV
+     - within 1 nV
    * - tt, -40 C
+     - positive
      - 79.91 dB
-     - 150.7 kHz
+     - 150.67 kHz
      - 83.35 deg
+     - 13.14 dB at 877 kHz
+     - no step run
+     -
    * - tt, 125 C
-     - 80.67 dB
-     - 84.1 kHz
+     - positive
+     - 80.71 dB
+     - 84.08 kHz
      - 86.69 deg
+     - 14.62 dB at 638 kHz
+     - no step run
+     -
 
-Each loop crosses unity once, and the least phase margin, 83.35 deg at tt,
--40 C, meets the 45 deg of the stretch row ``phase_margin``. The gain margin
+Every case passes, and the least margin is 83.35 deg at tt, -40 C
+(``loop_probe_tt_m40``). No step swings 1 nV or more past its point after
+the pulse, and every step ends within 100 uV of its point, so it settles.
+
+The gain margin
 of 13.1 to 14.6 dB at 638 to 877 kHz is set near the right-half-plane zero
 of the Miller capacitor at gm / (2 pi Cc) = 37.3 uS / (2 pi 4.99 pF) =
 1.19 MHz, with the gm of the LA copy from run ``amp_noise_tt_27``. That
 zero alone gives a phase margin of 90 deg - atan(114.2 / 1190) = 84.5 deg at
 tt, 27 C, against 85.04 deg.
 
+Mismatch
+~~~~~~~~
+
+The ten ``tt_mm`` seeds run at tt, 27 C (runs ``loop_probe_mm01`` to
+``loop_probe_mm10`` and ``loop_step_mm01`` to ``loop_step_mm10``).
+
+.. list-table:: Loop gain and step of ``bgr`` with mismatch, runs ``loop_probe_mmNN`` and ``loop_step_mmNN``
+   :header-rows: 1
+
+   * - Seed
+     - T(0)
+     - abs(T(0))
+     - Crossing
+     - Phase margin
+     - Step
+   * - 1
+     - positive
+     - 64.16 dB
+     - 113.06 kHz
+     - 85.04 deg
+     - settled
+   * - 2
+     - positive
+     - 87.40 dB
+     - 129.27 kHz
+     - 84.48 deg
+     - settled
+   * - 3
+     - positive
+     - 96.52 dB
+     - 121.51 kHz
+     - 84.94 deg
+     - settled
+   * - 4
+     - positive
+     - 67.13 dB
+     - 106.10 kHz
+     - 84.95 deg
+     - settled
+   * - 5
+     - positive
+     - 86.62 dB
+     - 114.67 kHz
+     - 85.19 deg
+     - settled
+   * - 6
+     - negative
+     - 82.65 dB
+     - 120.93 kHz
+     - 84.72 deg
+     - settled
+   * - 7
+     - negative
+     - 67.99 dB
+     - 104.47 kHz
+     - 85.33 deg
+     - settled
+   * - 8
+     - negative
+     - 69.82 dB
+     - 110.67 kHz
+     - 85.30 deg
+     - settled
+   * - 9
+     - positive
+     - 94.46 dB
+     - 120.74 kHz
+     - 84.87 deg
+     - settled
+   * - 10
+     - negative
+     - 65.17 dB
+     - 108.08 kHz
+     - 85.18 deg
+     - settled
+
+All ten seeds pass, the four with negative T(0) among them, and the least
+margin is 84.48 deg at seed 2. The ten steps move G by 0.397 to 0.467 mV,
+swing less than 1 nV past the point after the pulse, and end within 1 nV
+of it.
+
+Closed loop against the margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 85 deg the step into OUT shows no overshoot, and the step of S in the
+model below shows none for any margin down to 70 deg either, so a step
+judged by its overshoot cannot check the margin. The study therefore drives the closed loop of the first seed with negative T(0) (run
+``loop_compare_mm06``) with a 1 mV source in series with the amplifier's INN
+input, once in AC and once as a step with a 10 ns edge. V(ain) - V(b) over
+the source is the sensitivity S = 1/(1 + T).
+
+At the crossing abs(T) is 1, so the margin alone predicts S there as
+1/(1 - exp(j PM)). The step of S is predicted by a loop T = wc exp(-s tau)/s
+whose crossing wc and delay tau give the probe's crossing and margin. The
+first half time constant after the edge is left out, because loops of the
+same margin differ there with the makeup of their lag (a pole, a zero or a
+delay), by up to 0.09 of the step. Both predictions are repeated with half
+the margin and with a margin of the other sign, and both of those must miss.
+
+.. list-table:: Closed loop at seed 6 against the margin of ``loop_probe_mm06`` (120.93 kHz), run ``loop_compare_mm06``
+   :header-rows: 1
+
+   * - Margin assumed
+     - S predicted at the crossing
+     - Gap to S simulated
+     - Gap to the step, share of 1 mV
+   * - 84.72 deg (probe)
+     - 0.7421 at 47.64 deg
+     - 0.034
+     - 0.063
+   * - 42.36 deg (half)
+     - 1.3839 at 68.82 deg
+     - 0.776
+     - 0.615
+   * - -84.72 deg (other sign)
+     - 0.7421 at -47.64 deg
+     - 1.062
+     - 2.551
+
+The simulated S at 120.93 kHz is 0.7175 at 45.76 deg. Both gaps of the
+probe's margin lie within the tolerance of 0.1, and both wrong margins miss
+it by six times or more, so the comparison passes. S moves by about 0.01 per
+degree of margin near 85 deg, so the tolerance in S stands for about 10 deg.
+A margin that is wrong by less than that is not caught. The injection at INN
+is not an ideal break. Above a few MHz the pair's gate takes most of the
+step, and S falls to 0.30 at 10 MHz and 0.028 at 1 GHz. Some of the gaps of
+the probe's margin may come from the same loading near the crossing, which
+was not separated.
+
 Two more runs open the loop at tt, 27 C with a 1e9 H inductor from the
 amplifier output to G and drive G through 1 F. The plain break
-(``loop_break_tt_27``) gives the same 80.55 dB but 135.0 kHz and 88.62 deg,
+(``loop_break_tt_27``) gives the same 80.55 dB but 135.04 kHz and 88.62 deg,
 because the source then drives G's gate capacitance in place of the
 amplifier. With a second ``bgr_core`` whose G hangs on the amplifier output
 (``loop_replica_tt_27``) the break gives 114.18 kHz and 85.04 deg, as the
@@ -479,7 +680,7 @@ The same script runs the amplifier alone at the common mode and output that
 it holds in ``bgr``, with 1 V of AC on INP, and once more with 1 A into OUT
 for the output resistance (runs ``amp_gain_CORNER_TEMP``, the cases of the
 loop table). At 1 Hz the gain is 83.51 dB at tt, 27 C with 531 Mohm, and it
-ranges from 78.15 dB at ss_cold, -40 C (308 Mohm) to 87.10 dB at ff_hot,
+ranges from 78.19 dB at ss_cold, -40 C (309 Mohm) to 87.10 dB at ff_hot,
 125 C (773 Mohm). The architecture expected about 50 dB, and 46 dB at ss,
 -40 C.
 
@@ -495,22 +696,15 @@ to 10, runs ``amp_gain_mm01`` to ``amp_gain_mm10``) the gain at 1 Hz spans
 66.7 to 81.0 dB, and at seeds 1 and 9 the output resistance is negative (-124
 and -395 Mohm), so the DC gain of the amplifier is inverting there. In ``bgr``
 with mismatch (runs ``loop_probe_mm01`` to ``loop_probe_mm10``) the DC loop
-gain is negative at seeds 6, 7, 8 and 10, and ``cliprim.loop`` gives no margin
-for them. The other six have 84.48 to 85.19 deg at 106.1 to 129.3 kHz. The two
+gain is negative at seeds 6, 7, 8 and 10 (see Mismatch above). The two
 lists differ because the loop deck holds the core as well, so a seed draws
 other values for the amplifier (A - B in ``loop_probe_mm02`` is -1.57 mV, the
 offset in ``amp_gain_mm02`` +0.08 mV).
 
-Bode margins cannot judge a loop whose DC gain changes sign, so runs
-``loop_step_mm01`` to ``loop_step_mm10`` put 10 nA for 2 us into OUT. G
-moved by 0.40 to 0.47 mV and was back within 3 nV of its point at the end of
-the run, 28 us after the pulse, at all ten seeds, including the four without
-a margin. No Nyquist count was made.
-
 Input noise
 -----------
 
-``python3 benches/study/run_amp_noise.py`` (35 s, record
+``python3 benches/study/run_amp_noise.py`` (25 s, record
 ``amp_noise.json``) solves ``bgr`` at the case (run ``bgr_op_CORNER_TEMP``)
 and runs ``noise v(out) vcm dec 20 10 1e6`` on the amplifier alone at that
 point (run ``amp_noise_CORNER_TEMP``), saving the channel and flicker noise
@@ -575,9 +769,11 @@ or the amplifier must change.
 VREF and drift
 --------------
 
-``python3 benches/study/run_trim_bgr.py`` (300 s, record ``trim_bgr.json``)
-repeats the trim study with an ideal amplifier (Sizing, section Trim study
-with an ideal amplifier) on ``bgr``. Each corner is one run
+``python3 benches/study/run_trim_bgr.py`` (347 s with both model sets,
+records ``trim_bgr.json`` and ``trim_bgr_older.json``) repeats the trim study
+with an ideal amplifier (Sizing, section Trim study with an ideal amplifier)
+on ``bgr``. This section gives the combined models, which signoff uses, and
+section Model sets below the older ones. Each corner is one run
 (``trim_CORNER``) that sets all 32 codes by ``alter`` at 1.62 and 1.98 V and
 sweeps temperature from 25 C up to 125 C and down to -40 C in steps of 5 K,
 and once to 27 C, so that each point starts from its neighbour. G sits
@@ -590,9 +786,11 @@ test fails when it no longer matches ``build/``.
 
 The chosen code is 15 at every corner, as with the ideal amplifier. The
 worst drift is 3.72 ppm/K at ss_cold and 1.62 V, against the drift budget of
-11 to 13 ppm/K (DR9) and the 30 ppm/K limit. Note that ngspice 45 leaves out
-the TC of the ``res_xhigh_po_1p41`` body (DR22), so these drifts, like those
-of the ideal amplifier, see a resistor that hardly moves with temperature.
+11 to 13 ppm/K (DR9) and the 30 ppm/K limit. Note that ngspice 45 drops the
+body TC of ``res_xhigh_po_1p41`` with the combined models (DR22), so these
+drifts, like those of the ideal amplifier, see a resistor that hardly moves
+with temperature. With the older models ngspice applies the body TC, and the
+model-set study (section Model sets) gives at most 9.16 ppm/K.
 
 .. list-table:: Drift at code 15, runs ``trim_CORNER``, ideal-amplifier figures in parentheses
    :header-rows: 1
@@ -642,6 +840,156 @@ gives a gain of 13.088, which predicts 166.7 uV, while the formula's 9.69
 predicts 123.4 uV. The branch current of 1.4716 uA times R3 (48 units of
 7876.2 ohm) gives 556.34 mV, 7 uV from the simulated VREF.
 
+Model sets
+~~~~~~~~~~
+
+The PDK gives ngspice two sets of models, and they differ in the TC of the
+``res_xhigh_po`` body. Both write the body as a resistor whose value is an
+expression of its own voltage. The combined models (``libs.tech/combined``),
+which sign-off uses, put the body TC in a ``.model``. ngspice 45 does not
+apply a ``.model`` TC to such a resistor, so only the heads follow
+temperature, and one 5.3 um unit of ``res_xhigh_po_1p41`` gives 7874, 7877
+and 7854 ohm at -40, 27 and 125 C (-15 ppm/K, run ``res_tt``), while the
+model states -2361 ppm/K. The older models (``libs.tech/ngspice``) put
+tc1 = -1.47e-3/K and tc2 = 2.7e-6/K^2 on the instance line, which ngspice
+applies from the circuit's tnom of 27 C. The same unit then gives 8582, 7750
+and 6862 ohm (-1345 ppm/K, run ``unit_older_tt_typical`` of
+``python3 -m cliprim.sizing --units``). The control deck
+``benches/study/behavioural_tc.sp`` (run ``res_behavioural``) shows both
+cases with a third resistor, an expression of its own voltage with its TC on
+the instance line, which follows tc1.
+
+``python3 benches/study/run_trim_bgr.py`` runs the trim study of ``bgr``
+with both sets through the same decks, the combined set as runs
+``trim_CORNER`` and the older set as runs ``trim_older_CORNER``, one ngspice
+run a corner and set, three at a time. Every point is held to the
+operating-point window of its own set (the ``expected_ua`` or
+``expected_ua_older`` tables of the sizing parameter file), and all 2240
+points of every corner and set lay inside it. The comparison with the
+ideal-amplifier core runs with the combined set only. The study took 347 s
+of wall time and is recorded in ``benches/study/trim_bgr.json`` (combined)
+and ``benches/study/trim_bgr_older.json`` (older, with both sets side by
+side). The supply current is the current drawn from VDD by ``bgr`` in its
+testbench, which includes the IOUT branch that M5 drives into the copy of
+VREF.
+
+.. list-table:: Trim study of ``bgr`` with both model sets, at the chosen code
+   :header-rows: 1
+
+   * - Corner
+     - Set (run)
+     - Code
+     - Worse-supply drift
+     - VREF at 27 C, 1.62 V and 1.98 V
+     - VREF min and max, both supplies
+     - Branch current at 27 C, 1.62 V
+     - Supply current at 27 C, 1.62 V and 1.98 V
+   * - tt
+     - combined (``trim_tt``)
+     - 15
+     - 1.96 ppm/K
+     - 556.27, 556.40 mV
+     - 556.10, 556.45 mV
+     - 1.471 uA
+     - 11.79, 11.93 uA
+   * - tt
+     - older (``trim_older_tt``)
+     - 17
+     - 7.34 ppm/K
+     - 563.16, 563.28 mV
+     - 562.91, 563.66 mV
+     - 1.514 uA
+     - 12.13, 12.26 uA
+   * - ss_cold
+     - combined (``trim_ss_cold``)
+     - 15
+     - 3.72 ppm/K
+     - 556.65, 556.79 mV
+     - 556.39, 556.82 mV
+     - 1.281 uA
+     - 10.26, 10.38 uA
+   * - ss_cold
+     - older (``trim_older_ss_cold``)
+     - 18
+     - 8.25 ppm/K
+     - 568.23, 568.36 mV
+     - 567.88, 568.74 mV
+     - 1.489 uA
+     - 11.91, 12.04 uA
+   * - ff_hot
+     - combined (``trim_ff_hot``)
+     - 15
+     - 2.74 ppm/K
+     - 555.84, 555.98 mV
+     - 555.74, 556.08 mV
+     - 1.729 uA
+     - 13.87, 14.02 uA
+   * - ff_hot
+     - older (``trim_older_ff_hot``)
+     - 16
+     - 4.23 ppm/K
+     - 557.99, 558.11 mV
+     - 557.95, 558.42 mV
+     - 1.540 uA
+     - 12.37, 12.50 uA
+   * - sf_cold
+     - combined (``trim_sf_cold``)
+     - 15
+     - 3.53 ppm/K
+     - 555.41, 555.55 mV
+     - 555.24, 555.68 mV
+     - 1.278 uA
+     - 10.24, 10.36 uA
+   * - sf_cold
+     - older (``trim_older_sf_cold``)
+     - 17
+     - 9.16 ppm/K
+     - 562.84, 562.96 mV
+     - 562.47, 563.42 mV
+     - 1.474 uA
+     - 11.80, 11.93 uA
+   * - fs_hot
+     - combined (``trim_fs_hot``)
+     - 15
+     - 2.37 ppm/K
+     - 556.43, 556.57 mV
+     - 556.24, 556.61 mV
+     - 1.731 uA
+     - 13.88, 14.03 uA
+   * - fs_hot
+     - older (``trim_older_fs_hot``)
+     - 17
+     - 5.06 ppm/K
+     - 563.49, 563.61 mV
+     - 563.38, 563.90 mV
+     - 1.556 uA
+     - 12.48, 12.61 uA
+
+The worst drift is 3.72 ppm/K with the combined models and 9.16 ppm/K with
+the older ones (sf_cold, 1.62 V), both under the drift budget of 11 to
+13 ppm/K and the 30 ppm/K limit.
+
+VREF hardly depends on the model set, because it is R3 times a sum of
+currents that each cross a resistor of the same unit, so a TC common to
+every resistor cancels, and only the small change of each VBE with its
+current remains. The branch current and the supply current carry 1/R(T) of
+the unit itself and follow the set. At code 15 and 27 C, 1.62 V the two sets
+differ in VREF by at most 1.2 mV (ff_hot, 555.84 against 554.64 mV), while
+the branch current differs by up to 14% (ss_cold, 1.281 against 1.462 uA)
+and the supply current with it (10.26 against 11.69 uA), all read from the
+code 15 points of the same runs.
+
+The chosen code moves by one to three codes with the older models, because
+a current that falls as 1/R(T) changes the slope and the curvature of each
+VBE. One code moves VREF at 27 C by about 3.4 mV, so VREF at the chosen code
+lies 2 to 12 mV higher with the older set. Note that the untrimmed part
+drifts far more with the older models. At code 15 the worse-supply drift is
+30.9, 47.7, 21.6, 29.0 and 33.1 ppm/K at tt, ss_cold, ff_hot, sf_cold and
+fs_hot (``cliprim.drift`` on the code 15 points of runs
+``trim_older_CORNER``), against 1.96 to 3.72 ppm/K with the combined
+models. The trim bench chooses its code per corner, so the drift row holds
+with both sets.
+
 Measurement modules and tests
 -----------------------------
 
@@ -667,16 +1015,16 @@ error line and gives no verdict.
      - a sweep that does not rise, misses 1.62 or 1.98 V by over 0.1 mV,
        or steps by over 10 mV
    * - ``python3 -m cliprim.loop VOLTAGE CURRENT``
-     - the phase margin is at least 45 deg
+     - abs(T) crosses 1 once, the phase there lies between -180 and 0 deg,
+       the phase margin is at least 45 deg and abs(T(0)) is at least 40 dB
      - runs on different frequencies
    * - ``python3 -m cliprim.noise SPECTRUM --at 1000 10000``
      - every density asked for is at most 35 nV/rtHz
      - an unsorted spectrum, a frequency outside it
 
-``cliprim.loop`` also exits 1 when no single margin exists, where the gain
-never crosses 1, crosses it more than once, or lies 90 deg or more from 0
-in phase at the lowest frequency. With ``--break`` it reads one run of a
-loop opened at AC.
+``cliprim.loop`` prints the sign of T(0) with its figures and exits 1 when
+any part of that rule fails (see Stability rule). With ``--break`` it reads
+one run of a loop opened at AC.
 
 The tests ``tests/test_margins.py``, ``test_offset.py``,
 ``test_input_error.py``, ``test_loop.py``, ``test_noise.py`` and
@@ -784,9 +1132,10 @@ Budgets
      - met
    * - Phase margin 45 deg at -40 and 125 C (stretch row)
      - 83.35 deg
-     - ``loop_probe_tt_m40``
-     - met without mismatch. Four of ten mismatch seeds give no Bode
-       margin, and all ten step runs settled.
+     - ``loop_probe_tt_m40``, ``loop_probe_mm01`` to ``mm10``
+     - met at every corner and at all ten mismatch seeds, the four with
+       negative T(0) among them (least 84.48 deg at seed 2). All fifteen
+       step runs settled.
    * - Input noise 35 nV/rtHz (DR4)
      - 97.4 nV/rtHz at 10 kHz, 137.4 nV/rtHz at 1 kHz
      - ``amp_noise_tt_27``
@@ -805,7 +1154,8 @@ Budgets
    * - Drift 30 ppm/K, budget 11 to 13 ppm/K (DR9)
      - 3.72 ppm/K
      - ``trim_ss_cold``
-     - met, with the resistor TC that ngspice gives (DR22)
+     - met with both model sets, 3.72 ppm/K (``trim_ss_cold``) and
+       9.16 ppm/K (``trim_older_sf_cold``)
 
 The VREF sigma and the noise both follow from the error gain of 13 instead
 of 9. Their budgets must be redone at the simulated gain, together with the

@@ -133,11 +133,12 @@ you can follow it to the part that will close it.
      - The figures are corrected, the bias block mirrors the whole core
        current (0.88 to 1.17 uA), and the worst-case supply factor is 1.16.
      - The bias testbench at each corner and temperature.
-     - Open, and both corrected figures are contradicted by the resistor
-       study (Primitives, Resistor TC and corners). The model states
-       -2361 ppm/K, ngspice 45 simulates -15 ppm/K, and the res corners span
-       29.9%. See DR22 and DR24. ``brief:bench:bias``,
-       ``brief:study:res_tc_simulated``, ``brief:study:res_corner_spread``.
+     - Open. The resistor study (Primitives, Resistor TC and corners) puts
+       the -1330 ppm/K with the kit's older models (-1345 ppm/K simulated,
+       5.2% between res corners). The combined models, which signoff uses,
+       state -2361 ppm/K, simulate at -15 ppm/K in ngspice 45 and span 29.9%
+       between res corners. See DR22 and DR24. ``brief:bench:bias``,
+       ``brief:study:model_set``, ``brief:study:res_corner_spread``.
    * - **DR9, drift budget inputs.** One 1% step of R2 moves the slope of VREF
        by about 15 ppm/K, which leaves up to 7.6 ppm/K after quantisation.
        The switch count changes with the code, adding up to 600 ohm between
@@ -165,8 +166,8 @@ you can follow it to the part that will close it.
        its tail sits on its own output, and the input-error budget of DR6 is
        met without a cascode. The loop has a phase margin of 83 degrees or
        more in seven cases (runs ``loop_probe_CORNER_TEMP``). Under mismatch
-       the DC gain can change sign (DR28). ``brief:bench:loop``,
-       ``brief:study:loop_mismatch``.
+       the DC gain can change sign (DR28), and ``cliprim.loop`` now judges
+       either sign of T(0) (DR32). ``brief:bench:loop``.
    * - **DR11, input common mode from R2 taps.** At ff, 125 C, 1.98 V the
        pair's source sits near 0.69 V. Loads in strong inversion leave the
        pair no headroom, and taps at 0.8 of R2 leave 0.05 V while the error
@@ -325,17 +326,32 @@ design review.
    * - Finding
      - What the design must do
      - State now
-   * - **DR22, resistor TC lost in simulation.** The PDK writes the body of
-       ``res_xhigh_po`` as a resistor whose value depends on its own
-       voltage. ngspice 45 does not apply the tc1 and tc2 of a ``.model``
-       to such a resistor, so a 5.3 um unit simulates at -15 ppm/K while its
-       model states -2361 ppm/K (runs ``res_tt`` and ``res_behavioural``).
-       Signoff's simulations use the same simulator.
-     - VREF rests on resistor ratios, but the branch current, the bias
-       outputs, the start-up threshold and the curvature fit follow R(T).
-       The sizing must be worked out both with the TC that ngspice gives
-       and with the model's, and the design must meet its rows with either.
-     - Open. ``brief:study:res_tc_simulated``.
+   * - **DR22, resistor TC depends on the model set.** The combined
+       models, which signoff uses, write the body of ``res_xhigh_po`` as a
+       resistor whose value depends on its own voltage and put its TC in a
+       ``.model``. ngspice 45 does not apply a ``.model`` TC to such a
+       resistor, so a 5.3 um unit simulates at -15 ppm/K (7874, 7877 and
+       7854 ohm at -40, 27 and 125 C) while the model states -2361 ppm/K
+       (runs ``res_tt`` and ``res_behavioural``). The kit's older ngspice
+       models put -1.47e-3/K on the instance line, which ngspice applies,
+       and give 8582, 7750 and 6862 ohm, -1345 ppm/K (run
+       ``unit_older_tt_typical``). A third resistor in the control deck, an
+       expression of its own voltage with its TC on the instance line,
+       follows tc1. An earlier text of this table said that ngspice drops
+       the body TC of ``res_xhigh_po`` outright, which holds for the combined
+       models only.
+     - VREF rests on resistor ratios, but the branch current, the supply
+       current, the bias outputs, the start-up threshold and the chosen code
+       follow R(T), so every row must hold with both sets. The sizing writes
+       expected currents for each set, and the window is keyed by the set
+       and never widened (DR30).
+     - Open for the benches to come. ``tests/test_res_models.py`` holds
+       R(-40 C)/R(125 C) of one unit to the hand figure from each set's
+       coefficients (1.2506 and 1.0025) within 2%. The trim study of ``bgr``
+       holds with both sets, 3.72 ppm/K and 9.16 ppm/K at worst, VREF at code
+       15 within 1.2 mV between them (runs ``trim_CORNER`` and
+       ``trim_older_CORNER``). signoff judges the combined set alone.
+       ``brief:tool:res_tc``, ``brief:study:model_set``.
    * - **DR23, core mirror mismatch reaches VREF.** M3 turns its current
        into VREF. With the chosen unit (W 24, L 4, two units a device) the
        current mismatch is 1.07% (runs ``mirror_W24L4_mm01`` to ``mm40``),
@@ -414,7 +430,149 @@ design review.
        not assume a stable open loop (a Nyquist count or a step), and the
        start-up study must look for solutions above the intended current as
        well as below it.
-     - Open. ``brief:study:loop_mismatch``.
+     - Closed on the schematic for the loop, open for the second solution.
+       ``cliprim.loop`` reads the margin for either sign of T(0) (DR32). All
+       ten seeds pass with 84.48 to 85.33 deg, the four with negative T(0)
+       among them, and the closed-loop step settles at all ten and at the
+       five corners (study ``python3 benches/study/run_loop.py``, runs
+       ``loop_probe_mmNN``, ``loop_step_mmNN`` and
+       ``loop_step_CORNER_TEMP``). The search for other DC solutions waits
+       for the DC census. ``brief:study:dc_census``, ``brief:bench:loop``.
+
+Fourth review and the noise runs
+--------------------------------
+
+The fixes for DR22 to DR28 were examined in a fourth review of the cliprim
+architecture, in `.noise` runs of ``bgr`` on the schematic, and in a review
+of the noise plan (Design review of the reference and its bias block,
+sections Fourth review, Noise of bgr simulated and Review of the noise
+plan). Their findings are entered here as DR29 to DR38 under the names given
+there. A row that this repository has not yet covered names the pending row
+or the bench that will cover it.
+
+.. list-table:: Findings of the fourth review and the noise runs
+   :header-rows: 1
+   :widths: 30 28 24 18
+
+   * - Finding
+     - Fix in the design
+     - Test or run that shows the fix
+     - State now
+   * - **DR29, the fast-start hold ignores the RC of VREF (serious).** At
+       ss, res high, -40 C with a 1 us ramp, C_F charges through R3 (435 k)
+       and the switch in 5.35 us. A hold of about 10 us opens the switch at
+       15 us with VREF 6% low, and the rest takes 160 us through R_F against
+       the 50 us row.
+     - The hold outlasts the loop's settling plus 5 (R3 + R_switch) C_F,
+       about 40 us, and a hold of a few hundred microseconds also covers the
+       1 ms ramp. The start-up budget carries about 25 us for C_F.
+     - The startup bench at ss_cold and at the res-high crossing on both
+       ramps.
+     - Open: planned. The filter, its switch and the start-up circuit are
+       not built. ``brief:bench:startup``, ``brief:block:startup``,
+       ``brief:block:noise_filter``.
+   * - **DR30, the model-set study cannot pass the operating-point window
+       (serious).** With the older models the branch current differs from
+       the combined-set sizing value by +14.5% at tt, 125 C, by +28% at the
+       res-high corners at 125 C and by -20% at the res-low corners at
+       -40 C, so every sweep would be declared a false state.
+     - ``python3 -m cliprim.sizing`` writes the expected currents of each
+       model set, and ``cliprim.window`` is keyed by the set. The 10% is
+       never widened.
+     - ``tests/test_res_models.py``: a point of each set lies inside its own
+       window and outside the other's, at ss_cold, 125 C and ff_hot, -40 C.
+       The model-set study of the trim study (runs ``trim_older_CORNER``):
+       all 2240 points of each corner lie inside the window of their set.
+     - Closed for the trim study. With the older models the branch current
+       lies 0.80 to 1.29 times the combined value at code 15, and the chosen
+       code moves to 16 to 18. The idd, bias and startup benches follow as
+       they come. ``brief:study:model_set``, ``brief:tool:res_tc``.
+   * - **DR31, the offset budget leaves out M1 against M2, and M4.** A
+       current mismatch between M1 and M2 reaches VREF with a gain of about
+       0.83 VREF (3.9 mV for 0.85%), and M4 adds about 1 mV. Ten closed-loop
+       seeds give 14.3 mV of VREF sigma, above the 12.1 mV predicted.
+     - M1, M2 and M3 are each budgeted at 0.75% against their mean at twice
+       today's area, the amplifier at 0.7 mV, about 10.8 mV of VREF sigma.
+     - The 40-sample mc bench.
+     - Open: planned. ``brief:bench:mc``, ``brief:study:resize``,
+       ``refbias:spec:VREF_mc``.
+   * - **DR32, the stability rule passes a latch.** A loop whose T(0) is
+       below -1 without a right-half-plane open-loop pole is a latch, yet it
+       meets abs(T(0)) of at least 40 dB and gives a margin once the sign is
+       folded out. A stable loop crosses abs(T) = 1 near -90 degrees, a latch
+       near +90.
+     - ``cliprim.loop`` unwraps the phase of T from high frequency, reads the
+       margin as 180 degrees plus the phase at the crossing, and fails a
+       phase outside -180 to 0 degrees. A closed-loop step runs at every seed
+       and at the five corners.
+     - ``tests/test_loop.py``: a stable loop of each sign with the same
+       crossing gives the same margin, a latch with negative T(0) and a
+       left-half-plane pole fails, as do T(0) of -0.5, two crossings and
+       each limit just past. Run ``loop_compare_mm06`` holds the margin of
+       a negative seed to the closed loop's sensitivity.
+     - Closed in ``cliprim.loop`` and the loop study. The multiple of
+       360 deg is fixed at the lowest frequency (0 deg for a positive T(0),
+       -180 deg for a negative one) and not at the top of the sweep, because
+       every ``bgr`` run still lags 531 to 533 deg at 1 GHz, where a branch
+       fixed at the top would read ``loop_probe_tt_27`` 360 deg high. The
+       sign-off loop bench is not built. ``brief:bench:loop``.
+   * - **DR33, the kit's resistor is noiseless in ngspice.** One 5.3 um
+       unit fed 1 uA shows 1.5 nV/rtHz at 1 kHz with the combined models
+       (its heads only) and none with the older models, against
+       11.4 nV/rtHz of 4kTR. The body is an expression of its own voltage,
+       which ngspice treats as a noiseless controlled source.
+     - A resistor-noise study replaces each unit by a plain resistor of its
+       simulated value, the binding row holds with those shares added, and a
+       ``tool:`` pending row states what signoff's figure leaves out.
+     - One unit's density against 4kTR with each model set, and the
+       resistor-noise study.
+     - Open: planned. ``brief:bench:noise``, ``brief:study:res_noise``.
+   * - **DR34, flicker noise sets the margin of the noise row.** With a
+       2 kHz filter the total is 130 uV at tt and 137 uV at ss_cold, where
+       the flicker of the amplifier (75 uV), the PNPs (80 uV) and the core
+       mirror (45 uV) dominate.
+     - The amplifier loads at four times and M1 to M3 at twice their area,
+       and the filter at about 500 Hz (DR35).
+     - The noise bench at five corners before and after the resizing.
+     - Open: planned. ``brief:bench:noise``, ``brief:study:resize``.
+   * - **DR35, the noise row fails at the crossing sf_cold (serious).** At
+       sf_cold the 2 kHz filter gives 176 uV, and about 165 uV after both
+       resizes, against 150 uV, because the sf section lowers the PNP's
+       current gain to about 8.
+     - The noise table at all five corners and the filter corner at about
+       500 Hz (R_F about 32 Mohm, C_F 10 pF), 125 uV at sf_cold as built.
+     - The noise bench at five corners.
+     - Open: planned. ``brief:bench:noise``, ``brief:block:noise_filter``,
+       ``refbias:spec:noise``.
+   * - **DR36, the 60 uV stretch row was called out of reach.** The kit's
+       W0p68L0p68 PNP has about a ninth of the flicker of W3p40L3p40 at
+       0.35 uA, and a core on that array gave about 58 uV at the cold
+       corners with both resizes and the 500 Hz filter.
+     - The claim is withdrawn. That device's Is mismatch (1.66% a unit
+       against 0.22%) adds about 6 mV of VREF sigma, so the binding row keeps
+       W3p40L3p40 and the smaller device is recorded as an attempt at the
+       stretch row.
+     - The attempt with its noise and Monte Carlo figures, in the runs of
+       the resizing.
+     - Open: planned. ``brief:study:noise_stretch_attempt``,
+       ``brief:spec:noise_stretch``.
+   * - **DR37, four times the load area does not halve the amplifier's
+       flicker.** The loads carry 76% of its flicker power, so four times
+       their area leaves 0.66 of its amplitude (74.6 to 49.2 uV at ss_cold),
+       and the pull-up mirror keeps its share.
+     - The pull-up mirror is resized with the loads, and the cliprim
+       architecture states 0.66.
+     - The noise bench before and after the resize, with the loop's margin
+       held, in the runs of the resizing.
+     - Open: planned. ``brief:study:resize``.
+   * - **DR38, no stand-in value for R_F.** R_F carries no DC current, so
+       its simulated DC value is 0/0, while it is the second white source
+       (17 to 23 uV).
+     - Each stand-in takes the resistance of one unit run alone at the same
+       corner and temperature.
+     - The resistor-noise study lists R_F by name with its share against
+       kT/C_F.
+     - Open: planned. ``brief:study:res_noise``.
 
 Not settled
 -----------

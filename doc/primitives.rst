@@ -116,17 +116,26 @@ boxes.
 Guard ring
 ----------
 
-``guard_ring.draw_ptap(layout, box, net)`` draws a closed p-tap ring of
+``tap_ring.draw_ptap(layout, box, net)`` draws a closed p-tap ring of
 0.41 um around a box, with tap, li1 and metal1 on every side, and labels its
 metal1 with the net. It returns the ring's record, which the PNP array keeps
 in its own. The library cell ``guard_ring_ptap`` holds the ring around one
 diode-connected W0p68L0p68 PNP. A ring alone contains no device, and
 signoff's LVS refuses a schematic without one.
 
-``guard_ring.draw_ntap(layout, box, net)`` draws the same ring in n-tap and
+``tap_ring.draw_ntap(layout, box, net)`` draws the same ring in n-tap and
 paints one n-well over the ring and everything inside it. The mirror and the
 input pair use it as their well tap. Both rings come from
-``guard_ring.draw_tap``, and their records differ only in ``kind``.
+``tap_ring.draw_tap``, and their records differ only in ``kind``. Every
+primitive that needs a tap ring imports the module ``tap_ring``, which
+imports nothing of the library but the Magic writer, while ``guard_ring``
+holds the deep n-well ring and the two guard-ring library cells. No module of
+``cliprim/primitives`` imports one that imports it back, and
+``tests/test_build.py`` walks every import, those inside functions included,
+to hold that. ``tests/test_views.py`` builds every cell and compares the
+SHA-1 of its Tcl, SPICE, port list and matching record with
+``tests/cases/views.sha1``, written by ``python3 tests/test_views.py``. A
+change of any drawn cell must therefore come with a new record.
 
 Deep n-well ring
 ~~~~~~~~~~~~~~~~
@@ -438,7 +447,7 @@ an order that reads the same from both ends, so every device has its centroid
 at the middle of the row. One dummy unit at each end has its gate, source and
 drain on VDD. The whole row sits in one n-well, and an n-tap ring (tap, li1,
 metal1) on VDD encloses it 0.5 um from the units' cells and ties the well.
-``guard_ring.draw_ntap(layout, box, net)`` draws that ring. It is the p-tap
+``tap_ring.draw_ntap(layout, box, net)`` draws that ring. It is the p-tap
 ring of the guard ring section with n-tap in place of p-tap, and it paints
 the n-well over the ring and everything inside it.
 
@@ -582,7 +591,7 @@ With ``model=mirror.NFET`` the mirror primitive draws
 ``sky130_fd_pr__nfet_01v8`` units. The row, the unit order, the dummies and
 the wiring are those of the pfet mirror, with VSS in place of VDD. The units
 sit in the substrate, and a p-tap ring (tap, li1, metal1) on VSS encloses the
-row 0.5 um from the units' cells. ``guard_ring.draw_ptap(layout, box, net)``
+row 0.5 um from the units' cells. ``tap_ring.draw_ptap(layout, box, net)``
 draws that ring, the same ring that encloses the PNP array. One dummy unit at
 each end has its gate, source and drain on VSS.
 
@@ -1327,7 +1336,9 @@ The matching record holds the path (``path_um``), the shielded length
 the signal nets IN and OUT with the line's layer and width, the net of each
 side line and of the plate (``shield_nets``, VSS for all three), the gap, the
 widths of the side lines and the plate, the via count of each side, and the
-resistor segment.
+resistor segment (its box, width, length and model). The metal2 resistor
+marker splits the line into IN and OUT for LVS, so without it the line is one
+net, and the check holds the marker to the record.
 
 ``python3 -m cliprim.matching build/shield_line_L40`` takes the line as the
 metal2 shape under the IN label, which must also hold the OUT label. A path of
@@ -1357,8 +1368,13 @@ lines and the plate are grown from their labels through via1.
      - a metal2 shape on a side line's path or a metal1 shape under the line
        is not on its record's net, or the line itself is joined to a shield
        net
+   * - resistor
+     - no marker lies on the line, a marker lies off the line's metal2, more
+       than one lies on it, an edge lies farther from the record's box than
+       the length tolerance, or the line less the marker is not one piece at
+       IN and one at OUT
 
-.. list-table:: Planted fault
+.. list-table:: Planted faults
    :header-rows: 1
 
    * - Patch
@@ -1367,6 +1383,15 @@ lines and the plate are grown from their labels through via1.
    * - ``shield_deleted``
      - no right side line and none of its vias in ``shield_line_L50_B2``
      - shield
+   * - ``shield_marker_removed``
+     - the resistor marker of ``shield_line_L50_B2`` painted as plain metal2
+     - resistor
+
+A random draw of layout mutations had found that deleting the marker or
+moving it 2 um off the line passed. ``tests/test_shield.py`` now holds both
+cases, a marker moved one, two and three grid steps along the line (the
+third fails), one a step narrower than the line, a second marker, a marker
+on a side line and one at the start of the line.
 
 Capacitance to the shields
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1445,7 +1470,7 @@ generator draws the poly contacts in another way than the cell expects.
 
 An nfet sits inside a p-tap ring (tap, li1, metal1) on the bulk net B, and a
 pfet inside an n-tap ring on B, with one n-well under the ring and the
-device. The rings are ``guard_ring.draw_ptap`` and ``guard_ring.draw_ntap``,
+device. The rings are ``tap_ring.draw_ptap`` and ``tap_ring.draw_ntap``,
 0.5 um from the generator's cell.
 
 .. list-table:: Cells
@@ -1624,8 +1649,8 @@ netlist of ``mos_n_trim_switch`` itself, fed 1.5 uA from D to S.
      - 4.94%
 
 The step from ngspice is 15% smaller than the typical unit, as the res low
-corner gives. Note that ngspice does not apply the TC of the unit's body
-(section Resistor TC and corners). With the TC that the model states, applied
+corner gives. Note that with the combined models ngspice does not apply the
+TC of the unit's body (section Resistor TC and corners). With the TC that the model states, applied
 by the resistor's model equations, the step at 125 C is 20% smaller again,
 and the jump is 4.94% of it, still under 5% with the source at 0.45 V.
 Eight fingers, scaled from the same run, would give about 5.9% of the
@@ -1665,11 +1690,21 @@ primitive adds one judge module. The properties of the resistor string, the
 mirror and the input pair are given in their own sections. Every record's
 rings are held to their layers, closure, label and contacts as below.
 
+A ring record must carry all of ``kind``, ``layers``, ``net``, ``closed``,
+``inner_um``, ``outer_um``, ``width_um`` and ``contact_gap_um``, and a record
+that lacks one fails with exit 2. The kind is ptap, ntap or dnw, and the
+layers must be exactly those of the kind. Before this rule, a deep n-well
+ring whose record had lost its ``kind`` and its ``dnwell`` layer skipped the
+deep n-well check (case ``tests/cases/ring_dnw_unmarked.match.json``). The
+judge also fails any deep n-well drawn outside the outer box of every dnw ring
+of the record, so a record that calls the ring a tap ring, or leaves it out,
+fails as well.
+
 A tap ring must be tied down along every side, because a ring contacted at
 one side only leaves the far side to the resistance of the tap. The check
 therefore takes each side of the ring over the length of the enclosed box
 and fails when a stretch longer than the record's ``contact_gap_um`` has no
-licon, or no mcon. The rings of ``guard_ring.draw_tap`` record 0.70 um. Their
+licon, or no mcon. The rings of ``tap_ring.draw_tap`` record 0.70 um. Their
 contact strips stop up to 0.68 um short of an inner corner, and one missing
 square inside a strip leaves 0.51 um. ``tests/test_ring_contacts.py`` holds
 the rule to a gap 5 nm past and 5 nm inside the limit, in the middle and at
@@ -1995,9 +2030,9 @@ Resistor TC and corners
 
 The resistor figures come from one core unit of
 ``sky130_fd_pr__res_xhigh_po_1p41`` (l = 5.3 um) fed with 1 uA, stepped to
--40, 27 and 125 C in one run of each library section (runs ``res_tt``,
-``res_hh``, ``res_hl``, ``res_ll`` and ``res_lh``, deck
-``benches/study/res_tc.cir``). In the combined library the sections ``hh``
+-40, 27 and 125 C in one run of each section of the combined library, which
+sign-off uses (runs ``res_tt``, ``res_hh``, ``res_hl``, ``res_ll`` and
+``res_lh``, deck ``benches/study/res_tc.cir``). In the combined library the sections ``hh``
 and ``hl`` read the high resistor parameters and ``ll`` and ``lh`` the low
 ones, and the five transistor corners keep the nominal resistor.
 
@@ -2042,29 +2077,59 @@ which is -2.47e-3/K at rs = 2000 ohm/sq, and tc2 = 2.7e-6/K^2. The heads
 carry tc1 = -4.3e-4/K and tc2 = -1.3e-5/K^2. The res corners set rs to 2300
 and 1700 ohm/sq.
 
-Both figures of DR8 are contradicted. The simulated TC is near zero because
-ngspice does not apply the body's TC. The PDK writes the body as a resistor
-whose value is an expression of its own voltage (its voltage coefficient),
-and ngspice 45 does not apply the tc1 and tc2 of a ``.model`` to such a
-resistor. Only the heads, about 2% of the unit, then follow temperature, and
-the hand figure with the head TC alone matches the simulation within 0.01%.
-The control deck ``benches/study/behavioural_tc.sp`` (run
-``res_behavioural``) shows this with two resistors of one model, a plain one
-that gives -2387 ppm/K and one written as an expression that gives 0. The
-model's own coefficients give -2361 ppm/K. The review's -1330 ppm/K follows
-from the -1.47e-3/K term alone with heads without TC (-1356 ppm/K by the
-same hand calculation), which is not what the model holds. The corner spread
-is ten times the review's figure, because the sheet resistance moves by
-300 of 2000 ohm/sq each way. That spread enters the bias outputs and the
-start-up threshold, whose windows were worked out with 2.9%, and it is DR24
-of the project's design review table (``brief:study:res_corner_spread``).
+With the combined models the simulated TC is near zero, because ngspice
+does not apply the body's TC there. The combined models write the body as a
+resistor whose value is an expression of its own voltage (its voltage
+coefficient), with tc1 and tc2 in a ``.model``, and ngspice 45 does not
+apply the TC of a ``.model`` to such a resistor. Only the heads, about 2% of
+the unit, then follow temperature, and the hand figure with the head TC
+alone matches the simulation within 0.01%. The model's own coefficients
+give -2361 ppm/K.
 
-Note therefore that every simulation of this resistor in ngspice, sign-off
-included, sees a unit that hardly moves with temperature, while its model
-states about -2400 ppm/K. VREF rests on resistor ratios and is hardly
-touched, but the branch current, the bias outputs and the curvature fit
-follow R(T). This is DR22 of the project's design review table, and the row
-``brief:study:res_tc_simulated`` of ``signoff/pending`` holds it open.
+ngspice does apply a TC that is written on the instance line of such a
+resistor. The control deck ``benches/study/behavioural_tc.sp`` (run
+``res_behavioural``, 1 uA into each of three 7741 ohm resistors) shows both
+cases. A plain resistor with a ``.model`` TC gives -2387 ppm/K, the same
+``.model`` on an expression of the resistor's own voltage gives 0, and the
+same expression with tc1 and tc2 on its instance line gives -2386 ppm/K,
+taken from the circuit's tnom of 27 C.
+
+The kit's older ngspice models (``libs.tech/ngspice``) write the body in
+that last way, with tc1 = -1.47e-3/K and tc2 = 2.7e-6/K^2 on the instance
+line and one head of 232 ohm without TC. ngspice applies that TC, and the
+same unit gives 8582, 7750 and 6862 ohm at -40, 27 and 125 C
+(run ``unit_older_tt_typical`` of ``python3 -m cliprim.sizing --units``),
+which is -1345 ppm/K. The hand figure from
+the older model's coefficients agrees within 0.01%. The review's
+-1330 ppm/K is therefore the TC of the older models, and not the
+-2361 ppm/K that the combined models state. The older models move the unit
+by 5.2% between res high and low at 27 C (7953 and 7547 ohm, runs
+``unit_older_tt_high`` and ``unit_older_tt_low``), where the combined models
+move it by 29.9%, because their sheet resistance moves by 300 of
+2000 ohm/sq each way. Neither set gives the review's 2.9%. The combined
+spread enters the bias outputs and the start-up threshold, whose windows
+were worked out with 2.9%, and it is DR24 of the project's design review
+table (``brief:study:res_corner_spread``).
+
+Note therefore that a simulation with the combined models, sign-off
+included, sees a unit that hardly moves with temperature although its model
+states about -2400 ppm/K, while the older models give about -1350 ppm/K.
+VREF rests on resistor ratios and hardly depends on the model set, but the
+branch current, the supply current, the bias outputs, the start-up
+threshold and the curvature fit follow R(T). The sizing script therefore
+writes the expected branch current for each model set (Sizing, section Model
+sets). This is DR22 of the project's design review table, and the
+rows ``brief:tool:res_tc`` and ``brief:study:model_set`` of
+``signoff/pending`` hold it open.
+
+``tests/test_res_models.py`` runs the unit with each model set from -40 to
+125 C, one ngspice run a set, and holds R(-40 C)/R(125 C) within 2% of the
+hand figure from the coefficients that the kit's files state, 1.2506 with
+the older models and 1.0025 with the combined ones. It also checks that the
+kit's files still hold those coefficients where the hand figure expects
+them, holds the 2% limit just inside and just past on either side, runs the
+older res corners against the 5.2% spread, and must fail on a missing or
+garbled model library.
 
 ``tests/test_mismatch.py`` holds every hand function to a known case, the
 sample statistics to samples of known sigma, each limit to a figure just

@@ -12,7 +12,8 @@ corner, temperature and code. The same command writes ``sizing/bgr.param``,
 a SPICE include with the same units, and ``benches/study/core_ideal.cir``,
 the core with an ideal amplifier. All three files start with a line that
 names ``cliprim.sizing`` as their generator, and you regenerate them rather
-than edit them. A run takes about 70 s with one ngspice process at a time.
+than edit them. A run takes about 90 s with one ngspice process at a time
+(87 s for the run that wrote today's file).
 
 Every resistor is a whole number of one ``sky130_fd_pr__res_xhigh_po_1p41``
 unit of l = 5.3 um, one instance a unit. The core is the one of the
@@ -286,20 +287,24 @@ bench's own code.
 Operating-point window
 ----------------------
 
-``cliprim.window.in_window(corner, temperature, code, current)`` holds a
-bench's branch current within 10% of the value in the parameter file for
-that corner, temperature and code, and returns the verdict with the ratio to
-the sizing value. ``cliprim.window.in_offset_window`` holds it at no less
-than 70%, for the start-up runs with plus and minus 3 sigma of amplifier
-offset. A DC bench's post script calls one of them, or runs the command
+``cliprim.window.in_window(corner, temperature, code, current, a_minus_b,
+models="combined")`` holds a bench's branch current within 10% of the value
+in the parameter file for that corner, temperature and code, taken from the
+table of the model set that the bench runs (``expected_ua`` for the combined
+models, ``expected_ua_older`` for the older ones). It also holds V(A) - V(B)
+within 10 mV, and returns the verdict with the ratio to the sizing value.
+``cliprim.window.in_offset_window`` holds the current at no less than 70%,
+for the start-up runs with plus and minus 3 sigma of amplifier offset. A DC
+bench's post script calls one of them, or runs the command
 
 .. code-block:: none
 
-   python3 -m cliprim.window --corner ss_cold --temp -40 --code 15 --current 1.27e-6
+   python3 -m cliprim.window --corner ss_cold --temp -40 --code 15 --current 1.27e-6 --a-minus-b 0 --models combined
 
 which prints ``op_ratio = N`` and exits 0 inside the window and 1 outside
-it. A corner, temperature or code without a table entry, or a missing or
-unreadable parameter file, raises ``WindowError`` and exits 2.
+it. A corner, temperature or code without a table entry, an unknown model
+set, or a missing or unreadable parameter file, raises ``WindowError`` and
+exits 2.
 
 The study deck ``benches/study/core_false_state.cir``, included after the
 models and ``core_ideal.cir``, holds the ideal-amplifier core (a voltage
@@ -308,6 +313,16 @@ into B to A, VREF and Q3) at a ``.nodeset`` near zero. ngspice settles there
 at 29 fA with A and B at 31 nV, and the window refuses it.
 ``tests/test_window.py`` runs that deck, and checks the window just inside
 and just past 10% and 70% at codes 0 and 31.
+
+The current alone does not show that the loop regulates. An amplifier held
+at a rail can leave the branch current near its sizing value by chance, with
+A and B tens of millivolts apart, so the window also fails a point whose
+A - B exceeds 10 mV in either sense. That is about twelve times the
+amplifier's offset sigma of 0.81 mV (Error amplifier, section Input offset)
+and four times the 3-sigma offset that the start-up runs insert.
+``tests/test_window.py`` holds the limit 10 uV inside and past it in both
+senses, and fails a point at the intended current with A - B of 35 mV at
+tt, ss_cold and ff_hot.
 
 Drift and trim search
 ---------------------
@@ -324,22 +339,105 @@ the row's supply. A table where a supply lacks a code, a code lacks a
 temperature, or a field is not a number stops with ``DriftError`` and
 exit 2. The limit is 30 ppm/K.
 
-Resistor TC of the model
-------------------------
+Model sets
+----------
 
-ngspice 45 leaves the model TC of the res_xhigh_po body out (DR22 of the
-project's design review table), so the unit simulates nearly flat, and the
-sizing above uses what the simulator gives, as sign-off does. The figures
-below apply the model's body TC (tc1 = -2.47e-3/K, tc2 = 2.7e-6/K^2 at
-25 C, heads as simulated) to every resistor in the fitted model. They are a
-calculation, not a simulation, from ``python3 -m cliprim.sizing``.
+The PDK carries two sets of models for ngspice, the combined library
+(``libs.tech/combined``) that sign-off uses and the older library
+(``libs.tech/ngspice``). They differ in the TC of the ``res_xhigh_po`` body.
+Both write the body as a resistor whose value is an expression of its own
+voltage. The combined models put its TC in a ``.model``, which ngspice 45
+drops for such a resistor, so only the heads follow temperature and the unit
+moves by -15 ppm/K. The older models put tc1 = -1.47e-3/K and
+tc2 = 2.7e-6/K^2 on the instance line, which ngspice applies, so the unit
+moves by -1345 ppm/K (Primitives, section Resistor TC and corners). The
+older models also move the unit by 5.2% between res high and low, where the
+combined models move it by 29.9%.
 
-.. list-table:: Fitted model with and without the body TC
+The sizing is made once, with the combined models. The script then runs the
+fit deck again at every corner with the older models, at the same whole
+units, and writes the expected branch current of that set to the tables
+``[expected_ua_older.CORNER]``, in the same layout as
+``[expected_ua.CORNER]``. The units, the nominal code and every figure of
+the combined set stay as they are. A corner of the older set is composed
+from the files that the older library's own sections include, with its
+Monte Carlo switches at 0:
+
+.. code-block:: none
+
+   .param mc_mm_switch=0
+   .param mc_pr_switch=0
+   .include corners/ss.spice
+   .include r+c/res_high__cap_high.spice
+   .include r+c/res_high__cap_high__lin.spice
+   .include corners/ss/specialized_cells.spice
+
+The paths are relative to the older library's ``ngspice`` folder. The tt
+corner uses ``res_typical__cap_typical``, which gives the same files as the
+library's ``tt`` section. You name the set with the ``models`` argument
+(``combined`` or ``older``) of ``library_path`` and ``corner_header``, and
+``--older-library`` gives the script another older library. With the
+older models the open-loop core at tt agrees with the fit within 0.061% at
+codes 0, 15 and 31 and at -40, 27 and 125 C, under the same 2% limit.
+
+``python3 -m cliprim.sizing --units`` runs only the resistor unit with each
+set at each res corner (runs ``unit_SET_tt_RES``), prints it against its
+hand figure and writes nothing. It exits 1 when R(-40 C)/R(125 C) misses the
+hand figure by more than 2%.
+
+.. list-table:: Expected branch current with the older models in uA, ``python3 -m cliprim.sizing``
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 at -40, 27, 125 C
+     - Code 15 at -40, 27, 125 C
+     - Code 31 at -40, 27, 125 C
+     - Older over combined at code 15
+   * - tt
+     - 1.221, 1.380, 1.602
+     - 1.346, 1.494, 1.694
+     - 1.535, 1.669, 1.833
+     - 0.916, 1.017, 1.149
+   * - ss_cold
+     - 1.193, 1.348, 1.565
+     - 1.315, 1.460, 1.655
+     - 1.500, 1.631, 1.793
+     - 1.028, 1.141, 1.290
+   * - ff_hot
+     - 1.250, 1.413, 1.641
+     - 1.377, 1.530, 1.735
+     - 1.570, 1.707, 1.877
+     - 0.798, 0.886, 1.001
+   * - sf_cold
+     - 1.191, 1.344, 1.557
+     - 1.312, 1.456, 1.647
+     - 1.497, 1.625, 1.782
+     - 1.029, 1.140, 1.285
+   * - fs_hot
+     - 1.253, 1.418, 1.649
+     - 1.381, 1.535, 1.744
+     - 1.575, 1.714, 1.887
+     - 0.799, 0.888, 1.005
+
+Over every code and temperature the two sets differ by a factor of 0.797
+(ff_hot, -40 C) to 1.291 (ss_cold, 125 C). That is more than the 10% of
+the operating-point window, so a bench is judged against the table of the
+set that it runs, and the window is never widened to cover both. With the
+older models the current rises with temperature at every code, because
+every resistor carries the body TC, and the res corners move it by only
+about 5%.
+
+The script also applies the body TC that the combined models state
+(tc1 = -2.47e-3/K, tc2 = 2.7e-6/K^2 at 25 C, heads as simulated) to every
+resistor of the fitted model. The figures below are a calculation, not a
+simulation, from ``python3 -m cliprim.sizing``.
+
+.. list-table:: Fitted model with and without the body TC of the combined models
    :header-rows: 1
 
    * - Figure
      - As simulated
-     - Model TC applied
+     - Body TC applied
    * - Unit R(-40 C)/R(27 C), R(125 C)/R(27 C)
      - 0.9996, 0.9970 (fit deck, R3 string)
      - 1.174, 0.785
@@ -356,9 +454,8 @@ calculation, not a simulation, from ``python3 -m cliprim.sizing``.
      - 11 units
      - 6 units
 
-With the model's TC the code range still holds the optimum, but R4 would
-have to be about half, and the branch current would leave the 10% window at
-both ends of the temperature range. If a later ngspice applies the body TC,
+With that TC the code range still holds the optimum, but R4 would have to be
+about half. If a later ngspice applies the body TC of the combined models,
 you must run ``python3 -m cliprim.sizing`` again before any bench judges its
 operating point.
 
@@ -367,13 +464,18 @@ Tests
 
 ``python3 -m pytest tests/test_sizing.py tests/test_drift.py
 tests/test_window.py`` makes four short ngspice runs: the fit deck, Q1 alone
-at 80 C, a garbled model library, and the false state. A model library that
-does not exist stops the script with ``SIZING ERROR`` and exit 2 before any
-run, and the garbled one stops it at ngspice's error, in both cases before
-any file is written. Equation (11) is checked on synthetic fits with the
-paper's ideal currents, where R4 must be R2 / (eta - 1), and the box drift
-against a hand figure of three points, (0.552 - 0.550) / 0.551 / 165 K =
-22.0 ppm/K.
+at 80 C, a garbled model library, and the false state. A model library
+that does not exist, combined or older, stops the script with
+``SIZING ERROR`` and exit 2 before any run, and the garbled one stops it at
+ngspice's error, in both cases before any file is written. Equation (11) is
+checked on synthetic fits with the paper's ideal currents, where R4 must be
+R2 / (eta - 1), and the box drift against a hand figure of three points,
+(0.552 - 0.550) / 0.551 / 165 K = 22.0 ppm/K. The older corner's model lines
+are held to the files of the older library's ``tt`` section.
+
+``tests/test_res_models.py`` runs the unit with each model set and holds a
+point of each set inside its own window and outside the other's, at ss_cold,
+125 C and at ff_hot, -40 C, read from the committed parameter file.
 
 Reference core
 --------------
@@ -638,10 +740,12 @@ times R3 (48 units of 7876.2 ohm) gives a hand figure of 556.2 mV, which is the
 simulated VREF.
 
 Note that these drifts rest on a resistor that hardly moves with
-temperature in ngspice (DR22), and the sizing was made against the same
-simulator. The design review's budget assumes the model's own TC. The sizing
-script's estimate with that TC is 64 ppm/K at the nominal code and
-9.1 ppm/K at code 19. It was not simulated here.
+temperature, because ngspice drops the body TC of the combined models
+(DR22), and the sizing was made with the same models. The design review's
+budget assumes the model's own TC. The sizing script's estimate with that TC
+is 64 ppm/K at the nominal code and 9.1 ppm/K at code 19. It was not
+simulated here. The model-set study runs the closed ``bgr`` with the older
+models, whose body TC ngspice applies (runs ``trim_older_CORNER``).
 
 Three settings of the testbench are needed to keep every point on the
 intended branch, and each was found by a run that failed its window:

@@ -13,7 +13,7 @@ make        # draws every primitive into build/, writes the xschem symbols, sche
 make test   # installs pytest if it is missing, then runs the tests
 ```
 
-You also need xschem for `make netlist`, which writes `netlist/bgr_core.spice`, `netlist/amp.spice` and `netlist/bgr.spice` from the schematics of the same names in `xschem/`. `make symbols` writes the xschem symbol of every cell that the reference uses from its port list, the symbols of `bgr_core` and `amp`, and the three schematics from their connection tables (`python3 -m cliprim.symbols`). `python3 -m cliprim.sizing` sizes the reference core from ngspice runs of the PDK's PNP and writes `sizing/bgr.toml` and `sizing/bgr.param`; `doc/sizing.rst` describes it, together with the drift measurement (`python3 -m cliprim.drift`), the operating-point window (`python3 -m cliprim.window`) and the core schematic. `doc/amplifier.rst` describes the error amplifier `amp` and the closed reference `bgr`, with the studies of its offset, saturation margins, input error over the supply, loop gain, noise and trimmed drift, and their measurement commands (`python3 -m cliprim.offset`, `cliprim.margins`, `cliprim.input_error`, `cliprim.loop` and `cliprim.noise`). `make match` runs the matching check on every built cell, and `make signoff` runs `signoff run signoff/refbias.toml`. CI runs `.ci/run`, which installs what is missing, runs `make` and `make test`, prints `signoff/pending`, and runs the whole sign-off.
+You also need xschem for `make netlist`, which writes `netlist/bgr_core.spice`, `netlist/amp.spice` and `netlist/bgr.spice` from the schematics of the same names in `xschem/`. `make symbols` writes the xschem symbol of every cell that the reference uses from its port list, the symbols of `bgr_core` and `amp`, and the three schematics from their connection tables (`python3 -m cliprim.symbols`). `python3 -m cliprim.sizing` sizes the reference core from ngspice runs of the PDK's PNP and writes `sizing/bgr.toml` and `sizing/bgr.param`, with the expected branch currents for both of the PDK's model sets (the combined models that signoff uses, and the older ngspice models, which apply the resistor's TC); `doc/sizing.rst` describes it, together with the drift measurement (`python3 -m cliprim.drift`), the operating-point window (`python3 -m cliprim.window`) and the core schematic. `doc/amplifier.rst` describes the error amplifier `amp` and the closed reference `bgr`, with the studies of its offset, saturation margins, input error over the supply, loop gain for either sign of its DC return ratio, noise and trimmed drift with both model sets, and their measurement commands (`python3 -m cliprim.offset`, `cliprim.margins`, `cliprim.input_error`, `cliprim.loop` and `cliprim.noise`). `make match` runs the matching check on every built cell, and `make signoff` runs `signoff run signoff/refbias.toml`. CI runs `.ci/run`, which installs what is missing, runs `make` and `make test`, prints `signoff/pending`, and runs the whole sign-off.
 
 ## Primitives
 
