@@ -9,8 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from cliprim import sizing, symbols, window  # noqa: E402
-from cliprim.primitives import core_cells  # noqa: E402
+from cliprim import sizing, startpoint, symbols, window  # noqa: E402
 
 STUDY = Path(__file__).resolve().parent
 if str(STUDY) not in sys.path:
@@ -24,11 +23,6 @@ SPICEINIT = ideal.SPICEINIT
 CORNERS = ideal.STUDY_CORNERS
 SUPPLIES = ideal.SUPPLIES
 
-# Shifts from tt of the core mirror's VSG, the pair's VSG and the load voltage at 27 C, by MOS
-# section, read from the operating points of the margin study (runs op_CORNER_TEMP)
-SHIFTS = {"tt": (0.0, 0.0, 0.0), "ss": (0.002, 0.076, 0.009), "ff": (-0.001, -0.074, -0.008),
-          "sf": (0.029, 0.129, -0.032), "fs": (-0.028, -0.132, 0.033)}
-
 # Testbench of bgr: supply, trim code and the M5 output into a copy of VREF, whose current is
 # the branch current that the sizing window judges. Ideal sources here belong to the bench only.
 HARNESS = ["Xbgr vref iout trim0 trim1 trim2 trim3 trim4 vdd 0 bgr",
@@ -37,9 +31,7 @@ HARNESS = ["Xbgr vref iout trim0 trim1 trim2 trim3 trim4 vdd 0 bgr",
            "Ecopy icopy 0 vref 0 1",
            "Viout iout icopy 0"]
 
-# Nodes of bgr by their ngspice names
-NODES = {"a": "xbgr.a", "b": "xbgr.b", "g": "xbgr.g", "vref": "vref", "s": "xbgr.xamp.s",
-         "da": "xbgr.xamp.da", "db": "xbgr.xamp.db", "x": "xbgr.xamp.x"}
+NODES = startpoint.NODES
 
 
 class DeckError(RuntimeError):
@@ -78,31 +70,14 @@ def corner_of(corner: str) -> sizing.Corner:
 
 def estimate(corner: str, celsius: float, vdd: float | None = None) -> dict[str, float]:
     """Rough node voltages at the intended point, good enough to start Newton there."""
-    process = corner_of(corner).process
     vdd = corner_of(corner).vdd if vdd is None else vdd
-    mirror, pair, load = SHIFTS.get(process, SHIFTS["tt"])
-    offset = celsius - 27.0
-    va = 0.670 - 0.00188 * offset
-    gate = vdd - (1.049 - 0.00176 * offset + mirror)
-    drain = 0.435 - 0.00107 * offset + load
-    return {"a": va, "b": va, "g": gate, "vref": 0.55, "s": va + 0.380 - 0.0020 * offset + pair,
-            "da": drain, "db": drain, "x": gate}
+    return startpoint.estimate(corner_of(corner).process, celsius, vdd)
 
 
 def nodeset(corner: str, celsius: float, vdd: float | None = None, prefix: str = "xbgr.") -> str:
-    """A .nodeset at the intended point, with every trim tap at its share of A.
-
-    Without it the loop settles in a false state (at ss_cold a branch current of 0.44 uA with
-    VREF at 0.19 V), because bgr has no start-up circuit yet.
-    """
-    points = {NODES[name]: value for name, value in estimate(corner, celsius, vdd).items()}
-    r2 = core_cells.plans()["res_string_R2_L5p30"]
-    va = points[NODES["a"]]
-    for name in r2.units:
-        for tap in r2.segment_taps(name):
-            after = int(tap[2:])
-            points[f"{prefix}xcore.{tap.lower()}"] = round(va * after / r2.units[name], 4)
-    return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in points.items())
+    """A .nodeset at the intended point, with every trim tap at its share of A."""
+    vdd = corner_of(corner).vdd if vdd is None else vdd
+    return startpoint.nodeset(corner_of(corner).process, celsius, vdd, prefix)
 
 
 def code_alters(code: int, vdd: float) -> list[str]:
