@@ -37,8 +37,15 @@ you can follow it to the part that will close it.
        nor the trim search is changed to catch it.
      - ``[[fault]]`` on ``spec:drift``, simulated before it is listed, and a
        recorded run of the both-halved case.
-     - Open: not built yet. ``brief:fault:r4a_half``,
-       ``brief:study:r4_both_halved``.
+     - Open, a listed miss. With R4a alone at half value the trim search
+       moves to code 8 and the drift after it is at most 17.70 ppm/K
+       (ss_cold, 1.62 V) against 30 ppm/K, so ``spec:drift`` still holds
+       (runs ``trim_r4a_CORNER`` of ``python3 benches/study/run_r4_halved.py``,
+       and the fault's own signoff run at tt gave the same 16.51 ppm/K).
+       With both halved the search moves to code 23 and the drift is at
+       most 9.95 ppm/K (runs ``trim_both_CORNER``). The fault stays listed,
+       and neither the design nor the search is changed.
+       ``brief:fault:r4a_half``.
    * - **DR2, untrimmed Monte Carlo against the binding VREF_mc row.** An
        error between A and B reaches VREF with a gain of about 9. A small lvt
        pair with 3 mV of offset sigma gives about 25 mV of VREF sigma, and
@@ -55,7 +62,10 @@ you can follow it to the part that will close it.
        1.3 mV. The error gain simulates at 12.5 to 13.7, not 9 (DR26), so
        with the core mirror's 5.9 mV (DR23) VREF's sigma comes to about
        12.6 mV against 12 mV (14.0 mV from the hand figure). The mc
-       testbench and the mis-sized pair fault are not built.
+       testbench is not built. The mis-sized pair fault (side A at W 8 um)
+       leaves the loop in a false state, which the trim bench refuses
+       without a VREF figure, so signoff does not count it as caught
+       (Sign-off benches of bgr, section Planted faults).
        ``brief:bench:mc``, ``brief:fault:input_pair_missized``,
        ``brief:study:error_gain``.
    * - **DR3, start-up pull-down at minimum width may still start.** A
@@ -153,8 +163,10 @@ you can follow it to the part that will close it.
        (-1.863 mV/K against -1.861 mV/K) in ``tests/test_sizing.py``, and it
        is made at the currents that the core gives Q1 and Q3. The switch is
        sized for a jump of 3.95% of a step at 125 C (``mos_n_trim_switch``).
-       The trim testbench of ``bgr`` is not built. ``brief:bench:trim``,
-       ``brief:block:trim``.
+       The trim bench of ``bgr`` runs all 32 codes at five corners in
+       signoff and picks code 15 everywhere, with 4.365 ppm/K at worst
+       (Sign-off benches of bgr). The layout of the trim network is not
+       built. ``brief:block:trim``.
    * - **DR10, open-loop gain.** With diode loads and a push-pull output the
        gain is about 50 dB at tt and 46 dB at ss, -40 C, whatever the device
        ratios, and 60 dB cannot be met.
@@ -205,10 +217,11 @@ concern is built. Each row gives the rule that the part must keep.
        31 ppm/K at one of the supplies.
      - One code per corner, chosen by the least worst-case drift over both
        supplies. VREF and drift are reported at both supplies with that code.
-     - Partly closed. ``cliprim.drift`` picks one code by the worse drift
-       of the two supplies, and ``tests/test_drift.py`` gives it two
-       supplies whose best codes differ, in both orders. The trim testbench
-       that hands it a table is not built. ``brief:rule:trim_one_code``.
+     - Closed on the schematic. The trim bench sweeps both supplies in each
+       run and hands ``cliprim.drift`` the table, which picks one code by the
+       worse drift of the two supplies. ``tests/test_drift.py`` and
+       ``tests/test_bgr_bench.py`` give it two supplies whose best codes
+       differ, in both orders.
    * - **DR13, start-up with amplifier offset.** At ss, -40 C a 3-sigma
        amplifier offset of 4 mV puts a false state near 0.55 uA, which is 40%
        of the intended current. The quarter-size sense device overcomes a
@@ -291,8 +304,10 @@ built yet.
        and 0.25 uA.
      - The project's configuration adds the two crossings as corners, with
        the passives against the transistors, and every row must hold there.
-     - Open: the crossings are not in ``signoff/refbias.toml`` yet, because
-       no row has a bench. ``brief:study:crossing``.
+     - Partly closed. sf_cold and fs_hot are corners of
+       ``signoff/refbias.toml``, and the trim, line and idd rows hold there
+       on the schematic. The start-up threshold they were added for is not
+       built. ``brief:block:startup``, ``brief:study:crossing``.
    * - **DR20, the operating-point window ignores the code and the offset.**
        At tt, -40 C the code that takes R2 to -15% gives 1.442 uA against
        1.295 uA, 11.4% off, and 3 sigma of offset alone moves the current by

@@ -13,7 +13,7 @@ make        # draws every primitive into build/, writes the xschem symbols, sche
 make test   # installs pytest if it is missing, then runs the tests
 ```
 
-You also need xschem for `make netlist`, which writes `netlist/bgr_core.spice`, `netlist/amp.spice` and `netlist/bgr.spice` from the schematics of the same names in `xschem/`. `make symbols` writes the xschem symbol of every cell that the reference uses from its port list, the symbols of `bgr_core` and `amp`, and the three schematics from their connection tables (`python3 -m cliprim.symbols`). `python3 -m cliprim.sizing` sizes the reference core from ngspice runs of the PDK's PNP and writes `sizing/bgr.toml` and `sizing/bgr.param`, with the expected branch currents for both of the PDK's model sets (the combined models that signoff uses, and the older ngspice models, which apply the resistor's TC); `doc/sizing.rst` describes it, together with the drift measurement (`python3 -m cliprim.drift`), the operating-point window (`python3 -m cliprim.window`) and the core schematic. `doc/amplifier.rst` describes the error amplifier `amp` and the closed reference `bgr`, with the studies of its offset, saturation margins, input error over the supply, loop gain for either sign of its DC return ratio, noise and trimmed drift with both model sets, and their measurement commands (`python3 -m cliprim.offset`, `cliprim.margins`, `cliprim.input_error`, `cliprim.loop` and `cliprim.noise`). `make match` runs the matching check on every built cell, and `make signoff` runs `signoff run signoff/refbias.toml`. CI runs `.ci/run`, which installs what is missing, runs `make` and `make test`, prints `signoff/pending`, and runs the whole sign-off.
+You also need xschem for `make netlist`, which writes `netlist/bgr_core.spice`, `netlist/amp.spice` and `netlist/bgr.spice` from the schematics of the same names in `xschem/`. `make symbols` writes the xschem symbol of every cell that the reference uses from its port list, the symbols of `bgr_core` and `amp`, and the three schematics from their connection tables (`python3 -m cliprim.symbols`). `python3 -m cliprim.sizing` sizes the reference core from ngspice runs of the PDK's PNP and writes `sizing/bgr.toml` and `sizing/bgr.param`, with the expected branch currents for both of the PDK's model sets (the combined models that signoff uses, and the older ngspice models, which apply the resistor's TC); `doc/sizing.rst` describes it, together with the drift measurement (`python3 -m cliprim.drift`), the operating-point window (`python3 -m cliprim.window`) and the core schematic. `doc/amplifier.rst` describes the error amplifier `amp` and the closed reference `bgr`, with the studies of its offset, saturation margins, input error over the supply, loop gain for either sign of its DC return ratio, noise and trimmed drift with both model sets, and their measurement commands (`python3 -m cliprim.offset`, `cliprim.margins`, `cliprim.input_error`, `cliprim.loop` and `cliprim.noise`). `doc/benches.rst` describes the sign-off benches of `bgr` (trim search, line and supply current, `python3 -m cliprim.bgr_bench`) and their figures at five corners. `make match` runs the matching check on every built cell, and `make signoff` runs `signoff run signoff/refbias.toml`. CI runs `.ci/run`, which installs what is missing, runs `make` and `make test`, prints `signoff/pending`, and runs the whole sign-off.
 
 ## Primitives
 
@@ -104,8 +104,8 @@ The planted faults in `tests/faults/` draw the PNP array as 1:4, move Q1 off the
 | `cliprim/` | the library: Magic Tcl writer, primitives, the matching check package, `mismatch.py` (the measurement code of the studies), `sizing.py`, `drift.py`, `window.py`, `symbols.py`, and the measurements of the amplifier studies (`offset.py`, `margins.py`, `input_error.py`, `loop.py`, `noise.py`) |
 | `signoff/` | `refbias.toml`, the locked `refbias.limits.toml`, and `pending` |
 | `tests/` | pytest, with `tests/faults` (deliberate test bugs) and `tests/cases` |
-| `benches/` | ngspice testbenches that signoff runs (`pnp_dvbe.sp`, the delta-VBE of the PNP array), and in `benches/study/` the mismatch, resistor and trim-switch studies of the primitives guide the ideal-amplifier trim study of the core, and the studies of the amplifier and `bgr` (`bgr_deck.py` holds their shared deck parts), with their recorded results |
+| `benches/` | ngspice testbenches that signoff runs (`pnp_dvbe.sp`, the delta-VBE of the PNP array, `trim.sp`, the trim search of `bgr`, and `trim_codes.toml`, the code of each corner that the line and idd benches run at), and in `benches/study/` the mismatch, resistor and trim-switch studies of the primitives guide the ideal-amplifier trim study of the core, and the studies of the amplifier and `bgr` (`bgr_deck.py` holds their shared deck parts), with their recorded results |
 | `sizing/` | the parameter file of the reference core, written by `python3 -m cliprim.sizing` |
 | `xschem/` | generated symbols of the reference's cells and blocks, the `bgr_core`, `amp` and `bgr` schematics and the project's xschem rc file |
 | `netlist/` | `bgr_core.spice`, `amp.spice` and `bgr.spice`, written from xschem by `make netlist` |
-| `doc/` | `primitives.rst`, the user's guide to the primitives, `sizing.rst`, the sizing, drift, window and core schematic, `amplifier.rst`, the error amplifier and its studies, and `design_review.rst`, the project's table of design-review findings |
+| `doc/` | `primitives.rst`, the user's guide to the primitives, `sizing.rst`, the sizing, drift, window and core schematic, `amplifier.rst`, the error amplifier and its studies, `benches.rst`, the sign-off benches of `bgr`, and `design_review.rst`, the project's table of design-review findings |
