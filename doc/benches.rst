@@ -89,7 +89,7 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/refbias.toml`` at commit
-RUN_COMMIT (runs under ``build/signoff/refbias/spec/``). Every one of the
+520c170 (runs under ``build/signoff/refbias/spec/``). Every one of the
 2176 points of each trim run lay inside its window. The chosen code is 15 at
 every corner, as recorded.
 
@@ -219,4 +219,15 @@ its 60 minutes on two cores. ``signoff/pending`` lists that as
 Wall time
 ---------
 
-WALL_TEXT
+``.ci/run`` on a fresh clone of commit 13e613b, with an empty HOME, took
+18 min 8 s on this eight-core machine: ``make`` 23 s, ``make test`` 302 s and
+the whole ``signoff run`` 761 s, of which the spec check took 746 s. The ten
+trim runs took 4094 s of run time together, about 410 s each with eight runs
+sharing the machine, and their spec check ended 746 s after it began. The 15
+line runs took 117 s and the ten idd runs 69 s together. The trim bench is
+therefore about 95% of the benches' run time, and the spec check, which it
+sets, 746 of the 761 s of the whole run.
+
+A run of ``.ci/run`` held to two of the cores (``taskset -c 0,1``) on a fresh
+clone of the same content had not ended when this section was written; its
+wall time is not given here yet.

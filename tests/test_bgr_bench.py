@@ -171,7 +171,7 @@ def test_recorded_tt_run_against_hand_figures():
     highest, lowest = max(table, key=lambda row: row[1]), min(table, key=lambda row: row[1])
     mean = sum(vref for _, vref in table) / len(table)
     hand = (highest[1] - lowest[1]) / mean / 165 * 1e6
-    print(f"tt: code {figures['code']}, drift {figures['drift_ppm']:.4f} ppm/K; by hand code {code}, "
+    print(f"tt: code {figures['code']}, drift {figures['drift_ppm']:.4f} ppm/K; by the plain loop code {code}, "
           f"({highest[1]:.6f} - {lowest[1]:.6f}) V / {mean:.6f} V / 165 K = {hand:.4f} ppm/K")
     assert figures["code"] == code == 15
     assert figures["drift_ppm"] == pytest.approx(hand, rel=1e-6)
