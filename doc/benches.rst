@@ -228,6 +228,8 @@ line runs took 117 s and the ten idd runs 69 s together. The trim bench is
 therefore about 95% of the benches' run time, and the spec check, which it
 sets, 746 of the 761 s of the whole run.
 
-A run of ``.ci/run`` held to two of the cores (``taskset -c 0,1``) on a fresh
-clone of the same content had not ended when this section was written; its
-wall time is not given here yet.
+On two cores (``taskset -c 0,1`` on a fresh clone of commit 4cdf056, empty
+HOME, with other work on the remaining cores) ``.ci/run`` took 28 min 7 s:
+``make`` 22 s, ``make test`` 216 s and the whole ``signoff run`` 1446 s, of
+which the spec check took 1424 s. That leaves about 32 minutes of the 60 for
+the benches still to come.
