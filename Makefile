@@ -1,7 +1,7 @@
 # cliprim build
 PYTHON ?= python3
 CELLS = $(shell $(PYTHON) -m cliprim.build --list)
-SCHEMATICS = bgr_core amp bgr
+SCHEMATICS = bgr_core amp startup vref_filter bgr
 
 .PHONY: all cells symbols netlist match test signoff deps clean
 

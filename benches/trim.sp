@@ -17,12 +17,14 @@ Viout iout icopy 0
 * Start every point from the estimate at -40 C. Under the kit's HSPICE compatibility mode each
 * temperature solves afresh, and from a start at 25 C every point below it needed gmin stepping.
 * The crossing corners give the shifts of their MOS section as corner parameters, because from the
-* tt start every point of sf_cold needed gmin stepping as well.
+* tt start every point of sf_cold needed gmin stepping as well. The start-up starts released: its
+* node S and the hold high, and the filter switch open.
 .param start_mirror=0 start_pair=0 start_load=0
 .options reltol=1e-6
-.nodeset v(xbgr.a)=0.7960 v(xbgr.b)=0.7960 v(xbgr.g)={vdd-1.1669-start_mirror} v(vref)=0.5500
+.nodeset v(xbgr.a)=0.7960 v(xbgr.b)=0.7960 v(xbgr.g)={vdd-1.1669-start_mirror} v(vref)=0.5500 v(xbgr.vc)=0.5500
 + v(xbgr.xamp.s)={1.3100+start_pair} v(xbgr.xamp.da)={0.5067+start_load} v(xbgr.xamp.db)={0.5067+start_load}
 + v(xbgr.xamp.x)={vdd-1.1669-start_mirror}
++ v(xbgr.start_n)={vdd} v(xbgr.xstart.sb)=0.0000 v(xbgr.xstart.h)={vdd} v(xbgr.en)=0.0000
 + v(xbgr.xcore.ta1)=0.0075 v(xbgr.xcore.ta3)=0.0225 v(xbgr.xcore.ta7)=0.0526 v(xbgr.xcore.ta15)=0.1126
 + v(xbgr.xcore.ta31)=0.2328 v(xbgr.xcore.tb1)=0.0075 v(xbgr.xcore.tb3)=0.0225 v(xbgr.xcore.tb7)=0.0526
 + v(xbgr.xcore.tb15)=0.1126 v(xbgr.xcore.tb31)=0.2328

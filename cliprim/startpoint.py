@@ -10,8 +10,9 @@ SHIFTS = {"tt": (0.0, 0.0, 0.0), "ss": (0.002, 0.076, 0.009), "ff": (-0.001, -0.
           "sf": (0.029, 0.129, -0.032), "fs": (-0.028, -0.132, 0.033)}
 
 # Nodes of bgr by their ngspice names in a testbench that places it as Xbgr
-NODES = {"a": "xbgr.a", "b": "xbgr.b", "g": "xbgr.g", "vref": "vref", "s": "xbgr.xamp.s",
-         "da": "xbgr.xamp.da", "db": "xbgr.xamp.db", "x": "xbgr.xamp.x"}
+NODES = {"a": "xbgr.a", "b": "xbgr.b", "g": "xbgr.g", "vref": "vref", "vc": "xbgr.vc", "s": "xbgr.xamp.s",
+         "da": "xbgr.xamp.da", "db": "xbgr.xamp.db", "x": "xbgr.xamp.x",
+         "start": "xbgr.start_n", "start_bar": "xbgr.xstart.sb", "hold": "xbgr.xstart.h", "enable": "xbgr.en"}
 
 
 def estimate(process: str, celsius: float, vdd: float) -> dict[str, float]:
@@ -21,8 +22,9 @@ def estimate(process: str, celsius: float, vdd: float) -> dict[str, float]:
     va = 0.670 - 0.00188 * offset
     gate = vdd - (1.049 - 0.00176 * offset + mirror)
     drain = 0.435 - 0.00107 * offset + load
-    return {"a": va, "b": va, "g": gate, "vref": 0.55, "s": va + 0.380 - 0.0020 * offset + pair,
-            "da": drain, "db": drain, "x": gate}
+    # Released start-up: S high, the hold charged and the filter switch open
+    return {"a": va, "b": va, "g": gate, "vref": 0.55, "vc": 0.55, "s": va + 0.380 - 0.0020 * offset + pair,
+            "da": drain, "db": drain, "x": gate, "start": vdd, "start_bar": 0.0, "hold": vdd, "enable": 0.0}
 
 
 def tap_points(va: float, prefix: str = "xbgr.") -> dict[str, float]:

@@ -176,8 +176,8 @@ CORE_PORTS = [("A", "iopin"), ("B", "iopin"), ("G", "iopin"), ("VREF", "opin"), 
 INSTANCE_PITCH = 260
 
 # The cells that the error amplifier instantiates
-AMP_CELLS = ["input_pair_lvt_large", "mirror_p_tail", "mirror_n_amp", "mirror_p_amp", "mim_array_miller"]
-AMP_PORTS = [("INP", "ipin"), ("INN", "ipin"), ("OUT", "opin"), ("VDD", "iopin"), ("VSS", "iopin")]
+AMP_CELLS = ["input_pair_lvt_large", "mirror_p_tail", "mirror_n_amp", "mirror_p_amp", "mim_array_miller", "mos_p_W1L4"]
+AMP_PORTS = [("INP", "ipin"), ("INN", "ipin"), ("OUT", "opin"), ("START_N", "ipin"), ("VDD", "iopin"), ("VSS", "iopin")]
 
 
 def amp_instances() -> list[tuple[str, str, dict[str, str]]]:
@@ -185,6 +185,9 @@ def amp_instances() -> list[tuple[str, str, dict[str, str]]]:
     # biased from the core current. The well of the pair sits on its source, away from body effect.
     # The DA load feeds the pull-down and the DB load the pull-up through the pfet diode, whose VSG
     # at the core mirror's current density puts the quiescent output one core VSG below VDD.
+    # While the start-up holds START_N low, XST lifts DA, so that the amplifier's own pull-down helps
+    # to bring OUT down. Without it the Miller capacitor drives DA below VSS as the start-up pulls OUT
+    # down from VDD, and the unbiased first stage takes tens of microseconds to recover.
     return [
         ("XT", "mirror_p_tail", {"G": "OUT", "D1": "S", "VDD": "VDD"}),
         ("XP", "input_pair_lvt_large", {"INP": "INP", "INN": "INN", "DA": "DA", "DB": "DB", "S": "S", "W": "S"}),
@@ -192,6 +195,56 @@ def amp_instances() -> list[tuple[str, str, dict[str, str]]]:
         ("XLB", "mirror_n_amp", {"G": "DB", "D1": "X", "VSS": "VSS"}),
         ("XPU", "mirror_p_amp", {"G": "X", "D1": "OUT", "VDD": "VDD"}),
         ("XCM", "mim_array_miller", {"CT": "OUT", "CB": "DA", "VSS": "VSS"}),
+        ("XST", "mos_p_W1L4", {"D": "DA", "G": "START_N", "S": "VDD", "B": "VDD"}),
+    ]
+
+
+# The start-up circuit and the VREF filter
+STARTUP_CELLS = ["res_string_RS_L42p40", "mos_n_W1L0p5", "mos_p_W1L0p5", "mos_n_W1L4", "mos_p_W1L4",
+                 "mos_n_W2p5L8x5", "mos_p_W1L8x15", "mos_p_W6L4f2", "mos_n_W8L8f16"]
+STARTUP_PORTS = [("G", "iopin"), ("A", "iopin"), ("B", "iopin"), ("START_N", "opin"), ("EN", "opin"), ("VDD", "iopin"),
+                 ("VSS", "iopin")]
+FILTER_CELLS = ["res_string_RF_W0p35", "mim_array_filter", "mos_n_W1L0p5"]
+FILTER_PORTS = [("IN", "ipin"), ("OUT", "opin"), ("EN", "ipin"), ("VSS", "iopin")]
+
+
+def mos(drain: str, gate: str, source: str, body: str) -> dict[str, str]:
+    return {"D": drain, "G": gate, "S": source, "B": body}
+
+
+def startup_instances() -> list[tuple[str, str, dict[str, str]]]:
+    # The threshold: an always-on current from the core's resistor into an nfet diode, mirrored into
+    # the pull-down of START_N against a quarter-size copy of M1. START_N stays low while a quarter
+    # of the branch current is below the pull-down's current.
+    # While START_N is low the injectors feed A and B, the amplifier's XST lifts its first stage, and
+    # SB pulls the mirror gate down through a copy of the always-on current.
+    # The hold: SB empties H, and after release a small copy of the branch current charges it, so EN
+    # keeps the filter switch closed for several hundred microseconds after the start-up lets go.
+    return [
+        ("XRS", "res_string_RS_L42p40", {"RA1": "VDD", "RA2": "N", "VSS": "VSS"}),
+        ("XND", "mos_n_W1L4", mos("N", "N", "VSS", "VSS")),
+        ("XPD", "mos_n_W2p5L8x5", mos("START_N", "N", "VSS", "VSS")),
+        ("XSN", "mos_p_W6L4f2", mos("START_N", "G", "VDD", "VDD")),
+        ("XIA", "mos_p_W1L8x15", mos("A", "START_N", "VDD", "VDD")),
+        ("XIB", "mos_p_W1L8x15", mos("B", "START_N", "VDD", "VDD")),
+        ("XI1P", "mos_p_W1L0p5", mos("SB", "START_N", "VDD", "VDD")),
+        ("XI1N", "mos_n_W1L0p5", mos("SB", "START_N", "VSS", "VSS")),
+        ("XGS", "mos_n_W1L0p5", mos("G", "SB", "GM", "VSS")),
+        ("XGM", "mos_n_W1L4", mos("GM", "N", "VSS", "VSS")),
+        ("XHR", "mos_n_W1L0p5", mos("H", "SB", "VSS", "VSS")),
+        ("XHC", "mos_p_W1L8x15", mos("H", "G", "VDD", "VDD")),
+        ("XCH", "mos_n_W8L8f16", mos("VSS", "H", "VSS", "VSS")),
+        ("XI2P", "mos_p_W1L4", mos("EN", "H", "VDD", "VDD")),
+        ("XI2N", "mos_n_W1L4", mos("EN", "H", "VSS", "VSS")),
+    ]
+
+
+def filter_instances() -> list[tuple[str, str, dict[str, str]]]:
+    # R_F and C_F to VSS, both halves of the capacitor array in parallel; EN shorts R_F during start-up
+    return [
+        ("XRF", "res_string_RF_W0p35", {"RA1": "IN", "RA2": "OUT", "VSS": "VSS"}),
+        ("XCF", "mim_array_filter", {"TA": "OUT", "TB": "OUT", "VSS": "VSS"}),
+        ("XSW", "mos_n_W1L0p5", mos("IN", "EN", "OUT", "VSS")),
     ]
 
 
@@ -200,16 +253,22 @@ BGR_PORTS = [("VREF", "opin"), ("IOUT", "opin"), *[(f"TRIM{bit}", "ipin") for bi
 
 
 def bgr_instances() -> list[tuple[str, str, dict[str, str]]]:
-    # B on the non-inverting input: the mirror gate rises with B - A, which lowers the core current
-    core = {name: name for name, _ in CORE_PORTS}
+    # B on the non-inverting input: the mirror gate rises with B - A, which lowers the core current.
+    # The core's own VREF is VC, and the port is taken after the filter.
+    core = {name: name for name, _ in CORE_PORTS} | {"VREF": "VC"}
     return [("XCORE", "bgr_core", core),
-            ("XAMP", "amp", {"INP": "B", "INN": "A", "OUT": "G", "VDD": "VDD", "VSS": "VSS"})]
+            ("XAMP", "amp", {"INP": "B", "INN": "A", "OUT": "G", "START_N": "START_N", "VDD": "VDD", "VSS": "VSS"}),
+            ("XSTART", "startup", {"G": "G", "A": "A", "B": "B", "START_N": "START_N", "EN": "EN", "VDD": "VDD",
+                                   "VSS": "VSS"}),
+            ("XFILT", "vref_filter", {"IN": "VC", "OUT": "VREF", "EN": "EN", "VSS": "VSS"})]
 
 
 # Schematics with their ports and instances; a block that is itself a schematic gets a symbol
 # that xschem descends into
 SCHEMATICS = {"bgr_core": (CORE_PORTS, lambda units=None: core_instances(units)),
               "amp": (AMP_PORTS, lambda units=None: amp_instances()),
+              "startup": (STARTUP_PORTS, lambda units=None: startup_instances()),
+              "vref_filter": (FILTER_PORTS, lambda units=None: filter_instances()),
               "bgr": (BGR_PORTS, lambda units=None: bgr_instances())}
 PIN_DIRECTIONS = {"ipin": "input", "opin": "output", "iopin": "inout"}
 
@@ -263,7 +322,7 @@ def core_cells() -> list[str]:
 
 
 def library_cells() -> list[str]:
-    return core_cells() + AMP_CELLS
+    return core_cells() + AMP_CELLS + STARTUP_CELLS + [cell for cell in FILTER_CELLS if cell not in STARTUP_CELLS]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -271,7 +330,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("cells", nargs="*", help="cells (default: every cell of the reference, and the block symbols)")
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--out", type=Path, default=Path("xschem"))
-    parser.add_argument("--schematic", type=Path, help="write the schematic named by this file's stem (bgr_core, amp or bgr) instead of symbols")
+    parser.add_argument("--schematic", type=Path, help="write the schematic named by this file's stem (bgr_core, amp, startup, vref_filter or bgr) instead of symbols")
     options = parser.parse_args(argv)
     try:
         if options.schematic:
@@ -282,7 +341,7 @@ def main(argv: list[str] | None = None) -> int:
             path = write(cell, options.build, options.out)
             print(f"symbol {path}", flush=True)
         if not options.cells:
-            for name in ("bgr_core", "amp"):
+            for name in ("bgr_core", "amp", "startup", "vref_filter"):
                 path = options.out / f"{name}.sym"
                 path.write_text(block_symbol(name))
                 print(f"symbol {path}", flush=True)

@@ -84,7 +84,7 @@ The closed reference
 --------------------
 
 ``bgr`` (``xschem/bgr.sch``, ``netlist/bgr.spice``) is ``bgr_core`` with
-``amp``. The loop is negative when G rises with B - A, because a higher G
+``amp``, the start-up and the VREF filter (Start-up and VREF filter of bgr). The loop is negative when G rises with B - A, because a higher G
 lowers the mirror current and with it B - A (the slope d(B - A)/dG is
 -0.709 V/V at tt, see Sizing). B therefore drives INP, and A drives INN,
 whose load feeds the pull-up side of the output stage, as the architecture
@@ -109,17 +109,25 @@ requires.
      - supply
      -
 
-``bgr`` has no start-up circuit yet. Without one the loop can settle in a
-false state. A first run of the first sizing at ss, -40 C, 1.62 V from the
-tt starting point settled at a branch current of 0.44 uA with VREF at
-0.19 V, where both diodes are off and A equals B through R2a and R2b alone.
-Started at that state, the final design settles at 0.39 uA with VREF at
-0.17 V, and ``tests/test_amp.py`` holds that the window refuses it. Every DC testbench
+Without its start-up the loop can settle in a false state. A first run of
+the first sizing at ss, -40 C, 1.62 V from the tt starting point settled at
+a branch current of 0.44 uA with VREF at 0.19 V, where both diodes are off
+and A equals B through R2a and R2b alone. Started at that state, the core
+with the amplifier but without the start-up settles at 0.39 uA with VREF at
+0.17 V, and ``tests/test_amp.py`` holds that the window refuses it. From the
+same start, ``bgr`` with its start-up solves to the intended point. Every DC testbench
 of ``bgr`` therefore starts from a ``.nodeset`` at the intended point of its
 corner and temperature (``benches/study/bgr_deck.py``) and fails when the
 branch current leaves the 10% window of the sizing script for its model set,
 or when A - B exceeds 10 mV (Sizing, section Operating-point window). Every
 figure below passed that window.
+
+The amplifier also has the input START_N, which the start-up holds low
+while it is active, and which turns on the pfet XST that lifts DA. Every
+study below except the trim study of ``bgr`` ran before XST, the start-up
+and the filter were added, and the testbenches of the amplifier alone tie
+START_N to VDD, which turns XST off. The trim study ran again on ``bgr``
+with all three.
 
 The testbenches of the amplifier alone hold INP at the input common mode and
 drive INN from a servo that holds OUT at the target G through a low-pass of
@@ -769,7 +777,7 @@ or the amplifier must change.
 VREF and drift
 --------------
 
-``python3 benches/study/run_trim_bgr.py`` (347 s with both model sets,
+``python3 benches/study/run_trim_bgr.py`` (526 s with both model sets,
 records ``trim_bgr.json`` and ``trim_bgr_older.json``) repeats the trim study
 with an ideal amplifier (Sizing, section Trim study with an ideal amplifier)
 on ``bgr``. This section gives the combined models, which signoff uses, and
@@ -785,12 +793,12 @@ one SHA-1 over the netlist and the cell views that the decks include, and a
 test fails when it no longer matches ``build/``.
 
 The chosen code is 15 at every corner, as with the ideal amplifier. The
-worst drift is 3.72 ppm/K at ss_cold and 1.62 V, against the drift budget of
+worst drift is 3.66 ppm/K at ss_cold and 1.62 V, against the drift budget of
 11 to 13 ppm/K (DR9) and the 30 ppm/K limit. Note that ngspice 45 drops the
 body TC of ``res_xhigh_po_1p41`` with the combined models (DR22), so these
 drifts, like those of the ideal amplifier, see a resistor that hardly moves
 with temperature. With the older models ngspice applies the body TC, and the
-model-set study (section Model sets) gives at most 9.16 ppm/K.
+model-set study (section Model sets) gives at most 8.95 ppm/K.
 
 .. list-table:: Drift at code 15, runs ``trim_CORNER``, ideal-amplifier figures in parentheses
    :header-rows: 1
@@ -799,45 +807,47 @@ model-set study (section Model sets) gives at most 9.16 ppm/K.
      - 1.62 V
      - 1.98 V
    * - tt
-     - 1.96 (5.10) ppm/K
-     - 1.35 (2.46) ppm/K
+     - 1.88 (5.10) ppm/K
+     - 1.36 (2.46) ppm/K
    * - ss_cold
-     - 3.72 (7.28) ppm/K
-     - 2.38 (4.67) ppm/K
+     - 3.66 (7.28) ppm/K
+     - 2.32 (4.67) ppm/K
    * - ff_hot
-     - 1.76 (2.87) ppm/K
-     - 2.74 (1.29) ppm/K
+     - 1.77 (2.87) ppm/K
+     - 2.77 (1.29) ppm/K
    * - sf_cold
-     - 2.78 (1.66) ppm/K
-     - 3.53 (1.86) ppm/K
+     - 2.81 (1.66) ppm/K
+     - 3.59 (1.86) ppm/K
    * - fs_hot
-     - 2.37 (5.74) ppm/K
-     - 1.54 (3.07) ppm/K
+     - 2.33 (5.74) ppm/K
+     - 1.51 (3.07) ppm/K
 
-VREF at 27 C lies 0.041 to 0.068 mV above the ideal amplifier's at 1.62 V
-and 0.251 to 0.281 mV above it at 1.98 V, at 555.41 to 556.79 mV over the
-corners and supplies.
+VREF at 27 C lies 0.021 to 0.053 mV above the ideal amplifier's at 1.62 V
+and 0.231 to 0.266 mV above it at 1.98 V, at 555.39 to 556.77 mV over the
+corners and supplies. These are figures of the VREF port, after the filter,
+which ngspice's gmin of 1e-12 S on the junctions at the port puts about
+18 uV below the core's own node VC.
 
 The drift moves by up to 3.6 ppm/K against the ideal amplifier, in either
 direction, because the amplifier's input error falls with temperature. At
-code 15, A - B falls by 24.4 to 27.1 uV from -40 to 125 C at 1.62 V and by
-18.1 to 18.7 uV at 1.98 V. That moves VREF by 0.31 to 0.35 mV and by
-0.21 mV over the range, 2.3 to 3.8 ppm/K, which adds to or subtracts from
-the core's own slope.
+code 15, A - B falls by 24.7 to 28.6 uV from -40 to 125 C at 1.62 V and by
+18.6 to 19.9 uV at 1.98 V. At an error gain of about 13 that moves VREF by
+about 0.32 to 0.37 mV and 0.24 to 0.26 mV over the range, 2.6 to 4.0 ppm/K,
+which adds to or subtracts from the core's own slope.
 
 The script also sweeps the ideal core at code 15 for each corner (runs
 ``ideal_CORNER``). At each point VREF of ``bgr`` less VREF of the ideal
 core is held against the hand error gain at that temperature (13.76 at
 -40 C, 13.10 at 27 C and 12.34 at 125 C, from the node equations with the
-PNP conductances) times the change of B - A. The worst residual is 2.5 to
-3.0 uV at 1.62 V and 4.7 to 5.3 uV at 1.98 V, against shifts of up to
-393 uV.
+PNP conductances) times the change of B - A. VREF of ``bgr`` is read at VC
+here, ahead of the filter. The worst residual is 1.7 to 2.5 uV at 1.62 V
+and 3.7 to 4.7 uV at 1.98 V, against shifts of up to 405 uV.
 
-At tt, 27 C and 1.8 V, ``bgr`` (run ``compare_bgr``) gives 556.333 mV,
-166.8 uV above the ideal core (run ``error_gain``), while A - B moved from
--0.75 to -13.49 uV. The ``error_gain`` run steps B by 50 and 100 uV and
-gives a gain of 13.088, which predicts 166.7 uV, while the formula's 9.69
-predicts 123.4 uV. The branch current of 1.4716 uA times R3 (48 units of
+At tt, 27 C and 1.8 V, ``bgr`` (run ``compare_bgr``) gives 556.334 mV at
+VC (556.316 mV at the VREF port), 167.7 uV above the ideal core (run
+``error_gain``), while A - B moved from -0.75 to -13.62 uV. The
+``error_gain`` run steps B by 50 and 100 uV and gives a gain of 13.088,
+which predicts 168.4 uV, while the formula's 9.69 predicts 124.7 uV. The branch current of 1.4716 uA times R3 (48 units of
 7876.2 ohm) gives 556.34 mV, 7 uV from the simulated VREF.
 
 Model sets
@@ -866,7 +876,7 @@ run a corner and set, three at a time. Every point is held to the
 operating-point window of its own set (the ``expected_ua`` or
 ``expected_ua_older`` tables of the sizing parameter file), and all 2240
 points of every corner and set lay inside it. The comparison with the
-ideal-amplifier core runs with the combined set only. The study took 347 s
+ideal-amplifier core runs with the combined set only. The study took 526 s
 of wall time and is recorded in ``benches/study/trim_bgr.json`` (combined)
 and ``benches/study/trim_bgr_older.json`` (older, with both sets side by
 side). The supply current is the current drawn from VDD by ``bgr`` in its
@@ -887,85 +897,85 @@ VREF.
    * - tt
      - combined (``trim_tt``)
      - 15
-     - 1.96 ppm/K
-     - 556.27, 556.40 mV
-     - 556.10, 556.45 mV
+     - 1.88 ppm/K
+     - 556.25, 556.38 mV
+     - 556.10, 556.43 mV
      - 1.471 uA
-     - 11.79, 11.93 uA
+     - 12.94, 13.48 uA
    * - tt
      - older (``trim_older_tt``)
      - 17
-     - 7.34 ppm/K
-     - 563.16, 563.28 mV
-     - 562.91, 563.66 mV
+     - 7.24 ppm/K
+     - 563.15, 563.27 mV
+     - 562.91, 563.64 mV
      - 1.514 uA
-     - 12.13, 12.26 uA
+     - 13.32, 13.87 uA
    * - ss_cold
      - combined (``trim_ss_cold``)
      - 15
-     - 3.72 ppm/K
-     - 556.65, 556.79 mV
-     - 556.39, 556.82 mV
+     - 3.66 ppm/K
+     - 556.63, 556.77 mV
+     - 556.37, 556.80 mV
      - 1.281 uA
-     - 10.26, 10.38 uA
+     - 11.26, 11.74 uA
    * - ss_cold
      - older (``trim_older_ss_cold``)
      - 18
-     - 8.25 ppm/K
-     - 568.23, 568.36 mV
-     - 567.88, 568.74 mV
+     - 8.17 ppm/K
+     - 568.22, 568.34 mV
+     - 567.87, 568.72 mV
      - 1.489 uA
-     - 11.91, 12.04 uA
+     - 13.05, 13.61 uA
    * - ff_hot
      - combined (``trim_ff_hot``)
      - 15
-     - 2.74 ppm/K
-     - 555.84, 555.98 mV
-     - 555.74, 556.08 mV
+     - 2.77 ppm/K
+     - 555.83, 555.97 mV
+     - 555.73, 556.07 mV
      - 1.729 uA
-     - 13.87, 14.02 uA
+     - 15.20, 15.84 uA
    * - ff_hot
      - older (``trim_older_ff_hot``)
      - 16
-     - 4.23 ppm/K
-     - 557.99, 558.11 mV
-     - 557.95, 558.42 mV
+     - 4.39 ppm/K
+     - 557.98, 558.09 mV
+     - 557.93, 558.43 mV
      - 1.540 uA
-     - 12.37, 12.50 uA
+     - 13.59, 14.15 uA
    * - sf_cold
      - combined (``trim_sf_cold``)
      - 15
-     - 3.53 ppm/K
-     - 555.41, 555.55 mV
-     - 555.24, 555.68 mV
+     - 3.59 ppm/K
+     - 555.39, 555.53 mV
+     - 555.22, 555.66 mV
      - 1.278 uA
-     - 10.24, 10.36 uA
+     - 11.27, 11.75 uA
    * - sf_cold
      - older (``trim_older_sf_cold``)
      - 17
-     - 9.16 ppm/K
-     - 562.84, 562.96 mV
-     - 562.47, 563.42 mV
+     - 8.95 ppm/K
+     - 562.82, 562.95 mV
+     - 562.47, 563.40 mV
      - 1.474 uA
-     - 11.80, 11.93 uA
+     - 12.99, 13.54 uA
    * - fs_hot
      - combined (``trim_fs_hot``)
      - 15
-     - 2.37 ppm/K
-     - 556.43, 556.57 mV
-     - 556.24, 556.61 mV
+     - 2.33 ppm/K
+     - 556.41, 556.55 mV
+     - 556.23, 556.59 mV
      - 1.731 uA
-     - 13.88, 14.03 uA
+     - 15.16, 15.80 uA
    * - fs_hot
      - older (``trim_older_fs_hot``)
      - 17
-     - 5.06 ppm/K
-     - 563.49, 563.61 mV
-     - 563.38, 563.90 mV
+     - 5.00 ppm/K
+     - 563.48, 563.60 mV
+     - 563.37, 563.89 mV
      - 1.556 uA
-     - 12.48, 12.61 uA
+     - 13.66, 14.23 uA
 
-The worst drift is 3.72 ppm/K with the combined models and 9.16 ppm/K with
+The worst drift is 3.66 ppm/K with the combined models and 8.95 ppm/K with
 the older ones (sf_cold, 1.62 V), both under the drift budget of 11 to
 13 ppm/K and the 30 ppm/K limit.
 
@@ -977,7 +987,8 @@ the unit itself and follow the set. At code 15 and 27 C, 1.62 V the two sets
 differ in VREF by at most 1.2 mV (ff_hot, 555.84 against 554.64 mV), while
 the branch current differs by up to 14% (ss_cold, 1.281 against 1.462 uA)
 and the supply current with it (10.26 against 11.69 uA), all read from the
-code 15 points of the same runs.
+code 15 points of the study's runs before the start-up and the filter were
+added. Those code 15 figures were not read again from the later runs.
 
 The chosen code moves by one to three codes with the older models, because
 a current that falls as 1/R(T) changes the slope and the curvature of each
@@ -986,8 +997,8 @@ lies 2 to 12 mV higher with the older set. Note that the untrimmed part
 drifts far more with the older models. At code 15 the worse-supply drift is
 30.9, 47.7, 21.6, 29.0 and 33.1 ppm/K at tt, ss_cold, ff_hot, sf_cold and
 fs_hot (``cliprim.drift`` on the code 15 points of runs
-``trim_older_CORNER``), against 1.96 to 3.72 ppm/K with the combined
-models. The trim bench chooses its code per corner, so the drift row holds
+``trim_older_CORNER`` before the start-up was added, not read again since),
+against 1.88 to 3.66 ppm/K with the combined models. The trim bench chooses its code per corner, so the drift row holds
 with both sets.
 
 Measurement modules and tests
@@ -1152,10 +1163,10 @@ Budgets
      - ``amp_noise_tt_27``, ``amp_noise_ff_hot_125``
      - missed. All three sizings draw three branch currents.
    * - Drift 30 ppm/K, budget 11 to 13 ppm/K (DR9)
-     - 3.72 ppm/K
+     - 3.66 ppm/K
      - ``trim_ss_cold``
-     - met with both model sets, 3.72 ppm/K (``trim_ss_cold``) and
-       9.16 ppm/K (``trim_older_sf_cold``)
+     - met with both model sets, 3.66 ppm/K (``trim_ss_cold``) and
+       8.95 ppm/K (``trim_older_sf_cold``)
 
 The VREF sigma and the noise both follow from the error gain of 13 instead
 of 9. Their budgets must be redone at the simulated gain, together with the

@@ -38,6 +38,9 @@ and fs_hot (fs, 125 C, 1.62 V, res and cap low). Until the layout of
      - ``idd_ua`` at every temperature
      - idd
 
+The startup and startup_offset benches of ``bgr`` are described with its
+start-up circuit (Start-up and VREF filter of bgr).
+
 Trim bench
 ----------
 

@@ -11,12 +11,13 @@ fix, and the state of the finding now.
 
 The repository now holds the library's primitives with their matching
 check, planted faults and signoff drc, lvs and pex, the sizing script, and
-the schematics of ``bgr_core``, the error amplifier ``amp`` and ``bgr``. The
-simulations behind the table are the mismatch and resistor studies of the
-primitives guide (Primitives), the sizing runs (Sizing), and the studies of
-the amplifier in ``bgr`` (Error amplifier). No start-up circuit, bias block,
-layout of the reference or sign-off testbench of a specification row exists
-yet. A finding that is still open names the pending row that holds it, so
+the schematics of ``bgr_core``, the error amplifier ``amp``, the start-up,
+the VREF filter and ``bgr``. The simulations behind the table are the
+mismatch and resistor studies of the primitives guide (Primitives), the
+sizing runs (Sizing), the studies of the amplifier in ``bgr`` (Error
+amplifier), the sign-off benches of ``bgr`` (Sign-off benches of bgr) and
+the start-up benches, census and hold study (Start-up and VREF filter of
+bgr). No bias block and no layout of the reference exists yet. A finding that is still open names the pending row that holds it, so
 you can follow it to the part that will close it.
 
 .. list-table:: Findings of the design review
@@ -77,8 +78,12 @@ you can follow it to the part that will close it.
        corner, so its width decides whether the injector turns on in time.
      - ``[[fault]]`` on ``spec:startup``, simulated before it is listed, and
        a listed miss if the cut device still starts.
-     - Open: not built yet. ``brief:fault:startup_pulldown_min``,
-       ``brief:bench:startup``, ``brief:block:startup``.
+     - Closed on the schematic. The pull-down follows the architecture's
+       Start-up section instead, a mirror of an always-on current against a
+       quarter-size sense copy of M1 (Start-up and VREF filter of bgr). Cut
+       to minimum width it was simulated on both start-up rows before it was
+       listed and fails both (runs of that document). It is planted only by
+       ``signoff run --release`` (``brief:ci:startup_faults``).
    * - **DR4, noise budget.** The resistors were first given about 25 uV. At
        27 C over 100 Hz to 100 kHz, R1 alone gives about 50 uV, R4a and R4b
        about 35 uV each, and the amplifier noise sees the gain of 9. White
@@ -231,7 +236,14 @@ concern is built. Each row gives the rule that the part must keep.
        false-state current with a 3-sigma offset of either sign, and turns
        off at the intended current, at each corner. Start-up is run with
        both offset signs.
-     - Open: not built yet. ``brief:rule:startup_offset``.
+     - Closed on the schematic. The startup_offset bench starts ``bgr``
+       with 3 sigma of the amplifier's offset of either sign at five
+       corners, both ramps, -40 and 125 C, at most 36.24 us against 50 us.
+       The DC census puts every false state, up to 0.46 of the sizing
+       current with minus 3 sigma, under the threshold in all 55 cases
+       (Start-up and VREF filter of bgr). The layout is not built
+       (``refbias:spec:startup_offset``), and the threshold's own mismatch
+       is run at tt only (``brief:study:threshold_mismatch``).
    * - **DR14, amplifier bias at start-up.** The amplifier bias is mirrored
        from the core current. With the mirror gate at VDD only leakage moves
        it (1 pA into 5 pF is 0.2 V/s), so the injector alone cannot start the
@@ -239,14 +251,21 @@ concern is built. Each row gives the rule that the part must keep.
      - The start-up circuit also pulls the mirror gate low or feeds the
        amplifier tail until core current flows. A start-up run begins with
        the mirror gate held at VDD.
-     - Open: not built yet. ``brief:rule:startup_amp_bias``.
+     - Closed on the schematic. The start-up pulls G down through a copy of
+       its always-on current and lifts the amplifier's first stage. The
+       startup bench starts once from G held at VDD after each 1 us ramp run,
+       at most 31.54 us (Start-up and VREF filter of bgr).
    * - **DR15, start-up time without a target.** The start-up time has no
        stated target, so a core hung within 1% of its last value is reported
        as a fast start.
      - The 1% is timed against the intended VREF and bias currents for that
        corner, temperature and code. The run fails when the final branch
        current misses the 10% operating-point check.
-     - Open: not built yet. ``brief:rule:startup_target``.
+     - Closed. ``cliprim.startup_bench`` times VREF and IOUT against the
+       operating point of the same netlist, corner, temperature and code,
+       after that point passed the window, and gives a run whose end misses
+       the window or the 1% band the run's span as its start-up time, so the
+       row fails.
    * - **DR16, no nfet primitive.** No primitive draws an nfet, although the
        amplifier loads (which share the 1.3 mV offset budget), the output
        stage, the start-up pull-down, the ten trim switches and the diode and
@@ -286,8 +305,10 @@ built yet.
      - An nfet pulls the mirror gate down, driven through an inverter from
        the start-up node. The startup case starts from the mirror gate at
        VDD, at a settled supply as well as on the ramps.
-     - Open: not built yet. ``brief:block:startup``,
-       ``brief:rule:startup_amp_bias``.
+     - Closed on the schematic. XGS, an nfet driven from SB, pulls G down,
+       and the startup bench's run from G at VDD starts at every corner
+       (Start-up and VREF filter of bgr). ``brief:block:startup`` holds the
+       layout.
    * - **DR18, a pull-down with its gate at VDD cannot hold the threshold.**
        At -40 C the threshold must lie between 0.56 and 1.30 uA, a ratio of
        2.3. One long nfet spans 0.45 to 1.13 uA between ss at 1.62 V and ff
@@ -296,18 +317,20 @@ built yet.
        res_xhigh_po unit, so that the threshold follows the core's 1/R(T),
        and the spread that remains must fit the window. Note DR24: the res
        corners span 29.9%, not the 2.9% that this window was worked with.
-     - Open: not built yet. ``brief:block:startup``,
-       ``brief:study:res_corner_spread``.
+     - Closed on the schematic. XRS is of the core's resistor width and the
+       threshold is tabled against the window at the kit's corners by the
+       DC census (Start-up and VREF filter of bgr). ``brief:block:startup``
+       holds the layout.
    * - **DR19, the specification's corners miss the threshold's extremes.**
        ss, -40 C, 1.62 V and ff, 125 C, 1.98 V put the pull-down at 0.45 and
        0.64 uA, while sf, -40 C, 1.98 V and fs, 125 C, 1.62 V put it at 1.13
        and 0.25 uA.
      - The project's configuration adds the two crossings as corners, with
        the passives against the transistors, and every row must hold there.
-     - Partly closed. sf_cold and fs_hot are corners of
-       ``signoff/refbias.toml``, and the trim, line and idd rows hold there
-       on the schematic. The start-up threshold they were added for is not
-       built. ``brief:block:startup``, ``brief:study:crossing``.
+     - Closed on the schematic. sf_cold and fs_hot are corners of
+       ``signoff/refbias.toml``, and the trim, line, idd, startup and
+       startup_offset rows hold there on the schematic. The crossing study
+       of the build order is not made (``brief:study:crossing``).
    * - **DR20, the operating-point window ignores the code and the offset.**
        At tt, -40 C the code that takes R2 to -15% gives 1.442 uA against
        1.295 uA, 11.4% off, and 3 sigma of offset alone moves the current by
@@ -316,15 +339,17 @@ built yet.
        the offset runs hold the current at no less than 70% of it.
      - Closed for the window. The parameter file holds the current of every
        code, and ``cliprim.window.in_offset_window`` holds the offset runs
-       at no less than 70% of it, tested at codes 0 and 31. The start-up
-       benches that use it are not built. ``brief:bench:startup``.
+       at no less than 70% of it, tested at codes 0 and 31. The startup and
+       startup_offset benches use both.
    * - **DR21, the minimum-width pull-down fault on a row without offset.**
        A favourable systematic offset keeps A minus B positive below the
        intended current, so the loop starts on its own and a pull-down that
        releases early still passes spec:startup.
      - The fault is listed twice, on spec:startup and on
        spec:startup_offset, each simulated before it is listed.
-     - Open: not built yet. ``brief:fault:startup_pulldown_min``.
+     - Closed on the schematic. Both entries were simulated before they
+       were listed, and each fails its row (Start-up and VREF filter of
+       bgr). ``brief:ci:startup_faults``.
 
 Findings of the studies
 -----------------------
@@ -363,7 +388,7 @@ design review.
      - Open for the benches to come. ``tests/test_res_models.py`` holds
        R(-40 C)/R(125 C) of one unit to the hand figure from each set's
        coefficients (1.2506 and 1.0025) within 2%. The trim study of ``bgr``
-       holds with both sets, 3.72 ppm/K and 9.16 ppm/K at worst, VREF at code
+       holds with both sets, 3.66 ppm/K and 8.95 ppm/K at worst, VREF at code
        15 within 1.2 mV between them (runs ``trim_CORNER`` and
        ``trim_older_CORNER``). signoff judges the combined set alone.
        ``brief:tool:res_tc``, ``brief:study:model_set``.
@@ -483,9 +508,11 @@ or the bench that will cover it.
        1 ms ramp. The start-up budget carries about 25 us for C_F.
      - The startup bench at ss_cold and at the res-high crossing on both
        ramps.
-     - Open: planned. The filter, its switch and the start-up circuit are
-       not built. ``brief:bench:startup``, ``brief:block:startup``,
-       ``brief:block:noise_filter``.
+     - Closed on the schematic. The hold study gives holds of 460 to 1178 us
+       and the least margin of 150.7 us against both bounds, and the startup
+       bench meets 50 us at ss_cold and sf_cold on both ramps (Start-up and
+       VREF filter of bgr). The layouts are not built
+       (``brief:block:noise_filter``, ``brief:block:startup``).
    * - **DR30, the model-set study cannot pass the operating-point window
        (serious).** With the older models the branch current differs from
        the combined-set sizing value by +14.5% at tt, 125 C, by +28% at the

@@ -43,7 +43,8 @@ so a new primitive adds one module and no other file changes.
      - ``shield_line_L40``, ``shield_line_L50_B2``
      - one ``sky130_fd_pr__res_generic_m2`` segment of the line
    * - MOS
-     - ``mos_n_trim_switch``, ``mos_n_pulldown_L8x4``, ``mos_p_injector``
+     - ``mos_n_trim_switch``, ``mos_n_pulldown_L8x4``, ``mos_p_injector``,
+       and the start-up's cells named by size (``mos_n_W1L0p5`` and others)
      - ``sky130_fd_pr__nfet_01v8``, ``sky130_fd_pr__pfet_01v8``
 
 Every cell in this table passes drc, lvs and pex in
@@ -275,14 +276,42 @@ passed signoff's drc, lvs and pex. The matching check failed it on ``ring``.
 Resistor string
 ---------------
 
-``res_string.build(out, units, length, taps)`` draws two or more resistors as
-one row of equal units of ``sky130_fd_pr__res_xhigh_po_1p41``, 1.41 um wide
-and ``length`` long, so that every resistor of the string has the same width,
-length and share of head resistance. Each unit is placed by the PDK's device
-generator with its own guard ring turned off and is flattened into the cell.
-The units stand side by side at a pitch of 2.00 um. The row starts and ends
-with a dummy unit whose two heads are tied to VSS, and a p-tap guard ring on
-VSS encloses the row and its wiring 0.75 um away.
+``res_string.build(out, units, length, taps, width=1.41)`` draws one or more
+resistors as one row of equal units of ``sky130_fd_pr__res_xhigh_po``, ``width``
+wide and ``length`` long, so that every resistor of the string has the same
+width, length and share of head resistance. Each unit is placed by the PDK's
+device generator with its own guard ring turned off and is flattened into the
+cell. The row starts and ends with a dummy unit whose two heads are tied to
+VSS, and a p-tap guard ring on VSS encloses the row and its wiring 0.75 um
+away.
+
+Two unit widths can be drawn. The geometry of each was read from the PDK's
+generator with the guard ring off, and the model follows the width.
+
+.. list-table:: Unit widths
+   :header-rows: 1
+
+   * - Width
+     - Model
+     - Head
+     - Body
+     - Pitch
+   * - 1.41 um
+     - ``sky130_fd_pr__res_xhigh_po_1p41``
+     - 2.16 um
+     - ``length`` less 0.16 um
+     - 2.00 um
+   * - 0.35 um
+     - ``sky130_fd_pr__res_xhigh_po_0p35``
+     - 2.16 um
+     - ``length`` less 0.16 um
+     - 1.00 um
+
+The generator steps the 0.35 um unit at 0.83 um. The string uses 1.00 um
+because a tap stub sits half a pitch from a column and needs 0.96 um to keep
+0.14 um of metal1 from the via pads. A narrow string with taps at 0.83 um
+fails met1.2 and met2.2, and the same string at 1.00 um is clean (KLayout and
+Magic rules of ``signoff run --only drc,lvs`` on a scratch configuration).
 
 You give the unit count of each resistor in ``units``, for example
 ``{"A": 2, "B": 4}``, and the taps as pairs of resistor and unit, for
@@ -291,10 +320,12 @@ the row is a palindrome, so every resistor's centroid is the centre of the
 row. Half of each resistor's units
 are spread evenly over one half of the row, and the other half is its mirror.
 A resistor with an odd unit count takes the centre unit, so only one resistor
-of a string can have an odd count. ``build`` raises ``ValueError`` for a
-request that cannot share a centroid (two odd counts, a single resistor, a
-resistor without units), for a unit shorter than the PDK's 0.50 um, and for a
-tap that is not a boundary between two units of its resistor.
+of a string can have an odd count. A string of a single resistor has no
+centroid to share, but it keeps its end dummies and guard ring. ``build``
+raises ``ValueError`` for a request that cannot share a centroid (two odd
+counts, a resistor without units), for a unit shorter than the PDK's 0.50 um,
+for a width other than 1.41 or 0.35 um, and for a tap that is not a boundary
+between two units of its resistor.
 
 .. list-table:: Library cells
    :header-rows: 1
@@ -317,16 +348,53 @@ tap that is not a boundary between two units of its resistor.
      - D A B A C A B A D
      - TA2, TB1
      - 19.98 by 15.14 um
+   * - ``res_string_RF_W0p35``
+     - A 44 of 0.35 um
+     - 98.60 um
+     - D, 44 A, D
+     - none
+     - 47.92 by 109.07 um
+   * - ``res_string_RS_L42p40``
+     - A 16
+     - 42.40 um
+     - D, 16 A, D
+     - none
+     - 37.98 by 52.87 um
 
 The sizes include the metal2 port stubs outside the guard ring. They are the
-``area_um2`` figures (313.57 and 302.50 um2) of
-``signoff run signoff/refbias.toml``.
+``area_um2`` figures (313.57, 302.50, 5226.4 and 2007.8 um2) of
+``signoff run``, the last two from ``signoff run --only drc,lvs,pex`` on a
+scratch configuration that lists only the new cells of the start-up and the
+filter, which passed drc, lvs and pex.
+
+``cliprim.primitives.core_cells`` builds the last two cells. ``res_string_RF_W0p35``
+is R_F of the VREF noise filter, and ``RF_UNITS`` and ``RF_LENGTH`` set it.
+``res_string_RS_L42p40`` is the always-on resistor of the start-up, drawn in
+the core's width but in longer units, because every simulation of ``bgr``
+carries it. With 128 units of 5.30 um the start-up made a scratch run of the
+trim deck (tt, 1.62 V, five temperatures) take 26.9 s against 18.2 s without
+it, and with 16 units of 42.40 um it took 22.6 s against 23.7 s without it
+in a second pair of runs made side by side. ``RS_UNITS`` and ``RS_LENGTH`` set it. Both have the ports RA1, RA2 and
+VSS.
 
 The first cell uses the unit of the reference core. Every core resistor is a
 whole number of these units, and one unit is 1% of R2 (800 kohm). A body of
 5.30 um at 2000 ohm/sq and 1.41 um, plus the generator's 188.2 ohm for each
 head, gives 7894 ohm. ngspice gives 7853 ohm for one unit at tt,
 27 C (``python3 -m pytest -s tests/test_res_string.py -k core_unit``).
+
+A 0.35 um unit loses much of its width to the model's width terms. The
+combined models take a width of 0.35 - 0.056 - 0.0672 (0.69 - 0.35) = 0.2712 um
+for the body and for the heads, so a unit of 98.60 um gives
+2000 (98.60 - 0.0592) / 0.2712 ohm of body plus 2 x 188.2 / (0.2712 + 1.41) ohm
+of heads, 727.05 kohm. ngspice gives 727.05 kohm for one unit and 31.99 Mohm
+for ``res_string_RF_W0p35`` at tt, 27 C and 10 nA (``python3 -m pytest -s
+tests/test_res_string.py -k "narrow_unit or filter_resistor"``). At 1 uA the
+string holds 32 V and ngspice gives 31.71 Mohm, because the model's body
+depends on its voltage to the substrate. With ss and res high the string gives
+36.79 Mohm, and with ff and res low 27.19 Mohm (10 nA, 27 C, one ngspice run
+outside the tests). The hold study's runs ``rf_CORNER_TEMP`` give 36.77 and
+27.18 Mohm (Start-up and VREF filter of bgr).
 
 The netlist repeats one instance for every unit, dummies included, with the
 width-specific model and only ``l``, as Magic extracts it. Note that
@@ -380,13 +448,14 @@ The matching record holds the unit model, width, length and drawn body
 first unit, the order of the units, the unit count, the two ports and the
 centroid of each resistor, the common-centroid group, a centroid tolerance of
 0.01 um, the dummy count of 2, each tap with its resistor, its boundary and
-the two row positions it joins, and the guard ring.
+the two row positions it joins, and the guard ring. The common-centroid group
+of a single resistor is empty.
 
 Matching check of the string
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The check places each extracted ``sky130_fd_pr__res_xhigh_po_1p41`` at the
-centre of its body (GDS layer 66/13). It follows each resistor from the net
+The check places each extracted unit of the record's model at the centre of
+its body (GDS layer 66/13). It follows each resistor from the net
 of its first port through the units in series to the net of its last port,
 which tells which units belong to which resistor. A unit with both ends on VSS
 is a dummy.
@@ -412,9 +481,21 @@ is a dummy.
    * - unit
      - a device is of another model (another width), or a unit's drawn body
        differs from the record's by one grid step (0.005 um) or more
+   * - width
+     - a unit's body, between its heads, differs from the record's width by
+       one grid step or more at its widest or on average, or no single body
+       shape holds the unit
+
+The model alone does not hold the width. A body narrowed or widened by one
+grid step between unchanged 0.35 um heads still extracted as
+``sky130_fd_pr__res_xhigh_po_0p35`` in Magic, so the width property measures
+the body shape itself. Magic writes that shape 0.08 um into both heads, so
+only the stretch between the heads (less 0.01 um at each end) is measured.
 
 The guard ring is held to its record as for the PNP array. A unit without a
-length in the extraction stops the check with ``MATCH ERROR``.
+length in the extraction, a layout read without layer 66/13, and a record
+whose model is not the model of its width stop the check with
+``MATCH ERROR``.
 
 .. list-table:: Planted faults of the string
    :header-rows: 1
@@ -435,6 +516,10 @@ length in the extraction stops the check with ``MATCH ERROR``.
      - ``res_string_A4B2C1_L3p00``
      - TA2 drawn after unit 1 of A
      - tap
+   * - ``res_rf_unit_narrowed``
+     - ``res_string_RF_W0p35``
+     - the body of unit 5 narrowed to 0.345 um between 0.35 um heads
+     - width only
 
 Mirror
 ------
@@ -1496,10 +1581,42 @@ device. The rings are ``tap_ring.draw_ptap`` and ``tap_ring.draw_ntap``,
      - 1
      - start-up injector into A and B
      - 4.12 by 6.00 um
+   * - ``mos_n_W1L0p5``, ``mos_p_W1L0p5``
+     - nfet and pfet, W 1 um, L 0.5 um
+     - 1
+     - start-up inverter, switches and the filter switch
+     - 3.15 by 5.88 um, 3.62 by 6.00 um
+   * - ``mos_n_W1L4``, ``mos_p_W1L4``
+     - nfet and pfet, W 1 um, L 4 um
+     - 1
+     - start-up diode and mirror, hold inverter, the amplifier's start pfet
+     - 6.65 by 5.88 um, 7.12 by 6.00 um
+   * - ``mos_n_W2p5L8x5``
+     - nfet, W 2.5 um, L 8 um
+     - 5 in series
+     - start-up threshold pull-down
+     - 43.81 by 7.38 um
+   * - ``mos_p_W1L8x15``
+     - pfet, W 1 um, L 8 um
+     - 15 in series
+     - start-up injectors and hold charger
+     - 127.18 by 6.00 um
+   * - ``mos_p_W6L4f2``
+     - pfet, W 6 um, L 4 um
+     - 2 in parallel (W 12 um)
+     - start-up sense device, a quarter of M1
+     - 11.41 by 11.00 um
+   * - ``mos_n_W8L8f16``
+     - nfet, W 8 um, L 8 um
+     - 16 in parallel (W 128 um)
+     - start-up hold capacitor
+     - 135.00 by 12.88 um
 
 The trim switch is sized below. The pull-down and the injector are first
-sizes of the start-up circuit's kind, and their final sizes come with the
-start-up design. The sizes in the table are the bounding boxes of
+sizes of the start-up circuit's kind. The start-up itself uses the cells
+named by their size, which Start-up and VREF filter of bgr describes. Their
+sizes are the bounding boxes of the GDS, and ``signoff run --only
+drc,lvs,pex`` on a scratch configuration that lists them passed them. The sizes in the table are the bounding boxes of
 the GDS that ``python3 -m cliprim.build mos_n_trim_switch mos_n_pulldown_L8x4
 mos_p_injector`` writes. ``signoff run --only drc,lvs,pex`` on a
 configuration that lists the three cells passed them and gave areas of

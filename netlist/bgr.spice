@@ -1,8 +1,10 @@
 ** Written by make netlist: xschem netlist of xschem/bgr.sch
 .subckt bgr VREF IOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 *.PININFO VREF:O IOUT:O TRIM0:I TRIM1:I TRIM2:I TRIM3:I TRIM4:I VDD:B VSS:B
-XCORE A B G VREF IOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS bgr_core
-XAMP B A G VDD VSS amp
+XCORE A B G VC IOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS bgr_core
+XAMP B A G START_N VDD VSS amp
+XSTART G A B START_N EN VDD VSS startup
+XFILT VC VREF EN VSS vref_filter
 .ends
 
 * expanding   symbol:  bgr_core.sym # of pins=12
@@ -29,16 +31,51 @@ XSB4 TB31 TRIM4 TB15 VSS mos_n_trim_switch
 .ends
 
 
-* expanding   symbol:  amp.sym # of pins=5
+* expanding   symbol:  amp.sym # of pins=6
 ** sym_path: xschem/amp.sym
 ** Written by make netlist: xschem netlist of xschem/amp.sch
-.subckt amp INP INN OUT VDD VSS
-*.PININFO INP:I INN:I OUT:O VDD:B VSS:B
+.subckt amp INP INN OUT START_N VDD VSS
+*.PININFO INP:I INN:I OUT:O START_N:I VDD:B VSS:B
 XT OUT S VDD mirror_p_tail
 XP INP INN DA DB S S input_pair_lvt_large
 XLA DA OUT VSS mirror_n_amp
 XLB DB X VSS mirror_n_amp
 XPU X OUT VDD mirror_p_amp
 XCM OUT DA VSS mim_array_miller
+XST DA START_N VDD VDD mos_p_W1L4
+.ends
+
+
+* expanding   symbol:  startup.sym # of pins=7
+** sym_path: xschem/startup.sym
+** Written by make netlist: xschem netlist of xschem/startup.sch
+.subckt startup G A B START_N EN VDD VSS
+*.PININFO G:B A:B B:B START_N:O EN:O VDD:B VSS:B
+XRS VDD N VSS res_string_RS_L42p40
+XND N N VSS VSS mos_n_W1L4
+XPD START_N N VSS VSS mos_n_W2p5L8x5
+XSN START_N G VDD VDD mos_p_W6L4f2
+XIA A START_N VDD VDD mos_p_W1L8x15
+XIB B START_N VDD VDD mos_p_W1L8x15
+XI1P SB START_N VDD VDD mos_p_W1L0p5
+XI1N SB START_N VSS VSS mos_n_W1L0p5
+XGS G SB GM VSS mos_n_W1L0p5
+XGM GM N VSS VSS mos_n_W1L4
+XHR H SB VSS VSS mos_n_W1L0p5
+XHC H G VDD VDD mos_p_W1L8x15
+XCH VSS H VSS VSS mos_n_W8L8f16
+XI2P EN H VDD VDD mos_p_W1L4
+XI2N EN H VSS VSS mos_n_W1L4
+.ends
+
+
+* expanding   symbol:  vref_filter.sym # of pins=4
+** sym_path: xschem/vref_filter.sym
+** Written by make netlist: xschem netlist of xschem/vref_filter.sch
+.subckt vref_filter IN OUT EN VSS
+*.PININFO IN:I OUT:O EN:I VSS:B
+XRF IN OUT VSS res_string_RF_W0p35
+XCF OUT OUT VSS mim_array_filter
+XSW IN EN OUT VSS mos_n_W1L0p5
 .ends
 

@@ -13,7 +13,8 @@ from cliprim import build, symbols, window
 ROOT = Path(__file__).resolve().parents[1]
 XSCHEM = ROOT / "xschem"
 NETLISTS = ROOT / "netlist"
-AMP_PORTS = ["INP", "INN", "OUT", "VDD", "VSS"]
+AMP_PORTS = ["INP", "INN", "OUT", "START_N", "VDD", "VSS"]
+STARTUP_PORTS = ["G", "A", "B", "START_N", "EN", "VDD", "VSS"]
 BGR_PORTS = ["VREF", "IOUT", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDD", "VSS"]
 
 
@@ -50,12 +51,12 @@ def expected_lines(instances) -> list[list[str]]:
 
 # Schematics and symbols
 
-@pytest.mark.parametrize("name", ["amp", "bgr"])
+@pytest.mark.parametrize("name", ["amp", "startup", "vref_filter", "bgr"])
 def test_committed_schematic_matches_its_generator(name):
     assert (XSCHEM / f"{name}.sch").read_text() == symbols.schematic(ROOT / "build", name=name)
 
 
-@pytest.mark.parametrize("name", ["bgr_core", "amp"])
+@pytest.mark.parametrize("name", ["bgr_core", "amp", "startup", "vref_filter"])
 def test_block_symbol_matches_its_port_table(name):
     text = (XSCHEM / f"{name}.sym").read_text()
     assert text == symbols.block_symbol(name)
@@ -68,7 +69,7 @@ def test_unknown_schematic_fails():
         symbols.schematic(ROOT / "build", name="nokit_block")
 
 
-@pytest.mark.parametrize("name", ["amp", "bgr"])
+@pytest.mark.parametrize("name", ["amp", "startup", "vref_filter", "bgr"])
 def test_committed_netlist_matches_a_fresh_one(tmp_path, name):
     home = tmp_path / "home"
     (home / ".xschem").mkdir(parents=True)
@@ -110,10 +111,14 @@ def test_amp_connections():
     assert nets["XPU"]["D1"] == "OUT"
     assert {nets["XCM"]["CT"], nets["XCM"]["CB"]} == {"OUT", "DA"}
 
+    # Start input lifts the DA side, the one that drives the pull-down
+    assert (nets["XST"]["D"], nets["XST"]["G"], nets["XST"]["S"]) == (nets["XLA"]["G"], "START_N", "VDD")
+
 
 def test_bgr_closes_the_loop_with_negative_sense():
     blocks = subcircuits((NETLISTS / "bgr.spice").read_text())
-    assert set(blocks) == {"bgr", "bgr_core", "amp"}
+    assert set(blocks) == {"bgr", "bgr_core", "amp", "startup", "vref_filter"}
+    assert blocks["startup"]["ports"] == STARTUP_PORTS
     assert blocks["bgr"]["ports"] == BGR_PORTS
     lines = blocks["bgr"]["lines"]
     assert sorted(lines) == expected_lines(symbols.bgr_instances())
@@ -167,15 +172,44 @@ def test_estimate_starts_ss_cold_at_125_c_in_its_window():
     deck.hold_window("ss_cold", 125, deck.nominal_code(), current, a_minus_b)
 
 
+# The zero-current state seen at ss_cold, -40 C, with both diodes off, before bgr had its start-up
+FALSE_STATE = (".nodeset v(xbgr.a)=0.537 v(xbgr.b)=0.537 v(xbgr.g)=0.50 v(vref)=0.19 v(xbgr.xamp.s)=1.116 "
+               "v(xbgr.xamp.da)=0.505 v(xbgr.xamp.db)=0.505 v(xbgr.xamp.x)=0.50")
+
+# bgr without its start-up and filter, and its amplifier without the start pfet. With that pfet in
+# place and off, the same start solved to the intended point.
+def bare_bgr() -> list[str]:
+    amp = [f"{name} {' '.join(nets[port] for port in ports_of(cell))} {cell}"
+           for name, cell, nets in symbols.amp_instances() if name != "XST"]
+    return [".subckt amp_bare INP INN OUT VDD VSS", *amp, ".ends",
+            ".subckt bgr_bare VREF IOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS",
+            "XCORE A B G VREF IOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS bgr_core",
+            "XAMP B A G VDD VSS amp_bare", ".ends"]
+
+
+def false_state_deck(deck, title: str, bare: bool) -> list[str]:
+    lines = deck.bgr_deck(title, "ss_cold", -40, ["dc temp -40 -40 1",
+                                                  "wrdata closed.txt i(viout) v(vref) v(xbgr.a) v(xbgr.b)"])
+    lines = [FALSE_STATE if line.startswith(".nodeset") else line for line in lines]
+    if bare:
+        lines = [line.replace(" 0 bgr", " 0 bgr_bare") if line.startswith("Xbgr ") else line for line in lines]
+        lines[1:1] = bare_bgr()
+    return lines
+
+
 def test_false_state_fails_the_window():
-    # Start from the zero-current state seen at ss_cold, -40 C, with both diodes off
     deck = load_deck()
-    lines = deck.bgr_deck("bgr at ss_cold, -40 C, from a false state", "ss_cold", -40,
-                          ["dc temp -40 -40 1", "wrdata closed.txt i(viout) v(vref) v(xbgr.a) v(xbgr.b)"])
-    false_state = (".nodeset v(xbgr.a)=0.537 v(xbgr.b)=0.537 v(xbgr.g)=0.50 v(vref)=0.19 v(xbgr.xamp.s)=1.116 "
-                   "v(xbgr.xamp.da)=0.505 v(xbgr.xamp.db)=0.505 v(xbgr.xamp.x)=0.50")
-    lines = [false_state if line.startswith(".nodeset") else line for line in lines]
+    lines = false_state_deck(deck, "bgr without start-up at ss_cold, -40 C, from a false state", bare=True)
     current, a_minus_b = closed_point(deck, "test_bgr_false", lines)
     print(f"branch {current * 1e6:.4f} uA, A - B {a_minus_b * 1e6:.2f} uV")
     with pytest.raises(deck.DeckError, match="false state"):
         deck.hold_window("ss_cold", -40, deck.nominal_code(), current, a_minus_b)
+
+
+def test_start_up_removes_the_false_state():
+    """From the same start, bgr with its start-up solves to the intended point."""
+    deck = load_deck()
+    lines = false_state_deck(deck, "bgr at ss_cold, -40 C, from a false state", bare=False)
+    current, a_minus_b = closed_point(deck, "test_bgr_false_startup", lines)
+    print(f"branch {current * 1e6:.4f} uA, A - B {a_minus_b * 1e6:.2f} uV")
+    deck.hold_window("ss_cold", -40, deck.nominal_code(), current, a_minus_b)

@@ -329,6 +329,8 @@ def test_trim_deck_starts_at_the_estimate():
             assert deck[node] == f"{{{float(value):.4f}+start_pair}}"
         elif node in ("v(xbgr.xamp.da)", "v(xbgr.xamp.db)"):
             assert deck[node] == f"{{{float(value):.4f}+start_load}}"
+        elif node in ("v(xbgr.start_n)", "v(xbgr.xstart.h)"):
+            assert deck[node] == "{vdd}" and float(value) == 1.8, node
         else:
             assert float(deck[node]) == pytest.approx(float(value), abs=1e-4), node
 

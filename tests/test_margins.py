@@ -191,7 +191,8 @@ def test_bench_finds_every_device(bench):
     devices, dummies = bench.groups()
     counts = {group.name: len(group.units) for group in devices}
     print(f"{len(devices)} devices, {sum(counts.values())} units, {dummies} dummies")
-    assert (len(devices), sum(counts.values()), dummies) == (24, 216, 50)
+    assert (len(devices), sum(counts.values()), dummies) == (86, 294, 50)
+    assert {group.name for group in devices if group.name.startswith("x") and group.role == "saturated"} == {"xnd_0"}
     assert (counts["tail"], counts["pair_a"], counts["pull_down"], counts["m1"], counts["sa0"]) == (2, 16, 16, 2, 12)
     assert {group.type for group in devices if group.name.startswith("pair")} == {"pfet"}
 

@@ -6,20 +6,27 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from cliprim import build, magic, matching
+import klayout.db as db
+
+from cliprim import build, magic, matching, sizing
 from cliprim.matching import Device, Drawn, Label, MatchError, judge
-from cliprim.primitives import res_string
+from cliprim.primitives import core_cells, res_string
 
-from helpers import messages, properties, ring_band
+from helpers import messages, properties, ring_band, to_dbu
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 MODEL = "sky130_fd_pr__res_xhigh_po_1p41"
+NARROW_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
 TWO = "res_string_A2B4_L5p30"
 THREE = "res_string_A4B2C1_L3p00"
+RF = "res_string_RF_W0p35"
+RS = "res_string_RS_L42p40"
 
 # Pitch, unit width and head length in um, as the hand calculation takes them
 PITCH = 2.00
@@ -30,8 +37,8 @@ HEAD = 2.16
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    print(f"building {TWO} and {THREE}")
-    assert build.main(["--out", str(out), TWO, THREE]) == 0
+    print(f"building {TWO}, {THREE}, {RF} and {RS}")
+    assert build.main(["--out", str(out), TWO, THREE, RF, RS]) == 0
     return out
 
 
@@ -45,7 +52,7 @@ def mean(values):
 
 # Matching check on the built cells
 
-@pytest.mark.parametrize("cell", [TWO, THREE])
+@pytest.mark.parametrize("cell", [TWO, THREE, RF, RS])
 def test_built_cell_passes_matching(built, capsys, cell):
     print(f"matching {cell}")
     assert matching.main([str(built / cell)]) == 0
@@ -171,7 +178,7 @@ def test_order_shares_every_centroid(units):
 
 @pytest.mark.parametrize("units, taps, message", [
     ({"A": 3, "B": 1}, [], "odd unit counts"),
-    ({"A": 4}, [], "at least two resistors"),
+    ({}, [], "at least one resistor"),
     ({"A": 0, "B": 2}, [], "at least 1"),
     ({"A": 2, "B": 2}, [("A", 2)], "not a boundary"),
     ({"A": 2, "B": 2}, [("C", 1)], "not a boundary"),
@@ -187,15 +194,24 @@ def test_build_refuses_what_cannot_share_a_centroid(tmp_path, units, taps, messa
 
 # Hand-made layouts for the rules
 
-def make(units, length, taps):
+def make(units, length, taps, width=res_string.WIDTH):
     plan = res_string.order(units)
-    drawn = res_string.draw(magic.Layout("x"), plan, length, taps)
+    drawn = res_string.draw(magic.Layout("x"), plan, length, taps, res_string.UNITS[width])
     return plan, drawn["record"], drawn["nodes"]
 
 
 @pytest.fixture
 def three():
     return make({"A": 4, "B": 2, "C": 1}, 3.00, [("A", 2), ("B", 1)])
+
+
+def body_box(record, position, width=None, length=None):
+    """The body marker of one unit from the record's left edge, as wide as the record's unit unless width is given."""
+    x, y = record["units"][position]["centre_um"]
+    left = x - record["unit"]["w_um"] / 2
+    width = record["unit"]["w_um"] if width is None else width
+    length = record["unit"]["body_um"] if length is None else length
+    return db.Box(*to_dbu([left, y - length / 2, left + width, y + length / 2]))
 
 
 def clean_drawn(plan, record, nodes, rename=None):
@@ -211,13 +227,14 @@ def clean_drawn(plan, record, nodes, rename=None):
     for unit in record["units"]:
         first, second = ends.get(unit["position"], ("VSS", "VSS"))
         x, y = unit["centre_um"]
-        devices.append(Device(MODEL, x, y, {"bulk": "VSS", "body": f"b{unit['position']}", "end1": first,
-                                            "end2": second}, {"l": body}))
+        devices.append(Device(record["model"], x, y, {"bulk": "VSS", "body": f"b{unit['position']}", "end1": first,
+                                                      "end2": second}, {"l": body}))
     ring = record["rings"][0]
     inner, outer = ring["inner_um"], ring["outer_um"]
     labels = [Label("VSS", "met1", (outer[0] + outer[2]) / 2, (outer[1] + inner[1]) / 2)]
     labels += [Label(tap["net"], "met2", tap["boundary_um"], outer[3] + 1.0) for tap in record["taps"]]
     regions = {layer: ring_band(ring) for layer in ring["layers"] + ["licon", "mcon"]}
+    regions["polyres"] = db.Region([body_box(record, position) for position in range(len(plan))])
     return Drawn(devices, regions, labels)
 
 
@@ -425,7 +442,7 @@ GARBLES = {
     "no body length": lambda record: record["unit"].pop("body_um"),
     "string tolerance": lambda record: record.update(centroid_tolerance_um="0.01"),
     "resistor missing": lambda record: record["resistors"].pop("B"),
-    "one resistor": lambda record: [record["resistors"].pop(name) for name in ("B", "C")],
+    "no resistor": lambda record: record["resistors"].clear(),
     "unknown resistor in order": lambda record: record["order"].__setitem__(1, "E"),
     "order longer than row": lambda record: record["order"].append("D"),
     "unit off the row": lambda record: record["units"][3]["centre_um"].__setitem__(0, 6.71),
@@ -478,3 +495,284 @@ def test_parse_ext_refuses_a_resistor_line_with_two_terminals():
     line = RES_LINE.rsplit(' "RA2"', 1)[0]
     with pytest.raises(MatchError, match="2 terminals"):
         matching.parse_ext(f"tech sky130A\n{line}\n", 0.005)
+
+
+# Narrow unit and the single-resistor cells
+
+RF_TARGET = 32e6
+RF_CURRENT = 10e-9
+
+# Current crowding term of the combined models for units narrower than 0.69 um
+CROWDING = 0.0672
+CROWDING_WIDTH = 0.69
+
+
+def run_ngspice(work, name, lines):
+    """Runs one deck in batch on one thread; returns each printed value by its name."""
+    deck = work / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    done = subprocess.run([ngspice, "-b", deck.name], capture_output=True, text=True, cwd=work,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = dict(re.findall(r"^(\S+) = (\S+)$", done.stdout, re.M))
+    assert values, done.stdout + done.stderr
+    return {key: float(value) for key, value in values.items()}
+
+
+def tt_header():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    return [f".lib {sizing.library_path()} tt"]
+
+
+def narrow_hand(length):
+    """Body and heads of one 0.35 um unit, from the sheet resistance and head figure of the combined models."""
+    width = res_string.NARROW - sizing.COMBINED_WIDTH_LOSS - CROWDING * (CROWDING_WIDTH - res_string.NARROW)
+    body = sizing.COMBINED_SHEET_OHM["typical"] * (length - sizing.COMBINED_LENGTH_LOSS) / width
+    head = sizing.COMBINED_HEAD_OHM_UM / (width + sizing.COMBINED_HEAD_WIDTH)
+    return body + 2 * head
+
+
+def test_models_state_the_narrow_terms():
+    folder = sizing.library_path().parent
+    print(f"reading the resistor models under {folder}")
+    body = re.sub(r"\s+", " ", (folder / "continuous" / "models_resistors.spice").read_text())
+    assert "rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}" in body
+    assert "rhead0 = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}" in body
+    wrapper = re.sub(r"\s+", " ", (folder / "rescap" / "sky130_fd_pr__model__res.model.spice").read_text())
+    assert f"x0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w={res_string.NARROW} mult=mult" in wrapper
+
+
+def test_narrow_unit_value_matches_hand_calculation(tmp_path):
+    hand = narrow_hand(core_cells.RF_LENGTH)
+    print(f"simulating one {NARROW_MODEL} unit of {core_cells.RF_LENGTH} um at tt, 27 C")
+    values = run_ngspice(tmp_path, "narrow", [
+        f"* one {NARROW_MODEL} unit at tt, written by tests/test_res_string.py", *tt_header(),
+        f"I1 0 a {RF_CURRENT}", f"X1 a 0 0 {NARROW_MODEL} l={core_cells.RF_LENGTH:.2f}",
+        ".control", "set num_threads=1", "op", f"print v(a)/{RF_CURRENT}", ".endc", ".end"])
+    value = next(iter(values.values()))
+    print(f"unit: {value:.0f} ohm, hand {hand:.0f} ohm")
+    assert value == pytest.approx(hand, rel=0.02)
+
+
+def test_filter_resistor_total_at_tt(built, tmp_path):
+    print(f"simulating {RF} at tt, 27 C, {RF_CURRENT * 1e9:.0f} nA")
+    values = run_ngspice(tmp_path, "rf", [
+        f"* {RF} at tt, written by tests/test_res_string.py", *tt_header(), f".include {built / f'{RF}.spice'}",
+        f"I1 0 a {RF_CURRENT}", f"X1 a 0 0 {RF}",
+        ".control", "set num_threads=1", "op", f"print v(a)/{RF_CURRENT}", ".endc", ".end"])
+    total = next(iter(values.values()))
+    hand = core_cells.RF_UNITS * narrow_hand(core_cells.RF_LENGTH)
+    print(f"{RF}: {total / 1e6:.3f} Mohm, hand {hand / 1e6:.3f} Mohm, target {RF_TARGET / 1e6:.0f} Mohm")
+    assert total == pytest.approx(RF_TARGET, rel=0.03)
+    assert total == pytest.approx(hand, rel=0.02)
+
+
+@pytest.mark.parametrize("cell, model, count, length", [
+    (RF, NARROW_MODEL, core_cells.RF_UNITS, core_cells.RF_LENGTH),
+    (RS, MODEL, core_cells.RS_UNITS, core_cells.RS_LENGTH),
+])
+def test_single_resistor_cell_netlist_and_record(built, cell, model, count, length):
+    lines = (built / f"{cell}.spice").read_text().splitlines()
+    instances = [line.split() for line in lines if line.startswith("X")]
+    assert len(instances) == count + 2
+    assert all(words[3:] == ["VSS", model, f"l={length:.2f}"] for words in instances)
+    assert sum(words[1:3] == ["VSS", "VSS"] for words in instances) == 2
+    nets = [words[1:3] for words in instances if words[0].startswith("XA")]
+    assert nets[0][0] == "RA1" and nets[-1][1] == "RA2"
+    assert all(nets[index][1] == nets[index + 1][0] for index in range(count - 1))
+    assert [line.split()[2:] for line in lines if line.startswith(".subckt")] == [["RA1", "RA2", "VSS"]]
+
+    record = matching.load_record(built / f"{cell}.match.json")
+    width = float(model[-4:].replace("p", "."))
+    print(f"{cell}: {record['unit']}, pitch {record['row']['pitch_um']} um")
+    assert record["model"] == model and record["unit"]["w_um"] == width
+    assert record["order"] == ["D"] + ["A"] * count + ["D"]
+    assert record["common_centroid"] == [] and list(record["resistors"]) == ["A"]
+    assert record["row"]["pitch_um"] == res_string.UNITS[width].pitch
+
+
+def test_width_names_the_model():
+    assert res_string.UNITS[res_string.WIDTH].model == MODEL
+    assert res_string.UNITS[res_string.NARROW].model == NARROW_MODEL
+    assert res_string.cell_name({"A": 3}, 12.5, res_string.NARROW) == "res_string_A3_L12p50_W0p35"
+    assert res_string.cell_name({"A": 2, "B": 4}, 5.30) == TWO
+
+
+def test_build_refuses_a_width_without_kit_geometry(tmp_path):
+    with pytest.raises(ValueError, match="no unit of width 0.69"):
+        res_string.build(tmp_path, {"A": 2}, 5.0, width=0.69)
+
+
+@pytest.mark.parametrize("units, plan", [({"A": 1}, ["D", "A", "D"]), ({"A": 4}, ["D", "A", "A", "A", "A", "D"]),
+                                         ({"A": 3}, ["D", "A", "A", "A", "D"])])
+def test_single_resistor_order_keeps_end_dummies(units, plan):
+    assert res_string.order(units) == plan
+
+
+# Rules on a single narrow resistor
+
+@pytest.fixture
+def single():
+    return make({"A": 5}, 10.00, [], res_string.NARROW)
+
+
+def with_body(drawn, record, position, width=None, length=None):
+    """Redraws the body marker of one unit."""
+    boxes = [body_box(record, index, *((width, length) if index == position else (None, None)))
+             for index in range(len(record["units"]))]
+    return dataclasses.replace(drawn, regions=dict(drawn.regions, polyres=db.Region(boxes)))
+
+
+def test_single_clean_layout_has_no_findings(single):
+    plan, record, nodes = single
+    assert plan == ["D", "A", "A", "A", "A", "A", "D"]
+    assert judge(record, clean_drawn(*single)) == []
+
+
+@pytest.mark.parametrize("step, fails", [(0.003, True), (-0.003, True), (0.002, False), (-0.002, False)])
+def test_unit_width_just_past_tolerance(single, step, fails):
+    plan, record, nodes = single
+    drawn = with_body(clean_drawn(*single), record, 3, width=res_string.NARROW + step)
+    findings = judge(record, drawn)
+    print([str(finding) for finding in findings])
+    if fails:
+        assert messages(findings, "width") == [f"the unit at (3.175, 7.080) is {res_string.NARROW + step:.3f} um wide "
+                                               "at its widest, the record's unit 0.350 um"]
+        assert properties(findings) == {"width"}
+    else:
+        assert findings == []
+
+
+def test_body_narrowed_over_most_of_its_length_fails_on_average(single):
+    plan, record, nodes = single
+    drawn = clean_drawn(*single)
+    x, y = record["units"][2]["centre_um"]
+    body = record["unit"]["body_um"]
+    narrow = db.Box(*to_dbu([x - 0.175, y - body / 2, x + 0.170, y + body / 2]))
+    wide = db.Box(*to_dbu([x - 0.175, y - 0.5, x + 0.175, y + 0.5]))
+    boxes = [body_box(record, index) for index in range(len(plan)) if index != 2] + [narrow, wide]
+    drawn = dataclasses.replace(drawn, regions=dict(drawn.regions, polyres=db.Region(boxes)))
+    found = messages(judge(record, drawn), "width")
+    print(found)
+    assert len(found) == 1 and found[0].endswith("um wide on average, the record's unit 0.350 um")
+    average = float(re.search(r"is (\S+) um wide", found[0])[1])
+    assert average == pytest.approx(0.345 + 0.005 * 1.0 / (body - 0.02), abs=0.0006)
+
+
+def test_unit_without_a_body_shape_fails(single):
+    plan, record, nodes = single
+    drawn = clean_drawn(*single)
+    boxes = [body_box(record, index) for index in range(len(plan)) if index != 4]
+    drawn = dataclasses.replace(drawn, regions=dict(drawn.regions, polyres=db.Region(boxes)))
+    assert messages(judge(record, drawn), "width") == ["no single body shape holds the unit at (4.175, 7.080)"]
+
+
+def test_layout_read_without_the_body_layer_is_an_error(single):
+    plan, record, nodes = single
+    drawn = clean_drawn(*single)
+    regions = {layer: region for layer, region in drawn.regions.items() if layer != "polyres"}
+    with pytest.raises(MatchError, match="resistor body layer"):
+        judge(record, dataclasses.replace(drawn, regions=regions))
+
+
+def test_single_unit_of_the_wide_model_fails(single):
+    plan, record, nodes = single
+    drawn = replaced(clean_drawn(*single), 3, model=MODEL)
+    findings = judge(record, drawn)
+    assert f"a {MODEL} at (3.175, 7.080) is not of the record's model" in messages(findings, "unit")
+    assert "A: the chain from RA1 ends at A_2 after 2 units, short of RA2" in messages(findings, "order")
+
+
+def test_single_unit_length_off_fails(single):
+    plan, record, nodes = single
+    drawn = replaced(clean_drawn(*single), 2, size={"l": record["unit"]["body_um"] + 0.005})
+    assert properties(judge(record, drawn)) == {"unit"}
+
+
+def test_single_dummy_rewired_fails(single):
+    plan, record, nodes = single
+    drawn = clean_drawn(*single)
+    drawn = replaced(drawn, 6, nets=dict(drawn.devices[6].nets, end1="NX"))
+    findings = judge(record, drawn)
+    assert messages(findings, "dummy count") == ["1 dummies with both ends on VSS, the record says 2"]
+
+
+def test_single_units_swapped_with_a_dummy_fail_order(single):
+    plan, record, nodes = single
+    drawn = clean_drawn(*single)
+    devices = list(drawn.devices)
+    devices[0], devices[1] = (dataclasses.replace(devices[1], x=devices[0].x),
+                              dataclasses.replace(devices[0], x=devices[1].x))
+    found = messages(judge(record, dataclasses.replace(drawn, devices=devices)), "order")
+    assert "the unit at position 0 is D in the record but is wired as A" in found
+    assert "the unit at position 1 is A in the record but is wired as D" in found
+
+
+def test_single_missing_unit_fails_order(single):
+    plan, record, nodes = single
+    drawn = clean_drawn(*single)
+    drawn = dataclasses.replace(drawn, devices=[device for index, device in enumerate(drawn.devices) if index != 5])
+    found = messages(judge(record, drawn), "order")
+    assert "no unit at position 5 (5.175, 7.080)" in found
+
+
+def test_single_ring_missing_fails(single):
+    plan, record, nodes = single
+    drawn = clean_drawn(*single)
+    regions = dict(drawn.regions, met1=db.Region())
+    assert "ring" in properties(judge(record, dataclasses.replace(drawn, regions=regions)))
+
+
+# Records whose width is garbled or missing
+
+def narrow_record():
+    plan, record, nodes = make({"A": 5}, 10.00, [], res_string.NARROW)
+    return {"cell": THREE, "version": 1, **record}
+
+
+WIDTH_GARBLES = {
+    "width missing": lambda record: record["unit"].pop("w_um"),
+    "width as text": lambda record: record["unit"].update(w_um="0.35"),
+    "width zero": lambda record: record["unit"].update(w_um=0),
+    "width of another model": lambda record: record["unit"].update(w_um=0.69),
+    "wide model on a narrow unit": lambda record: record.update(model=MODEL),
+    "generic model": lambda record: record.update(model="sky130_fd_pr__res_xhigh_po"),
+}
+
+
+def test_narrow_record_reads(tmp_path):
+    write_record(tmp_path, narrow_record())
+    assert matching.load_record(tmp_path / f"{THREE}.match.json")["unit"]["w_um"] == res_string.NARROW
+
+
+@pytest.mark.parametrize("garble", sorted(WIDTH_GARBLES))
+def test_garbled_width_is_an_error(tmp_path, capsys, garble):
+    record = narrow_record()
+    WIDTH_GARBLES[garble](record)
+    write_record(tmp_path, record)
+    code, out = run_check(tmp_path, capsys)
+    print(out)
+    assert code == 2, out
+    assert f"MATCH ERROR {THREE}" in out
+
+
+# Planted narrowed unit of R_F
+
+def test_narrowed_unit_fails_only_on_width(tmp_path):
+    shutil.copytree(ROOT / "cliprim", tmp_path / "cliprim", ignore=shutil.ignore_patterns("__pycache__"))
+    with open(ROOT / "tests" / "faults" / "res_rf_unit_narrowed.patch") as patch:
+        planted = subprocess.run(["patch", "-p1", "--quiet"], cwd=tmp_path, stdin=patch, capture_output=True, text=True)
+    assert planted.returncode == 0, planted.stdout + planted.stderr
+    print(f"building {RF} with one unit narrowed")
+    built = subprocess.run([sys.executable, "-m", "cliprim.build", "--out", "build", RF], cwd=tmp_path,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    checked = subprocess.run([sys.executable, "-m", "cliprim.matching", f"build/{RF}"], cwd=tmp_path,
+                             capture_output=True, text=True)
+    print(checked.stdout)
+    assert checked.returncode == 1
+    assert [line for line in checked.stdout.splitlines() if line.startswith("  fail")] == [
+        "  fail width: the unit at (5.175, 51.380) is 0.345 um wide at its widest, the record's unit 0.350 um"]
+    assert f"MATCH FAIL {RF}: width" in checked.stdout

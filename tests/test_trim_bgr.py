@@ -142,9 +142,11 @@ def synthetic_points(shift_sign: float) -> tuple[dict, dict]:
     reference, closed = {}, {}
     for vdd in study.SUPPLIES:
         for celsius in study.TEMPERATURES + [27]:
-            base = {"vref": 0.556, "ibranch": current, "va": 0.67, "vb": 0.67, "vg": 0.75}
+            base = {"vref": 0.556, "ibranch": current, "va": 0.67, "vb": 0.67, "vg": 0.75, "vc": 0.556}
             gain = study.core_error_gain(0.556, celsius)
-            moved = dict(base, vb=0.67001, vref=0.556 + shift_sign * gain * 10e-6)
+            # The port sits 18 uV below VC, as gmin through R_F puts it, which the model must not see
+            moved = dict(base, vb=0.67001, vc=0.556 + shift_sign * gain * 10e-6,
+                         vref=0.556 + shift_sign * gain * 10e-6 - 18e-6)
             reference.setdefault(vdd, {}).setdefault(15, {})[celsius] = base
             closed.setdefault(vdd, {}).setdefault(15, {})[celsius] = moved
     return reference, closed
@@ -184,20 +186,21 @@ def probe_texts(idd_ua: float = 11.5) -> dict[str, str]:
     """One code at one supply, A 10 uV below B, written in the order of PROBES."""
     texts = {}
     for part, temperatures in (("up", range(25, 126, 5)), ("down", range(25, -41, -5)), ("27", range(25, 28))):
-        rows = [" temp-sweep v(vref) i(viout) v(xbgr.a) v(xbgr.b) v(xbgr.g) i(vdd)"]
+        rows = [" temp-sweep v(vref) i(viout) v(xbgr.a) v(xbgr.b) v(xbgr.g) i(vdd) v(xbgr.vc)"]
         rows += [f" {t} 0.556 {window.expected_current('tt', 27, 15):.6e} 0.66999 0.67 0.75 "
-                 f"{-(idd_ua + 0.01 * t) * 1e-6:.6e}" for t in temperatures]
+                 f"{-(idd_ua + 0.01 * t) * 1e-6:.6e} 0.556018" for t in temperatures]
         texts[f"v1.62_c15_{part}.txt"] = "\n".join(rows) + "\n"
     return texts
 
 
 def test_probe_columns_map_to_their_names():
-    assert study.PROBES.split() == ["v(vref)", "i(viout)", "v(xbgr.a)", "v(xbgr.b)", "v(xbgr.g)", "i(vdd)"]
+    assert study.PROBES.split() == ["v(vref)", "i(viout)", "v(xbgr.a)", "v(xbgr.b)", "v(xbgr.g)", "i(vdd)",
+                                    "v(xbgr.vc)"]
     points = study.ideal.corner_points("tt", probe_texts(), codes=[15], supplies=[1.62], vectors=study.BGR_VECTORS)
     row = points[1.62][15][27]
     print(row)
     assert row["va"] - row["vb"] == pytest.approx(-10e-6)
-    assert row["vg"] == 0.75 and row["vref"] == 0.556
+    assert row["vg"] == 0.75 and row["vref"] == 0.556 and row["vc"] == 0.556018
     assert row["ivdd"] == pytest.approx(-11.77e-6)
 
 

@@ -9,8 +9,9 @@ E {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -200 20 0 0 {name=p2 lab=INN}
 C {opin.sym} -200 40 0 0 {name=p3 lab=OUT}
-C {iopin.sym} -200 60 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -200 80 0 0 {name=p5 lab=VSS}
+C {ipin.sym} -200 60 0 0 {name=p4 lab=START_N}
+C {iopin.sym} -200 80 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -200 100 0 0 {name=p6 lab=VSS}
 C {mirror_p_tail.sym} 0 0 0 0 {name=XT}
 C {lab_pin.sym} -80 20 0 0 {name=l1 lab=OUT}
 C {lab_pin.sym} -80 40 0 0 {name=l2 lab=S}
@@ -38,3 +39,8 @@ C {mim_array_miller.sym} 1300 0 0 0 {name=XCM}
 C {lab_pin.sym} 1220 20 0 0 {name=l19 lab=OUT}
 C {lab_pin.sym} 1220 40 0 0 {name=l20 lab=DA}
 C {lab_pin.sym} 1380 20 0 1 {name=l21 lab=VSS}
+C {mos_p_W1L4.sym} 1560 0 0 0 {name=XST}
+C {lab_pin.sym} 1480 20 0 0 {name=l22 lab=DA}
+C {lab_pin.sym} 1480 40 0 0 {name=l23 lab=START_N}
+C {lab_pin.sym} 1640 20 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} 1640 40 0 1 {name=l25 lab=VDD}

@@ -23,10 +23,13 @@ L 4 -80 60 -60 60 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=OUT dir=out sim_pinnumber=3}
 T {OUT} -56 54 0 0 0.2 0.2 {}
 L 4 80 20 60 20 {}
-B 5 77.5 17.5 82.5 22.5 {name=VDD dir=inout sim_pinnumber=4}
-T {VDD} 56 14 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=START_N dir=in sim_pinnumber=4}
+T {START_N} 56 14 0 1 0.2 0.2 {}
 L 4 80 40 60 40 {}
-B 5 77.5 37.5 82.5 42.5 {name=VSS dir=inout sim_pinnumber=5}
-T {VSS} 56 34 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=VDD dir=inout sim_pinnumber=5}
+T {VDD} 56 34 0 1 0.2 0.2 {}
+L 4 80 60 60 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout sim_pinnumber=6}
+T {VSS} 56 54 0 1 0.2 0.2 {}
 T {@symname} -60 -22 0 0 0.25 0.25 {}
 T {@name} -60 84 0 0 0.25 0.25 {}

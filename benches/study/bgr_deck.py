@@ -42,7 +42,8 @@ def cells(block: str = "bgr") -> list[str]:
     amp = set(symbols.AMP_CELLS)
     if block == "amp":
         return sorted(amp)
-    return sorted(amp | {cell for _, cell, _ in symbols.core_instances()})
+    return sorted(amp | {cell for _, cell, _ in symbols.core_instances()} | set(symbols.STARTUP_CELLS)
+                  | set(symbols.FILTER_CELLS))
 
 
 def includes(block: str = "bgr") -> list[str]:
@@ -138,7 +139,7 @@ def hold_window(corner: str, celsius: float, code: int, ibranch: float, a_minus_
 # OUT at the target through a 1e9 s low-pass, so the loop is closed at DC and open at any AC
 # frequency. The input offset is V(INN) - V(INP) at the DC point. At a servo gain of 1 the output
 # settles one offset away from the target, which moves the offset by that over the amplifier gain.
-AMP_HARNESS = ["Xamp inp inn out vdd 0 amp",
+AMP_HARNESS = ["Xamp inp inn out vdd vdd 0 amp",
                "Vdd vdd 0 {vdd}",
                "Vcm inp 0 {vcm}",
                "Bservo servo 0 V = {vcm} + {servo_gain} * (V(out) - {target})",

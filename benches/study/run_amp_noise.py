@@ -89,7 +89,8 @@ def groups(copies: int = 1) -> list[dict]:
     """Every device of the amplifier, its unit count, one sample unit, and its gain to the output current.
 
     The gains follow the signal paths: side A through the LA copy, side B through the LB copy and the
-    pull-up mirror. The tail's noise is common to both sides and cancels. With copies above 1 each
+    pull-up mirror. The tail's noise is common to both sides and cancels, and the start pfet is off
+    with START_N at VDD. With copies above 1 each
     instance is repeated that many times in parallel, as in the variant netlist.
     """
     cells = instances()
@@ -101,7 +102,7 @@ def groups(copies: int = 1) -> list[dict]:
         pair = (ratio_a + ratio_b * ratio_up) / 2
         gains = {("xp", "xma"): pair, ("xp", "xmb"): pair, ("xla", "xm0"): ratio_a, ("xla", "xm1"): 1.0,
                  ("xlb", "xm0"): ratio_b * ratio_up, ("xlb", "xm1"): ratio_up, ("xpu", "xm0"): ratio_up,
-                 ("xpu", "xm1"): 1.0, ("xt", "xm1"): 0.0}
+                 ("xpu", "xm1"): 1.0, ("xt", "xm1"): 0.0, ("xst", "xm0"): 0.0}
         rows = []
         for (instance, device), gain in gains.items():
             names, model = found[instance][device]
@@ -133,7 +134,7 @@ def point_case(corner: str, celsius: float, code: int) -> dict[str, float]:
 def variant(copies: int) -> Path:
     """A copy of the amplifier with every instance repeated in parallel, which scales every current and area."""
     lines = [f"* Written by {COMMAND}: amp with each instance placed {copies} times in parallel",
-             f".subckt amp_x{copies} INP INN OUT VDD VSS"]
+             f".subckt amp_x{copies} INP INN OUT START_N VDD VSS"]
     inside = False
     for line in deck.NETLISTS["amp"].read_text().splitlines():
         fields = line.split()
@@ -163,7 +164,7 @@ def noise_deck(corner: str, celsius: float, vcm: float, target: float, rows: lis
         return deck.amp_deck(title, corner, celsius, vcm, target, control)
     lines = deck.amp_deck(f"{title}, {copies} copies in parallel", corner, celsius, vcm, target, control,
                           extra=[f".include {variant(copies)}"])
-    return [f"Xamp inp inn out vdd 0 amp_x{copies}" if line == "Xamp inp inn out vdd 0 amp" else line
+    return [f"Xamp inp inn out vdd vdd 0 amp_x{copies}" if line == "Xamp inp inn out vdd vdd 0 amp" else line
             for line in lines]
 
 

@@ -51,7 +51,7 @@ AMP_CONTROL = ["dc temp 27 27 1",
                "wrdata amp.txt v(inp) v(inn) v(out) tail pair_gm_id load_gm_id diode_gm_id"]
 BGR_VECTORS = ["va", "vb", "vg", "ibranch", "vref"]
 BGR_CONTROL = ["dc temp 27 27 1", "wrdata bgr.txt v(xbgr.a) v(xbgr.b) v(xbgr.g) i(viout) v(vref)"]
-AMP_LINE = "Xamp inp inn out vdd 0 amp"
+AMP_LINE = "Xamp inp inn out vdd vdd 0 amp"
 
 # Units of each group by instance path and device model, read from the cell views
 PAIR_CELL = next(cell for name, cell, _ in symbols.amp_instances() if name == "XP")
@@ -130,7 +130,7 @@ def shifted(lines: list[str], shift: float) -> list[str]:
     if len(matches) != 1:
         raise StudyError(f"the amplifier deck holds {len(matches)} lines '{AMP_LINE}', expected one")
     lines = list(lines)
-    lines[matches[0]] = "Xamp inpx inn out vdd 0 amp"
+    lines[matches[0]] = "Xamp inpx inn out vdd vdd 0 amp"
     lines.insert(matches[0] + 1, f"Vshift inpx inp dc {shift:.6e}")
     return lines
 

@@ -36,7 +36,7 @@ SWEEP = "ac dec 20 0.01 1e9"
 # bgr put together from its two blocks, with the probe in the wire from the amplifier output to G.
 # Vprobe carries the injected voltage (V(out) - V(g)) and Iprobe injects into the amplifier side.
 HARNESS = ["Xcore a b g vref iout trim0 trim1 trim2 trim3 trim4 vdd 0 bgr_core",
-           "Xamp b a out vdd 0 amp",
+           "Xamp b a out vdd vdd 0 amp",
            "Vprobe out g DC 0 AC 1",
            "Iprobe 0 out DC 0 AC 0",
            "Vdd vdd 0 1.8",
@@ -49,7 +49,7 @@ HARNESS = ["Xcore a b g vref iout trim0 trim1 trim2 trim3 trim4 vdd 0 bgr_core",
 # 1e9 H opens the loop only from about 1 Hz, so this sweep starts there.
 BREAK_SWEEP = "ac dec 20 1 1e9"
 BREAK = ["Xcore a b g vref iout trim0 trim1 trim2 trim3 trim4 vdd 0 bgr_core",
-         "Xamp b a out vdd 0 amp",
+         "Xamp b a out vdd vdd 0 amp",
          "Lbreak out g 1e9",
          "Cdrive g drive 1",
          "Vdrive drive 0 DC 0 AC 1",
@@ -126,7 +126,7 @@ def loop_deck(corner: str, celsius: float, code: int, kind: str = "probe", seed:
     if kind == "step":
         lines += [STEP if line.startswith("Iprobe ") else line for line in HARNESS]
     elif kind == "compare":
-        quiet = {"Vprobe": "Vprobe out g DC 0", "Iprobe": "Iprobe 0 out DC 0", "Xamp": "Xamp b ain out vdd 0 amp"}
+        quiet = {"Vprobe": "Vprobe out g DC 0", "Iprobe": "Iprobe 0 out DC 0", "Xamp": "Xamp b ain out vdd vdd 0 amp"}
         lines += [quiet.get(line.split()[0], line) for line in HARNESS] + [INJECT]
     else:
         lines += HARNESS if kind == "probe" else BREAK + (REPLICA if kind == "replica" else [])
@@ -376,14 +376,14 @@ def gain_deck(corner: str, celsius: float, vcm: float, target: float, seed: int 
     lines = deck.amp_deck(title, corner, celsius, vcm, target, control, section="tt_mm" if seed is not None else None,
                           extra=extra)
     if held:
-        lines = ["Xamp inp inn out vdd 0 gate amp_tail_held" if line == "Xamp inp inn out vdd 0 amp" else line
+        lines = ["Xamp inp inn out vdd vdd 0 gate amp_tail_held" if line == "Xamp inp inn out vdd vdd 0 amp" else line
                  for line in lines]
     return lines
 
 
 def held_netlist() -> Path:
     """A copy of the amplifier whose tail gate is a port of its own, for a source at the DC value of OUT."""
-    lines = [f"* Written by {COMMAND}: amp with the tail gate taken off OUT", ".subckt amp_tail_held INP INN OUT VDD VSS GATE"]
+    lines = [f"* Written by {COMMAND}: amp with the tail gate taken off OUT", ".subckt amp_tail_held INP INN OUT START_N VDD VSS GATE"]
     inside = False
     for line in deck.NETLISTS["amp"].read_text().splitlines():
         fields = line.split()

@@ -18,7 +18,7 @@ if str(STUDY) not in sys.path:
 import bgr_deck as deck  # noqa: E402
 from bgr_deck import ROOT, DeckError  # noqa: E402
 
-from cliprim import margins, sizing, window  # noqa: E402
+from cliprim import margins, sizing, symbols, window  # noqa: E402
 
 WORK = ROOT / "build" / "study" / "op_margins"
 RESULT = STUDY / "op_margins.json"
@@ -51,6 +51,28 @@ DEVICES = {
     **{(f"xcore.xs{side}{bit}", "D G S B"): (f"s{side}{bit}", "switch", f"trim switch of R2{side}, bit {bit}")
        for side in "ab" for bit in range(5)},
 }
+def startup_devices() -> dict[tuple[str, str], tuple[str, str, str]]:
+    """Devices of the start-up, the filter and the amplifier's start pfet, none of them judged.
+
+    In the intended state they are off, in triode or carry the start-up's own small currents, so
+    their saturation margin says nothing about bgr. Only the always-on diode XND is saturated.
+    """
+    table = {}
+    blocks = [("xstart", symbols.startup_instances()), ("xfilt", symbols.filter_instances()),
+              ("xamp", [entry for entry in symbols.amp_instances() if entry[0] == "XST"])]
+    for parent, instances in blocks:
+        for instance, cell, _ in instances:
+            path = deck.BUILD / f"{cell}.spice"
+            if not path.is_file() or cell.startswith(("res_", "mim_")):
+                continue
+            units = [line.split()[1:5] for line in path.read_text().splitlines() if line.startswith("X")]
+            for index, local in enumerate(dict.fromkeys(" ".join(unit) for unit in units)):
+                role = "saturated" if instance == "XND" else "switch"
+                table[(f"{parent}.{instance.lower()}", local)] = (f"{instance.lower()}_{index}", role,
+                                                                   f"start-up or filter device {instance}")
+    return table
+
+
 NODE_VECTORS = ["v(vdd)"] + [f"v({node})" for node in deck.NODES.values()] + ["i(viout)"]
 
 
@@ -152,6 +174,7 @@ def groups() -> tuple[list[Group], int]:
     ports = circuits["bgr"][0]
     units = flatten(circuits, "bgr", "xbgr", {port: port.lower() for port in ports})
 
+    table = DEVICES | startup_devices()
     found: dict[tuple[str, str], Group] = {}
     dummies = 0
     for unit in units:
@@ -160,17 +183,17 @@ def groups() -> tuple[list[Group], int]:
             continue
         parent = unit.path.rsplit(".", 1)[0].removeprefix("xbgr.")
         key = (parent, " ".join(unit.local))
-        if key not in DEVICES:
+        if key not in table:
             raise DeckError(f"{unit.path} ({unit.model}, {key[1]}) is no device of the margin table")
-        name, role, text = DEVICES[key]
+        name, role, text = table[key]
         group = found.setdefault(key, Group(name, role, text, unit.model, unit.size))
         if group.units and (unit.model, unit.size, unit.nets) != (group.model, group.size, group.units[0].nets):
             raise DeckError(f"{unit.path} differs from the other units of {name}")
         group.units.append(unit)
-    absent = [DEVICES[key][0] for key in DEVICES if key not in found]
+    absent = [table[key][0] for key in table if key not in found]
     if absent:
         raise DeckError(f"no units of {', '.join(absent)} in bgr")
-    return [found[key] for key in DEVICES], dummies
+    return [found[key] for key in table], dummies
 
 
 def vector(unit: Unit, quantity: str, names: dict[str, str]) -> str:

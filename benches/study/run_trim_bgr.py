@@ -35,8 +35,10 @@ STUDY_CORNERS = ideal.STUDY_CORNERS
 TEMPERATURES = ideal.TEMPERATURES
 PARTS = ideal.PARTS
 VECTORS = ideal.VECTORS
-PROBES = "v(vref) i(viout) v(xbgr.a) v(xbgr.b) v(xbgr.g) i(vdd)"
-BGR_VECTORS = VECTORS + ["ivdd"]
+# VC is the core's own VREF ahead of the filter. ngspice's gmin on every junction at the VREF port draws
+# about 0.57 pA through R_F, which puts the port about 18 uV below VC, so the ideal core is compared at VC.
+PROBES = "v(vref) i(viout) v(xbgr.a) v(xbgr.b) v(xbgr.g) i(vdd) v(xbgr.vc)"
+BGR_VECTORS = VECTORS + ["ivdd", "vc"]
 MODEL_SETS = ("combined", "older")
 WORKERS = 3
 
@@ -156,9 +158,9 @@ def error_model(corner: str, points: dict) -> dict:
         figures, worst = {}, 0.0
         for celsius in TEMPERATURES + [27]:
             closed, base = points[vdd][code][celsius], reference[vdd][code][celsius]
-            shift = closed["vref"] - base["vref"]
+            shift = closed["vc"] - base["vref"]
             moved = (closed["vb"] - closed["va"]) - (base["vb"] - base["va"])
-            gain = core_error_gain(closed["vref"], celsius, parameters, code)
+            gain = core_error_gain(closed["vc"], celsius, parameters, code)
             worst = max(worst, abs(shift - gain * moved))
             if celsius in (-40, 27, 125):
                 figures[f"{celsius}"] = {"vref_shift_uv": round(1e6 * shift, 2), "input_shift_uv": round(1e6 * moved, 3),
@@ -302,15 +304,16 @@ def compare() -> dict:
 
     error = closed["vb"] - closed["va"]
     ideal_error = centre["vb"] - centre["va"]
-    difference = closed["vref"] - centre["vref"]
+    difference = closed["vc"] - centre["vref"]
     parameters = window.load()
     hand_gain = hand_error_gain(parameters, code)
-    diode_gain = core_error_gain(closed["vref"], COMPARE_CELSIUS, parameters, code)
+    diode_gain = core_error_gain(closed["vc"], COMPARE_CELSIUS, parameters, code)
     r3 = parameters["units"]["r3"] * unit_ohms(parameters)
     result = {
         "runs": {"compare_bgr": closed_command, "error_gain": gain_command},
         "corner": COMPARE_CORNER, "celsius": COMPARE_CELSIUS, "vdd": COMPARE_VDD, "code": code,
-        "vref_bgr_mv": round(1e3 * closed["vref"], 4),
+        "vref_bgr_mv": round(1e3 * closed["vc"], 4),
+        "vref_port_bgr_mv": round(1e3 * closed["vref"], 4),
         "vref_ideal_mv": round(1e3 * centre["vref"], 4),
         "difference_uv": round(1e6 * difference, 2),
         "a_minus_b_bgr_uv": round(-1e6 * error, 3),

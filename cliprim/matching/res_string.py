@@ -2,22 +2,33 @@
 
 from __future__ import annotations
 
+import klayout.db as db
+
 from cliprim.matching.layout import Device, Drawn
 from cliprim.matching.record import (DUMMY, Finding, MatchError, compare_centroids, distance, need, point,
                                      tolerance)
 
 # Magic writes lengths on its 0.005 um grid, so one grid step off is another unit
 LENGTH_TOLERANCE_UM = 0.0025
+WIDTH_TOLERANCE_UM = 0.0025
+BODY_MARGIN_UM = 0.01
 METALS = ("li1", "met1", "met2", "met3")
+DBU = 0.001
+
+
+def model_of(width: float) -> str:
+    return f"sky130_fd_pr__res_xhigh_po_{width:.2f}".replace(".", "p")
 
 
 def check_record(record: dict) -> None:
-    need(record, "model", str)
+    model = need(record, "model", str)
     tolerance(record)
     unit = need(record, "unit", dict)
     for key in ("w_um", "l_um", "body_um"):
         if need(unit, key, float, "record unit") <= 0:
             raise MatchError(f"record unit: '{key}' must be positive")
+    if model != model_of(unit["w_um"]):
+        raise MatchError(f"record model {model} is not the model of a {unit['w_um']:g} um unit, {model_of(unit['w_um'])}")
     row = need(record, "row", dict)
     pitch = need(row, "pitch_um", float, "record row")
     if pitch <= 0:
@@ -27,8 +38,8 @@ def check_record(record: dict) -> None:
 
     # Resistors, then the order and units that they fill
     resistors = need(record, "resistors", dict)
-    if len(resistors) < 2:
-        raise MatchError("record lists fewer than two resistors")
+    if not resistors:
+        raise MatchError("record lists no resistor")
     for name, resistor in resistors.items():
         where = f"record resistor {name}"
         if name == DUMMY:
@@ -111,6 +122,35 @@ def _walk(units: list[Device], free: set[int], start: str, stop: str) -> tuple[l
         nodes.append(net)
 
 
+def _widths(record: dict, drawn: Drawn, units: list[Device]) -> list[Finding]:
+    """Each unit's body width, at its widest and on average along the body.
+
+    Magic writes the body marker 0.08 um into both heads, as wide as the head, so only the stretch
+    between the heads (less a margin) is measured. The average sees a body narrowed over its length,
+    and the widest point sees a sliver added to one side.
+    """
+    if "polyres" not in drawn.regions:
+        raise MatchError("the layout was read without its resistor body layer")
+    want = float(record["unit"]["w_um"])
+    half = round((float(record["unit"]["body_um"]) / 2 - BODY_MARGIN_UM) / DBU)
+    findings = []
+    for unit in units:
+        x, y = round(unit.x / DBU), round(unit.y / DBU)
+        shapes = drawn.regions["polyres"].interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+        if shapes.count() != 1:
+            findings.append(Finding("width", f"no single body shape holds the unit at ({unit.x:.3f}, {unit.y:.3f})"))
+            continue
+        left, right = shapes.bbox().left, shapes.bbox().right
+        stretch = shapes & db.Region(db.Box(left, y - half, right, y + half))
+        measured = {"at its widest": stretch.bbox().width() * DBU, "on average": stretch.area() / (2 * half) * DBU}
+        for where, width in measured.items():
+            if abs(width - want) > WIDTH_TOLERANCE_UM:
+                findings.append(Finding("width", f"the unit at ({unit.x:.3f}, {unit.y:.3f}) is {width:.3f} um wide "
+                                                 f"{where}, the record's unit {want:.3f} um"))
+                break
+    return findings
+
+
 def judge(record: dict, drawn: Drawn) -> list[Finding]:
     findings = []
     limit = float(record["centroid_tolerance_um"])
@@ -128,6 +168,7 @@ def judge(record: dict, drawn: Drawn) -> list[Finding]:
         if abs(unit.size["l"] - body) > LENGTH_TOLERANCE_UM:
             findings.append(Finding("unit", f"the unit at ({unit.x:.3f}, {unit.y:.3f}) has a body of "
                                             f"{unit.size['l']:.3f} um, the record's unit {body:.3f} um"))
+    findings += _widths(record, drawn, units)
 
     # Place each unit on the row
     position_of: dict[int, int] = {}

@@ -120,4 +120,26 @@ def build_string(out: Path, string: String) -> str:
     return res_string.build(out, drawn.units, res_string.CORE_LENGTH, drawn.taps, cell=drawn.cell)
 
 
+# R_F of the VREF filter: 44 units of 0.35 by 98.60 um give 32 Mohm at tt, 27 C in about 5,200 um2
+RF_UNITS = 44
+RF_LENGTH = 98.60
+
+# Always-on resistor of the start-up, in the core's width. Long units keep the element count of
+# every simulation of bgr low; 16 of them at 42.40 um give about 1.1 Mohm.
+RS_UNITS = 16
+RS_LENGTH = 42.40
+
+# Single-resistor cells
+SINGLES = {
+    "res_string_RF_W0p35": (RF_UNITS, RF_LENGTH, res_string.NARROW),
+    "res_string_RS_L42p40": (RS_UNITS, RS_LENGTH, res_string.WIDTH),
+}
+
+
+def build_single(out: Path, cell: str) -> str:
+    count, length, width = SINGLES[cell]
+    return res_string.build(out, {"A": count}, length, cell=cell, width=width)
+
+
 CELLS = {string.cell: (lambda out, string=string: build_string(out, string)) for string in STRINGS}
+CELLS.update({cell: (lambda out, cell=cell: build_single(out, cell)) for cell in SINGLES})

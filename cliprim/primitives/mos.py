@@ -224,4 +224,18 @@ TRIM_SWITCH = Mos("mos_n_trim_switch", NFET, w=8.0, l=0.5, fingers=12)
 PULLDOWN = Mos("mos_n_pulldown_L8x4", NFET, w=1.0, l=8.0, stack=4)
 INJECTOR = Mos("mos_p_injector", PFET, w=1.0, l=1.0)
 
-CELLS = {spec.cell: (lambda out, spec=spec: build(out, spec)) for spec in (TRIM_SWITCH, PULLDOWN, INJECTOR)}
+# Devices of the start-up circuit and the VREF filter switch, named by their size. Stacks of long
+# devices set the small currents (threshold pull-down, injectors, hold charge), and the hold capacitor
+# is an nfet in inversion to VSS, so that the node starts from VSS with the supply ramp.
+STARTUP = [
+    Mos("mos_n_W1L0p5", NFET, w=1.0, l=0.5),
+    Mos("mos_p_W1L0p5", PFET, w=1.0, l=0.5),
+    Mos("mos_n_W1L4", NFET, w=1.0, l=4.0),
+    Mos("mos_p_W1L4", PFET, w=1.0, l=4.0),
+    Mos("mos_n_W2p5L8x5", NFET, w=2.5, l=8.0, stack=5),
+    Mos("mos_p_W1L8x15", PFET, w=1.0, l=8.0, stack=15),
+    Mos("mos_p_W6L4f2", PFET, w=6.0, l=4.0, fingers=2),
+    Mos("mos_n_W8L8f16", NFET, w=8.0, l=8.0, fingers=16),
+]
+
+CELLS = {spec.cell: (lambda out, spec=spec: build(out, spec)) for spec in (TRIM_SWITCH, PULLDOWN, INJECTOR, *STARTUP)}

@@ -19,6 +19,7 @@ HEAD = 2.16
 BODY_TRIM = 0.16
 HEAD_METAL = 0.03
 PITCH = 2.00
+NARROW = 0.35
 
 # Wiring above and below the row
 TRACK = 0.26
@@ -35,6 +36,34 @@ CORE_LENGTH = 5.30
 
 
 @dataclasses.dataclass(frozen=True)
+class Unit:
+    """One unit width and the geometry that the kit's generator draws for it."""
+
+    width: float
+    head: float
+    body_trim: float
+    head_metal: float
+    pitch: float
+
+    @property
+    def model(self) -> str:
+        return model_name(self.width)
+
+
+def model_name(width: float) -> str:
+    """The width-specific model, which Magic extracts and netgen keeps apart from the generic one."""
+    return f"sky130_fd_pr__res_xhigh_po_{width:.2f}".replace(".", "p")
+
+
+# The kit steps the narrow unit at 0.83 um. A tap stub half a pitch from a column needs 0.96 um to keep
+# metal1 spacing to the via pads, so the narrow string uses 1.00 um.
+UNITS = {
+    WIDTH: Unit(WIDTH, HEAD, BODY_TRIM, HEAD_METAL, PITCH),
+    NARROW: Unit(NARROW, 2.16, 0.16, 0.03, 1.00),
+}
+
+
+@dataclasses.dataclass(frozen=True)
 class Link:
     """One series connection, or one port stub, at one end of the row."""
 
@@ -46,8 +75,8 @@ class Link:
 
 def order(units: dict[str, int]) -> list[str]:
     """A palindromic order of the resistors' units, with one dummy at each end."""
-    if len(units) < 2:
-        raise ValueError("a resistor string needs at least two resistors")
+    if not units:
+        raise ValueError("a resistor string needs at least one resistor")
     for name, count in units.items():
         if not name.isalpha() or not name.isupper() or name == DUMMY:
             raise ValueError(f"resistor name {name!r} must be capital letters and not {DUMMY}")
@@ -67,9 +96,10 @@ def order(units: dict[str, int]) -> list[str]:
     return [DUMMY, *half_row, *odd, *reversed(half_row), DUMMY]
 
 
-def cell_name(units: dict[str, int], length: float) -> str:
+def cell_name(units: dict[str, int], length: float, width: float = WIDTH) -> str:
     counts = "".join(f"{name}{count}" for name, count in units.items())
-    return f"res_string_{counts}_L{length:.2f}".replace(".", "p")
+    narrow = "" if width == WIDTH else f"_W{width:.2f}"
+    return f"res_string_{counts}_L{length:.2f}{narrow}".replace(".", "p")
 
 
 def end_ports(name: str) -> tuple[str, str]:
@@ -112,19 +142,19 @@ def _via(layout: Layout, x: float, y: float) -> None:
     layout.paint("via1", pad)
 
 
-def draw(layout: Layout, plan: list[str], length: float, taps: list[tuple[str, int]]) -> dict:
-    body = snap(length - BODY_TRIM)
-    height = snap(2 * HEAD + body)
-    top_metal = height - HEAD_METAL - HEAD / 2
-    bottom_metal = HEAD_METAL + HEAD / 2
-    column = {position: snap(position * PITCH + WIDTH / 2) for position in range(len(plan))}
+def draw(layout: Layout, plan: list[str], length: float, taps: list[tuple[str, int]], unit: Unit = UNITS[WIDTH]) -> dict:
+    body = snap(length - unit.body_trim)
+    height = snap(2 * unit.head + body)
+    top_metal = height - unit.head_metal - unit.head / 2
+    bottom_metal = unit.head_metal + unit.head / 2
+    column = {position: snap(position * unit.pitch + unit.width / 2) for position in range(len(plan))}
     chains = _chains(plan)
 
     # Units through the kit's generator, every resistor before any metal
     layout.comment("resistor units")
     for position in range(len(plan)):
-        layout.device(MODEL, f"R_{position}", position * PITCH, 0.0,
-                      {"w": f"{WIDTH:.2f}", "l": f"{length:.2f}", "guard": 0, "nx": 1}, flatten=True)
+        layout.device(unit.model, f"R_{position}", position * unit.pitch, 0.0,
+                      {"w": f"{unit.width:.2f}", "l": f"{length:.2f}", "guard": 0, "nx": 1}, flatten=True)
 
     # Series links: link k joins chain units k and k+1, on top for even k
     links: list[Link] = []
@@ -142,7 +172,7 @@ def draw(layout: Layout, plan: list[str], length: float, taps: list[tuple[str, i
             links.append(link)
             stubs[link] = [column[chain[step]], column[chain[step + 1]]]
             if (name, step + 1) in tap_at:
-                exits.append((link, snap(left + PITCH / 2), link.net))
+                exits.append((link, snap(left + unit.pitch / 2), link.net))
 
         # The free head of the last unit is on top after an even number of links
         end_side = "bottom" if len(chain) % 2 == 0 else "top"
@@ -174,7 +204,7 @@ def draw(layout: Layout, plan: list[str], length: float, taps: list[tuple[str, i
 
     # Ends and taps leave on metal1 to the outer edge, then on metal2 across the ring
     outer_y = {"top": exit_y("top"), "bottom": exit_y("bottom")}
-    span = Box(0.0, outer_y["bottom"] - TRACK / 2, column[len(plan) - 1] + WIDTH / 2, outer_y["top"] + TRACK / 2)
+    span = Box(0.0, outer_y["bottom"] - TRACK / 2, column[len(plan) - 1] + unit.width / 2, outer_y["top"] + TRACK / 2)
     inner = span.grown(RING_GAP)
     ring_outer = inner.grown(tap_ring.TAP_WIDTH)
     layout.comment("end and tap stubs")
@@ -213,7 +243,7 @@ def draw(layout: Layout, plan: list[str], length: float, taps: list[tuple[str, i
     ring = tap_ring.draw_ptap(layout, inner, DUMMY_NET, port=len(names) + 1)
     ports.append((DUMMY_NET, "inout", "met1"))
 
-    centre_y = snap(HEAD + body / 2)
+    centre_y = snap(unit.head + body / 2)
     centres = {position: (column[position], centre_y) for position in range(len(plan))}
     resistors = {}
     for name, chain in chains.items():
@@ -223,14 +253,14 @@ def draw(layout: Layout, plan: list[str], length: float, taps: list[tuple[str, i
                                            snap(sum(y for _, y in points) / len(points))]}
     record = {
         "primitive": "res_string",
-        "model": MODEL,
-        "unit": {"w_um": WIDTH, "l_um": snap(length), "body_um": body},
-        "row": {"pitch_um": PITCH, "origin_um": list(centres[0]), "count": len(plan)},
+        "model": unit.model,
+        "unit": {"w_um": unit.width, "l_um": snap(length), "body_um": body},
+        "row": {"pitch_um": unit.pitch, "origin_um": list(centres[0]), "count": len(plan)},
         "order": list(plan),
         "units": [{"position": position, "device": role, "centre_um": list(centres[position])}
                   for position, role in enumerate(plan)],
         "resistors": resistors,
-        "common_centroid": list(chains),
+        "common_centroid": list(chains) if len(chains) > 1 else [],
         "centroid_tolerance_um": CENTROID_TOLERANCE_UM,
         "dummies": {"count": plan.count(DUMMY), "net": DUMMY_NET},
         "taps": [{"net": tap_port(name, after), "resistor": name, "after_unit": after,
@@ -242,23 +272,27 @@ def draw(layout: Layout, plan: list[str], length: float, taps: list[tuple[str, i
     return {"record": record, "ports": ports, "nodes": nodes}
 
 
-def netlist(cell: str, plan: list[str], length: float, nodes: dict[str, list[str]], ports: list[str]) -> str:
+def netlist(cell: str, plan: list[str], length: float, nodes: dict[str, list[str]], ports: list[str],
+            model: str = MODEL) -> str:
     lines = []
     dummies = 0
     for name, nets in nodes.items():
         for step in range(len(nets) - 1):
-            lines.append(f"X{name}{step + 1} {nets[step]} {nets[step + 1]} {DUMMY_NET} {MODEL} l={length:.2f}")
+            lines.append(f"X{name}{step + 1} {nets[step]} {nets[step + 1]} {DUMMY_NET} {model} l={length:.2f}")
     for role in plan:
         if role == DUMMY:
             dummies += 1
-            lines.append(f"XD{dummies} {DUMMY_NET} {DUMMY_NET} {DUMMY_NET} {MODEL} l={length:.2f}")
+            lines.append(f"XD{dummies} {DUMMY_NET} {DUMMY_NET} {DUMMY_NET} {model} l={length:.2f}")
     counts = ", ".join(f"{name} {len(nets) - 1}" for name, nets in nodes.items())
+    kind = "interdigitated string" if len(nodes) > 1 else "string"
     return cellfiles.subcircuit(cell, ports, lines,
-                                f"interdigitated string of {MODEL} units of l={length:.2f} ({counts}), a dummy at each end")
+                                f"{kind} of {model} units of l={length:.2f} ({counts}), a dummy at each end")
 
 
 def build(out: Path, units: dict[str, int], length: float = CORE_LENGTH, taps: list[tuple[str, int]] = (),
-          cell: str | None = None) -> str:
+          cell: str | None = None, width: float = WIDTH) -> str:
+    if width not in UNITS:
+        raise ValueError(f"no unit of width {width} um; the string draws {', '.join(f'{known:.2f}' for known in UNITS)} um")
     plan = order(units)
     if length < 0.50:
         raise ValueError(f"unit length {length} um is under the kit's 0.50 um")
@@ -268,10 +302,10 @@ def build(out: Path, units: dict[str, int], length: float = CORE_LENGTH, taps: l
             raise ValueError(f"tap {name}{after} is not a boundary between two units of a resistor")
     if len(set(taps)) != len(taps):
         raise ValueError("a tap is listed twice")
-    cell = cell or cell_name(units, length)
+    cell = cell or cell_name(units, length, width)
     layout = Layout(cell)
-    drawn = draw(layout, plan, length, taps)
-    spice = netlist(cell, plan, length, drawn["nodes"], [name for name, _, _ in drawn["ports"]])
+    drawn = draw(layout, plan, length, taps, UNITS[width])
+    spice = netlist(cell, plan, length, drawn["nodes"], [name for name, _, _ in drawn["ports"]], UNITS[width].model)
     cellfiles.write(out, layout, spice, drawn["ports"], drawn["record"])
     return cell
 

@@ -13,7 +13,7 @@ make        # draws every primitive into build/, writes the xschem symbols, sche
 make test   # installs pytest if it is missing, then runs the tests
 ```
 
-You also need xschem for `make netlist`, which writes `netlist/bgr_core.spice`, `netlist/amp.spice` and `netlist/bgr.spice` from the schematics of the same names in `xschem/`. `make symbols` writes the xschem symbol of every cell that the reference uses from its port list, the symbols of `bgr_core` and `amp`, and the three schematics from their connection tables (`python3 -m cliprim.symbols`). `python3 -m cliprim.sizing` sizes the reference core from ngspice runs of the PDK's PNP and writes `sizing/bgr.toml` and `sizing/bgr.param`, with the expected branch currents for both of the PDK's model sets (the combined models that signoff uses, and the older ngspice models, which apply the resistor's TC); `doc/sizing.rst` describes it, together with the drift measurement (`python3 -m cliprim.drift`), the operating-point window (`python3 -m cliprim.window`) and the core schematic. `doc/amplifier.rst` describes the error amplifier `amp` and the closed reference `bgr`, with the studies of its offset, saturation margins, input error over the supply, loop gain for either sign of its DC return ratio, noise and trimmed drift with both model sets, and their measurement commands (`python3 -m cliprim.offset`, `cliprim.margins`, `cliprim.input_error`, `cliprim.loop` and `cliprim.noise`). `doc/benches.rst` describes the sign-off benches of `bgr` (trim search, line and supply current, `python3 -m cliprim.bgr_bench`) and their figures at five corners. `make match` runs the matching check on every built cell, and `make signoff` runs `signoff run signoff/refbias.toml`. CI runs `.ci/run`, which installs what is missing, runs `make` and `make test`, prints `signoff/pending`, and runs the whole sign-off.
+You also need xschem for `make netlist`, which writes `netlist/bgr_core.spice`, `netlist/amp.spice`, `netlist/startup.spice`, `netlist/vref_filter.spice` and `netlist/bgr.spice` from the schematics of the same names in `xschem/`. `make symbols` writes the xschem symbol of every cell that the reference uses from its port list, the symbols of `bgr_core`, `amp`, `startup` and `vref_filter`, and the five schematics from their connection tables (`python3 -m cliprim.symbols`). `python3 -m cliprim.sizing` sizes the reference core from ngspice runs of the PDK's PNP and writes `sizing/bgr.toml` and `sizing/bgr.param`, with the expected branch currents for both of the PDK's model sets (the combined models that signoff uses, and the older ngspice models, which apply the resistor's TC); `doc/sizing.rst` describes it, together with the drift measurement (`python3 -m cliprim.drift`), the operating-point window (`python3 -m cliprim.window`) and the core schematic. `doc/amplifier.rst` describes the error amplifier `amp` and the closed reference `bgr`, with the studies of its offset, saturation margins, input error over the supply, loop gain for either sign of its DC return ratio, noise and trimmed drift with both model sets, and their measurement commands (`python3 -m cliprim.offset`, `cliprim.margins`, `cliprim.input_error`, `cliprim.loop` and `cliprim.noise`). `doc/benches.rst` describes the sign-off benches of `bgr` (trim search, line and supply current, `python3 -m cliprim.bgr_bench`) and their figures at five corners. `doc/startup.rst` describes the start-up circuit and the VREF filter of `bgr`, the startup and startup_offset benches (`python3 -m cliprim.startup_bench`), the DC census of its operating points (`cliprim.census`) and the hold and leakage study. `make match` runs the matching check on every built cell, and `make signoff` runs `signoff run signoff/refbias.toml`. CI runs `.ci/run`, which installs what is missing, runs `make` and `make test`, prints `signoff/pending`, and runs the whole sign-off.
 
 ## Primitives
 
@@ -44,6 +44,9 @@ You also need xschem for `make netlist`, which writes `netlist/bgr_core.spice`, 
 | `res_string_R2_L5p30` | `cliprim.primitives.core_cells` | R2a and R2b of the core, 106 units each, interdigitated, with taps at the trim segment boundaries; unit counts from `sizing/bgr.toml`. |
 | `res_string_R4_L5p30` | `cliprim.primitives.core_cells` | R4a and R4b, 12 units each (11 active and one shorted spare). |
 | `res_string_R1R3_L5p30` | `cliprim.primitives.core_cells` | R1 (10 units) and R3 (48 units). |
+| `res_string_RF_W0p35` | `cliprim.primitives.core_cells` | R_F of the VREF noise filter: one resistor of 44 `sky130_fd_pr__res_xhigh_po_0p35` units of 98.60 um at 1.00 um pitch, about 32 Mohm, end dummies on VSS, p-tap ring. |
+| `res_string_RS_L42p40` | `cliprim.primitives.core_cells` | The start-up's always-on resistor: 16 units (`RS_UNITS`) of the core's width at 42.40 um (`RS_LENGTH`), end dummies on VSS, p-tap ring. |
+| `mos_n_W1L0p5`, `mos_p_W1L0p5`, `mos_n_W1L4`, `mos_p_W1L4`, `mos_n_W2p5L8x5`, `mos_p_W1L8x15`, `mos_p_W6L4f2`, `mos_n_W8L8f16` | `cliprim.primitives.mos` | The devices of the start-up, the filter switch and the amplifier's start pfet, each named by its finger W and L, with `x` and the count for a stack in series and `f` and the count for parallel fingers, inside a tap ring on B. |
 
 Every PNP is drawn by the PDK's own device generator (`magic::gencell`), which places the PDK's fixed-geometry cell. The library draws the wiring, the ties and the ring around it. Base and collector of every unit are tied to VSS, as the reference uses them, and each dummy has its emitter tied to its base as well.
 
@@ -95,17 +98,17 @@ The check flattens and extracts the cell in Magic and reads the flat GDS with KL
 
 It prints `MATCH PASS CELL` and exits 0, or prints each failing property and exits 1. A missing or unreadable record or layout, or a Magic failure, gives `MATCH ERROR` and exit 2.
 
-The planted faults in `tests/faults/` draw the PNP array as 1:4, move Q1 off the centre, leave out its dummies and delete its guard ring, leave out the resistor string's end dummies, place its resistors as blocks, move one of its taps, leave out the mirror's dummies, draw the nfet load pair without its dummies or with one device as a block, place the input pair AABB, leave out the MIM array's dummies, delete the deep n-well ring, a shield line and a MOS cell's guard ring, and leave out the contacts of one side of every tap ring. Each is a `[[fault]]` of `signoff/refbias.toml` that signoff applies to a copy of the project, and the matching check must fail on it.
+The planted faults in `tests/faults/` draw the PNP array as 1:4, move Q1 off the centre, leave out its dummies and delete its guard ring, leave out the resistor string's end dummies, place its resistors as blocks, move one of its taps, narrow one unit of R_F, leave out the mirror's dummies, draw the nfet load pair without its dummies or with one device as a block, place the input pair AABB, leave out the MIM array's dummies, delete the deep n-well ring, a shield line and a MOS cell's guard ring, and leave out the contacts of one side of every tap ring. Each is a `[[fault]]` of `signoff/refbias.toml` that signoff applies to a copy of the project, and the matching check must fail on it. Further faults act on rows of the specification: the PNP array at 1:4 on the delta-VBE row, R4a alone at half value on drift, a mis-sized input pair on VREF, and the start-up pull-down cut to minimum width on the startup and startup_offset rows. The last four are planted only by `signoff run --release`, because each runs a whole bench again, and `doc/benches.rst` and `doc/startup.rst` give their results.
 
 ## Repository
 
 | Folder | Content |
 |---|---|
-| `cliprim/` | the library: Magic Tcl writer, primitives, the matching check package, `mismatch.py` (the measurement code of the studies), `sizing.py`, `drift.py`, `window.py`, `symbols.py`, and the measurements of the amplifier studies (`offset.py`, `margins.py`, `input_error.py`, `loop.py`, `noise.py`) |
+| `cliprim/` | the library: Magic Tcl writer, primitives, the matching check package, `mismatch.py` (the measurement code of the studies), `sizing.py`, `drift.py`, `window.py`, `symbols.py`, the measurements of the amplifier studies (`offset.py`, `margins.py`, `input_error.py`, `loop.py`, `noise.py`), the benches' own code (`bgr_bench.py`, `startup_bench.py`, `startup.py`) and the census's root finding (`census.py`) |
 | `signoff/` | `refbias.toml`, the locked `refbias.limits.toml`, and `pending` |
 | `tests/` | pytest, with `tests/faults` (deliberate test bugs) and `tests/cases` |
-| `benches/` | ngspice testbenches that signoff runs (`pnp_dvbe.sp`, the delta-VBE of the PNP array, `trim.sp`, the trim search of `bgr`, and `trim_codes.toml`, the code of each corner that the line and idd benches run at), and in `benches/study/` the mismatch, resistor and trim-switch studies of the primitives guide the ideal-amplifier trim study of the core, and the studies of the amplifier and `bgr` (`bgr_deck.py` holds their shared deck parts), with their recorded results |
+| `benches/` | ngspice testbenches that signoff runs (`pnp_dvbe.sp`, the delta-VBE of the PNP array, `trim.sp`, the trim search of `bgr`, and `trim_codes.toml`, the code of each corner that the line and idd benches run at), and in `benches/study/` the mismatch, resistor and trim-switch studies of the primitives guide the ideal-amplifier trim study of the core, the studies of the amplifier and `bgr` (`bgr_deck.py` holds their shared deck parts), and the DC census and the hold study of the start-up (`run_census.py`, `run_hold.py`), with their recorded results |
 | `sizing/` | the parameter file of the reference core, written by `python3 -m cliprim.sizing` |
-| `xschem/` | generated symbols of the reference's cells and blocks, the `bgr_core`, `amp` and `bgr` schematics and the project's xschem rc file |
-| `netlist/` | `bgr_core.spice`, `amp.spice` and `bgr.spice`, written from xschem by `make netlist` |
-| `doc/` | `primitives.rst`, the user's guide to the primitives, `sizing.rst`, the sizing, drift, window and core schematic, `amplifier.rst`, the error amplifier and its studies, `benches.rst`, the sign-off benches of `bgr`, and `design_review.rst`, the project's table of design-review findings |
+| `xschem/` | generated symbols of the reference's cells and blocks, the `bgr_core`, `amp`, `startup`, `vref_filter` and `bgr` schematics and the project's xschem rc file |
+| `netlist/` | `bgr_core.spice`, `amp.spice`, `startup.spice`, `vref_filter.spice` and `bgr.spice`, written from xschem by `make netlist` |
+| `doc/` | `primitives.rst`, the user's guide to the primitives, `sizing.rst`, the sizing, drift, window and core schematic, `amplifier.rst`, the error amplifier and its studies, `benches.rst`, the sign-off benches of `bgr`, `startup.rst`, its start-up, filter and DC census, and `design_review.rst`, the project's table of design-review findings |
