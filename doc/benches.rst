@@ -91,10 +91,11 @@ testbench's copy of VREF, which ``biasgen`` will take.
 Results
 -------
 
-The figures below are from ``signoff run signoff/refbias.toml`` at commit
-520c170 (runs under ``build/signoff/refbias/spec/``). Every one of the
-2176 points of each trim run lay inside its window. The chosen code is 15 at
-every corner, as recorded.
+The figures below are from ``.ci/run`` on a fresh clone of commit f22d2ad,
+whose ``bgr`` holds the start-up and the VREF filter (runs under
+``build/signoff/refbias/spec/`` of that clone). Every one of the 2176 points
+of each trim run lay inside its window. The chosen code is 15 at every
+corner, as recorded.
 
 .. list-table:: bgr on its schematic, code 15
    :header-rows: 1
@@ -105,39 +106,45 @@ every corner, as recorded.
      - Line at -40, 27 and 125 C
      - Supply current, both supplies
    * - tt
-     - 1.955 and 1.355 ppm/K
-     - 556.10 to 556.45 mV
-     - 0.240, 0.380 and 0.614 mV/V
-     - 11.70 to 12.02 uA
+     - 1.875 and 1.364 ppm/K
+     - 556.10 to 556.43 mV
+     - 0.241, 0.381 and 0.616 mV/V
+     - 12.83 to 13.58 uA
    * - ss_cold
-     - 4.365 and 3.047 ppm/K
-     - 556.38 to 556.88 mV
-     - 0.272, 0.382 and 0.608 mV/V
-     - 10.17 to 10.46 uA
+     - 4.304 and 2.984 ppm/K
+     - 556.36 to 556.86 mV
+     - 0.274, 0.383 and 0.610 mV/V
+     - 11.16 to 11.82 uA
    * - ff_hot
-     - 2.157 and 3.219 ppm/K
-     - 555.70 to 556.08 mV
-     - 0.224, 0.382 and 0.623 mV/V
-     - 13.76 to 14.13 uA
+     - 2.172 and 3.245 ppm/K
+     - 555.68 to 556.07 mV
+     - 0.225, 0.383 and 0.625 mV/V
+     - 15.09 to 15.95 uA
    * - sf_cold
-     - 2.774 and 3.522 ppm/K
-     - 555.24 to 555.68 mV
-     - 0.317, 0.384 and 0.606 mV/V
-     - 10.14 to 10.45 uA
+     - 2.811 and 3.590 ppm/K
+     - 555.22 to 555.66 mV
+     - 0.320, 0.385 and 0.609 mV/V
+     - 11.16 to 11.85 uA
    * - fs_hot
-     - 2.371 and 1.542 ppm/K
-     - 556.24 to 556.61 mV
-     - 0.217, 0.386 and 0.636 mV/V
-     - 13.78 to 14.14 uA
+     - 2.333 and 1.508 ppm/K
+     - 556.23 to 556.59 mV
+     - 0.218, 0.387 and 0.637 mV/V
+     - 15.06 to 15.91 uA
 
 Every row is met on the schematic: VREF within 0.50 to 0.60 V, drift at most
-4.37 ppm/K against 30 ppm/K, line at most 0.636 mV/V against 2 mV/V and the
-supply current of ``bgr`` at most 14.14 uA. The idd row covers ``bgr`` with
-``biasgen``, which is not built, so the row stays open.
+4.30 ppm/K against 30 ppm/K, line at most 0.637 mV/V against 2 mV/V and the
+supply current of ``bgr`` at most 15.95 uA. The idd row covers ``bgr`` with
+``biasgen``, which is not built, so the row stays open. Against the run at
+commit 520c170, before the start-up and the filter, the supply current is
+1.0 to 1.8 uA higher, because the start-up's always-on current and its
+threshold pull-down flow at all times. VREF is about 0.02 mV lower at the
+ends of its range, as ngspice's gmin at the filtered port draws its current
+through R_F (Start-up and VREF filter of bgr, section Leakage into VREF at
+125 C), and the drift moved by at most 0.08 ppm/K.
 
-At tt and fs_hot the drifts equal those of the trim study within
-0.001 ppm/K. At ss_cold and ff_hot they differ by up to 0.65 ppm/K (3.72
-against 4.37 ppm/K at ss_cold, 1.62 V), because the studies ran ngspice
+At tt, sf_cold and fs_hot the drifts equal those of the trim study within
+0.001 ppm/K. At ss_cold and ff_hot they differ by up to 0.65 ppm/K (3.66
+against 4.30 ppm/K at ss_cold, 1.62 V), because the studies ran ngspice
 without the kit's compatibility mode. The same deck at ss_cold, code 15,
 1.62 V gives VREF 21 uV higher at 25 C and 9 uV lower at 125 C with the mode
 on, while tt agrees within 0.1 uV. The sign-off figures are the ones with
@@ -236,3 +243,13 @@ HOME, with other work on the remaining cores) ``.ci/run`` took 28 min 7 s:
 ``make`` 22 s, ``make test`` 216 s and the whole ``signoff run`` 1446 s, of
 which the spec check took 1424 s. That leaves about 32 minutes of the 60 for
 the benches still to come.
+
+With the start-up, the filter and their two benches (``taskset -c 0,1`` on a
+fresh clone of commit f22d2ad, empty HOME, no other simulation running)
+``.ci/run`` took 53 min 17 s: ``make`` 28 s, ``make test`` 274 s and the
+whole ``signoff run`` 2894 s, of which the spec check took 2872 s and drc,
+lvs and pex 320, 925 and 925 s beside it. The ten trim runs took 3055 s of
+run time together, the twenty startup runs 1061 s and the twenty
+startup_offset runs 1405 s, the line and idd runs 167 s. That leaves about
+7 minutes of the 60. The noise bench still to come must fit there, or a
+bench must become cheaper first.

@@ -169,7 +169,7 @@ you can follow it to the part that will close it.
        is made at the currents that the core gives Q1 and Q3. The switch is
        sized for a jump of 3.95% of a step at 125 C (``mos_n_trim_switch``).
        The trim bench of ``bgr`` runs all 32 codes at five corners in
-       signoff and picks code 15 everywhere, with 4.365 ppm/K at worst
+       signoff and picks code 15 everywhere, with 4.304 ppm/K at worst
        (Sign-off benches of bgr). The layout of the trim network is not
        built. ``brief:block:trim``.
    * - **DR10, open-loop gain.** With diode loads and a push-pull output the
@@ -625,7 +625,9 @@ CI time
    About 120 ngspice runs, each with 4.4 s of model loading, are estimated to
    take 40 to 55 minutes on 2 cores against a limit of 60. The wall time of
    the whole ``signoff run`` is reported with each issue so that the margin
-   can be watched.
+   can be watched. With the start-up benches ``.ci/run`` took 53 min 17 s
+   on two cores (Sign-off benches of bgr, section Wall time), so about
+   7 minutes are left for the noise bench and the rest.
 
 Leakage at 125 C
    The off-state leakage of the start-up pull-down and the trim switches
