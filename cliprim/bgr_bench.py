@@ -177,9 +177,9 @@ def code_text(result: Path = TRIM_RESULT) -> str:
 
 # Decks of the line and idd benches
 
-def harness(code: int) -> list[str]:
+def harness(code: int, cell: str = "bgr", supply: str = "{vdd}") -> list[str]:
     """bgr at one trim code, a set bit on VDD, and the M5 copy into a copy of VREF."""
-    lines = ["Xbgr vref iout trim0 trim1 trim2 trim3 trim4 vdd 0 bgr", "Vdd vdd 0 {vdd}"]
+    lines = [f"Xbgr vref iout trim0 trim1 trim2 trim3 trim4 vdd 0 {cell}", f"Vdd vdd 0 {supply}"]
     lines += [f"Etrim{bit} trim{bit} 0 vdd 0 1" if (code >> bit) & 1 else f"Vtrim{bit} trim{bit} 0 0"
               for bit in range(5)]
     return lines + ["Ecopy icopy 0 vref 0 1", "Viout iout icopy 0"]

@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 from cliprim import startpoint, startup, symbols, window
-from cliprim.bgr_bench import (COMMAND_ENVIRONMENT, MODELS, BenchError, environment_of, number, recorded_code,
-                               run_ngspice)
+from cliprim.bgr_bench import (COMMAND_ENVIRONMENT, MODELS, BenchError, environment_of, harness, number,
+                               recorded_code, run_ngspice)
 from cliprim.sizing import ROOT
 
 # Time after the end of the ramp that each run covers, and the span whose mean is the final value
@@ -51,18 +51,10 @@ def assembled(offset_source: bool) -> list[str]:
     return lines + [".ends"]
 
 
-def harness(cell: str, code: int, supply: str) -> list[str]:
-    """bgr at one code, each set bit following the supply, and the M5 copy into a copy of VREF."""
-    lines = [f"Xbgr vref iout trim0 trim1 trim2 trim3 trim4 vdd 0 {cell}", f"Vdd vdd 0 {supply}"]
-    lines += [f"Etrim{bit} trim{bit} 0 vdd 0 1" if (code >> bit) & 1 else f"Vtrim{bit} trim{bit} 0 0"
-              for bit in range(5)]
-    return lines + ["Ecopy icopy 0 vref 0 1", "Viout iout icopy 0"]
-
-
 def deck(title: str, environment: dict[str, str], code: int, supply: str, control: list[str],
          cell: str = "bgr", extra: list[str] = (), start: list[str] = (), options: str = "reltol=1e-4") -> list[str]:
     lines = [f"* {title}", f".include {environment['SIGNOFF_HEADER']}", f".include {environment['SIGNOFF_NETLIST']}",
-             *extra, *harness(cell, code, supply), f".options {options}", *start]
+             *extra, *harness(code, cell, supply), f".options {options}", *start]
     return lines + [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", *control, ".endc", ".end"]
 
 

@@ -150,7 +150,7 @@ def test_slow_ramp_takes_a_coarser_step():
 
 
 def test_code_bits_follow_the_supply():
-    lines = startup_bench.harness("bgr", 0b01111, "dc 1.8")
+    lines = startup_bench.harness(0b01111, "bgr", "dc 1.8")
     assert [line.split()[0] for line in lines if line.split()[1].startswith("trim")] == \
         ["Etrim0", "Etrim1", "Etrim2", "Etrim3", "Vtrim4"]
 
