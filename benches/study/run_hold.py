@@ -210,7 +210,7 @@ def transient_deck(corner: str, celsius: float, ramp: float) -> list[str]:
     vdd = deck.corner_of(corner).vdd
     lines = [f"* bgr start-up and filter hold at {corner}, {celsius:g} C, code {CODE}, supply ramp {ramp:g} s",
              f"* Written by {COMMAND}"] + deck.header(corner) + deck.includes("bgr")
-    lines += startup_bench.harness("bgr", CODE, startup_bench.ramp_supply(vdd, ramp))
+    lines += startup_bench.harness(CODE, "bgr", startup_bench.ramp_supply(vdd, ramp))
     lines += [f".temp {celsius}", f".options {TRANSIENT_OPTIONS}",
               ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               f"tran {print_step(ramp):g} {ramp + AFTER_RAMP:g} uic", f"wrdata tran.txt {' '.join(VECTORS)}",
