@@ -98,7 +98,8 @@ requires.
      - Description
    * - VREF
      - output
-     - reference voltage
+     - reference voltage, through R_F; drive only a high-impedance input,
+       such as a MOS gate
    * - IOUT
      - output
      - M5's copy of the branch current, for the bias block

@@ -95,7 +95,10 @@ The figures below are from ``.ci/run`` on a fresh clone of commit f22d2ad,
 whose ``bgr`` holds the start-up and the VREF filter (runs under
 ``build/signoff/refbias/spec/`` of that clone). Every one of the 2176 points
 of each trim run lay inside its window. The chosen code is 15 at every
-corner, as recorded.
+corner, as recorded. These runs leave out the body TC of ``res_xhigh_po``,
+which ngspice drops with the combined models. With the TC the chosen code
+moves to 16 to 18 (Error amplifier, section Model sets), and the supply
+current at 125 C is higher, which no bench has measured.
 
 .. list-table:: bgr on its schematic, code 15
    :header-rows: 1

@@ -170,7 +170,8 @@ you can follow it to the part that will close it.
        sized for a jump of 3.95% of a step at 125 C (``mos_n_trim_switch``).
        The trim bench of ``bgr`` runs all 32 codes at five corners in
        signoff and picks code 15 everywhere, with 4.304 ppm/K at worst
-       (Sign-off benches of bgr). The layout of the trim network is not
+       (Sign-off benches of bgr), without the resistor body TC
+       (``brief:tool:res_tc``). The layout of the trim network is not
        built. ``brief:block:trim``.
    * - **DR10, open-loop gain.** With diode loads and a push-pull output the
        gain is about 50 dB at tt and 46 dB at ss, -40 C, whatever the device
@@ -238,7 +239,8 @@ concern is built. Each row gives the rule that the part must keep.
        both offset signs.
      - Closed on the schematic. The startup_offset bench starts ``bgr``
        with 3 sigma of the amplifier's offset of either sign at five
-       corners, both ramps, -40 and 125 C, at most 36.24 us against 50 us.
+       corners, both ramps, -40 and 125 C, at most 36.24 us against 50 us
+       without the resistor body TC (``brief:tool:res_tc``).
        The DC census puts every false state, up to 0.46 of the sizing
        current with minus 3 sigma, under the threshold in all 55 cases
        (Start-up and VREF filter of bgr). The layout is not built

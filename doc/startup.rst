@@ -145,6 +145,10 @@ through R3 and the switch during start-up instead of through R_F, whose
 time constant is 320 us. The filter's capacitors need no dummy ring,
 because they set no ratio.
 
+Any DC current drawn from VREF, leakage included, flows through R_F and
+lowers VREF by that current times R_F, so VREF may drive only a
+high-impedance input.
+
 Start-up benches
 ----------------
 
@@ -278,8 +282,10 @@ same point (runs under ``build/signoff/sim_su3/spec/``), and the census
 found a false state above that threshold (DC census below).
 
 The benches run without trnoise sources until the noise bench sizes them
-(``brief:bench:startup_trnoise``). The margins that noise must leave are
-14.66 us on the startup row and 13.76 us on the startup_offset row.
+(``brief:bench:startup_trnoise``). These times leave out the body TC of
+``res_xhigh_po``. With it the branch current at -40 C is lower and the
+start-up slower, which no bench has measured, so the margin left for noise
+is smaller than these figures give.
 
 Checks of the figures
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1036,15 +1042,14 @@ run within 0.001%.
      - 31.978 Mohm
      - 1.4716 uA
 
-Two limits of the models bear on these figures. The junction current of the
-switch is the same 10.6 fA at 27 C and at 125 C, so the models do not show
-the steep rise of junction leakage with temperature that silicon has, and
-the figures are a floor. R_F is also the same at 27 C and 125 C, because
-ngspice does not apply the body TC of the combined models'
-``res_xhigh_po`` (Primitives, section Resistor TC and corners). With the
-stated body TC of -2.47e-3/K and tc2 of 2.7e-6/K^2, R_F at 125 C would be
-about 22% lower than at 27 C, and the same leakage would give a smaller
-drop.
+Two limits bear on these figures. The schematic cell of the switch carries
+no junction area, so these runs leave out the leakage of its drawn
+junctions, which rises steeply with temperature and lowers VREF through R_F
+at 125 C. R_F is also the same at 27 C and 125 C, because ngspice does not
+apply the body TC of the combined models' ``res_xhigh_po`` (Primitives,
+section Resistor TC and corners). With the stated body TC of -2.47e-3/K and
+tc2 of 2.7e-6/K^2, R_F at 125 C would be about 22% lower than at 27 C, and
+the same leakage would give a smaller drop.
 
 Misses of the study
 ~~~~~~~~~~~~~~~~~~~
@@ -1052,4 +1057,4 @@ Misses of the study
 No run missed a bound or a check, and the record lists no miss. The study
 ran the five study corners at their own supplies with the combined models.
 It did not run mismatch, the older model set, other supplies or 27 C
-transients.
+transients. It did not run the switch with its drawn junction areas.
